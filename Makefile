@@ -8,13 +8,13 @@ ADASIZE := tclsh bin/adasize
 SIGNED  := miller_ota
 BUILD   := build
 
-.PHONY: all tables size layout benches install build unit signoff test clean
+.PHONY: all tables size layout benches install datasheet build unit signoff datasheets test clean
 
 # ----------------------------------------------------------------------------
 # Flow on one spec, committed views updated
 # ----------------------------------------------------------------------------
 
-all: install
+all: datasheet
 
 tables:
 	$(ADASIZE) tables
@@ -35,6 +35,12 @@ install: size benches layout
 	cp $(BUILD)/layout/$(BLOCK).tcl layout/$(BLOCK).tcl
 	cp $(BUILD)/lef/$(BLOCK).lef lef/$(BLOCK).lef
 
+# The datasheet reads the worst case after extraction from the sign-off
+# report, so the block is signed off on the installed views first.
+datasheet: install
+	signoff run signoff/$(BLOCK).toml
+	$(ADASIZE) datasheet $(SPEC) -out $(BUILD) -doc doc
+
 # ----------------------------------------------------------------------------
 # Tests: rebuild from source into build/ only, then sign off
 # ----------------------------------------------------------------------------
@@ -54,7 +60,19 @@ signoff:
 	    signoff run signoff/$$block.toml || exit 1; \
 	done
 
-test: unit build signoff
+# Each datasheet is rebuilt into build/doc, its misses checked against
+# signoff/pending, and compared with the committed one.
+datasheets:
+	for block in $(SIGNED); do \
+	    if $(ADASIZE) datasheet specs/$$block.tcl -out $(BUILD) -doc $(BUILD)/doc && \
+	       diff -u doc/$${block}_datasheet.rst $(BUILD)/doc/$${block}_datasheet.rst; then \
+	        echo "datasheet $$block: PASS"; \
+	    else \
+	        echo "datasheet $$block: FAIL"; exit 1; \
+	    fi; \
+	done
+
+test: unit build signoff datasheets
 
 clean:
 	rm -rf $(BUILD)

@@ -5,13 +5,14 @@ adasize design review
 1. Scope
 ========
 
-This table keeps the findings R1 to R9 of the plan's review and the cases C1
-to C5 of a second reading of the plan, which were found without simulation.
-Each row below gives the failing case, its severity, the fix carried
-into the design or the reason for none, and the test or run that covers it.
-Where the part is not built yet, the row names its entry in
-``signoff/pending``, and the rule that the part must follow is written there
-and in the fix column.
+This file holds the findings of the reviews of the plan: R1 to R9 of the
+plan review, the cases C1 to C5 of a second reading with the findings S1 and
+S2 of the reference block's first landing, and T1 to T5 of the review of the
+revised plan. Each row gives the failing case, its severity, the fix that
+the revised plan carries or the reason for none, and the test or run that
+covers it. Where the part is not built yet, the row names its entries in
+``signoff/pending`` and the project row of the plan, section 9, that will
+hold it, and the fix column gives the rule that the part must follow.
 
 2. Plan review
 ==============
@@ -50,19 +51,21 @@ The findings of the plan review are listed in the table below.
        K dI into node X. A 1 % error gives 14 to 18 mV of input offset and
        at 5 % the pair is 80 % switched.
      - blocks the offset and K rows
-     - MK2's gate follows G through a low-pass below 1 Hz, so the pair is
-       balanced at DC. The offset bench prints the G-to-MK2 difference
-       (limit 20 mV at every sample) and the multiplier's DC output current
-       referred to the input. The absolute level of G is not held by this
-       fix (see C1).
+     - MK7 is diode-connected and carries the whole sense current, so G sits
+       at MK7's gate-source voltage and a branch error reaches X only as
+       K dI_S. With I_S about 2.5 nA a 1 % error is about 0.25 mV at the
+       input. The offset bench must print the G-to-MK2 difference and the
+       multiplier's DC output current referred to the input.
      - Not built yet: ``adasize:bench:offset``, ``adasize:case:r2_mismatch``.
    * - R3
      - During a slew C_p carries C_p SR into G, which moves by 0.93 V, so
        MK6 or MK7 leaves saturation and the pair stays switched after the
        slew. Without a direct Miller capacitor the OTA then rings.
      - degrades a figure
-     - C_m keeps the OTA compensated while the multiplier is saturated, and
-       G is clamped within a few hundred millivolts of its low-passed level.
+     - C_m keeps the OTA compensated while the multiplier is saturated. A
+       current i_p into the diode-connected MK7 raises G by only
+       n U_T ln(1 + i_p/I_S), so MK6 stays saturated and no clamp is needed.
+       On the opposite edge the catch device of T4 restores S.
      - The step bench (``dip_mv``, ``settle_us``) on both edges at nine
        corners, now on the reference. On the central block not built yet
        (``adasize:cmult_ota``).
@@ -89,8 +92,8 @@ The findings of the plan review are listed in the table below.
        removing the cascode fails no row.
      - blocks the fault proof
      - The kfactor bench terminates ``out`` in the node-X impedance of the
-       sized OTA, so K under load falls to about 42 without the cascode.
-       The project's own K check catches it.
+       sized OTA, so K under load falls to about two thirds of its value
+       without the cascode. The project row ``k_loaded`` catches it.
      - Not built yet: ``adasize:bench:kfactor``,
        ``adasize:fault:cascode_removed``.
    * - R7
@@ -126,12 +129,16 @@ The findings of the plan review are listed in the table below.
        sizing-1.7 accepts one just inside), and ``pair_reach`` in
        ``build/size/miller_ota.dict``.
 
-3. Second reading
-=================
+3. Second review
+================
 
-The cases of the second reading were checked against the plan as written,
-and each held for it. All five concern parts that are not built yet, so each
-stands on the pending list with the rule that the part must follow.
+The cases C1 to C5 of a second reading were found without simulation on the
+first version of the plan, which held node G with a low-pass, a
+pseudo-resistor and a clamp, and each held for that version. Their failing
+cases describe it. The fixes are those of the revised plan, section 7.3, and
+all five concern parts that are not built yet. The first landing of the
+reference block added S1 and S2, found on the built reference. The findings
+of the second review are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -145,43 +152,59 @@ stands on the pending list with the rule that the part must follow.
    * - C1
      - Node G sits where two bias currents meet, with only r_o7 (about
        30 MOhm) to absorb their difference. A 10 nA error moves G by 0.3 V,
-       so MK6 or MK7 leaves saturation and K collapses. The low-pass of R2
-       follows G and does not hold its level, and kfactor and loop run
-       without mismatch.
+       so MK6 or MK7 leaves saturation and K collapses. The low-pass of the
+       first R2 fix follows G and does not hold its level, and kfactor and
+       loop run without mismatch.
      - blocks the K and phase-margin rows
-     - A slow loop must hold the DC level of G at a fixed reference by
-       trimming one branch current. kfactor and loop must run on the
-       mismatch samples, with the saturation of MK6 and MK7 printed.
-     - Not built yet: ``adasize:case:c1_g_level``.
+     - MK7 is diode-connected and carries the whole sense current, so G
+       sits at MK7's gate-source voltage at every sample and corner, and a
+       replica branch (MK5R to MK9R) sets MK2's gate. The error left at X is
+       K dI_S, so I_S is about 2.5 nA. The kfactor, loop and offset benches
+       must run on mismatch samples.
+     - Not built yet: ``adasize:case:c1_g_level``,
+       ``adasize:bench:kfactor``, ``adasize:bench:offset``. To be held by
+       the project rows ``k_loaded_mismatch``, ``phase_margin_mismatch``
+       and ``g_level_mismatch`` (G within 20 mV of MK2's gate at every
+       sample).
    * - C2
      - Every fast edge charges the low-pass capacitor through the clamp
        (about 20 fC at 1 V/us), and a slow ramp never returns it. After
        some 15 conversions the pair is fully steered.
      - blocks the K and offset rows in the ADC
-     - The clamp current must return to a low-impedance node, not to the
-       low-pass capacitor, and the pseudo-resistor must stay off at the
-       clamp voltage. Offset and INL must be measured after at least 50
-       consecutive ramps.
-     - Not built yet: ``adasize:case:c2_clamp_charge``.
+     - The multiplier has no clamp and no low-pass (C1), and none of its
+       nodes has a time constant above 10 us, so no charge is carried from
+       one edge to the next. The ramp bench runs four consecutive
+       conversions in CI, fifty outside it, and prints the drift of the
+       start level.
+     - Not built yet: ``adasize:case:c2_clamp_charge``,
+       ``adasize:bench:ramp``. To be held by the project row
+       ``ramp_start_drift`` (at most 0.5 LSB).
    * - C3
      - The comparator must trip anywhere on the counted ramp (0.45 V to
        1.45 V), but an NMOS pair works only from about 0.65 V to 1.20 V at
        ss -40 C. No bench runs the comparator.
      - blocks the ADC
-     - The input must be sampled capacitively so that the comparator always
-       trips at V_ref. A bench must measure trip error and delay at the
-       bottom, middle and top of the range, at ss -40 C too.
-     - Not built yet: ``adasize:case:c3_comparator_range``.
+     - The comparator samples its input on a capacitor and is auto-zeroed,
+       so its own input stays at its trip point. A capacitor to ground
+       halves the move of the sampled node (T5). A comparator bench measures
+       trip error and delay at 0.45, 0.9 and 1.45 V at every corner.
+     - Not built yet: ``adasize:case:c3_comparator_range``,
+       ``adasize:comparator``. To be held by the project rows
+       ``comparator_spread`` and ``comparator_delay``.
    * - C4
      - ``cmult_ota`` has no tuning port, and if MK7's branch is biased from
        ``itune`` too, doubling ``itune`` doubles g_mK and halves r_o7, so
        K and C_eq do not move. The specification asks for a C_p tunable by
        its tuning current.
      - misses a requirement
-     - ``itune`` must be a port of ``cmult_ota``, and ``cap_multiplier``
-       must bias its sense branch from a separate fixed port. K must be
-       measured at two or more tuning currents.
-     - Not built yet: ``adasize:case:c4_tuning``.
+     - ``itune`` is a port of ``cmult_ota``, and the sense branch takes its
+       own fixed bias through ``isense``. With MK7 and the pair in weak
+       inversion, K = g_mK/g_m7 is close to I_tune/(2 I_S) and follows
+       I_tune. The kfactor bench prints ``k_tune_ratio`` at twice the
+       tuning current.
+     - Not built yet: ``adasize:case:c4_tuning``,
+       ``adasize:bench:kfactor``. To be held by the project row
+       ``k_tuning`` (at least 1.5).
    * - C5
      - At power-up MK2's gate reaches G only through the pseudo-resistor,
        with a time constant above 0.16 s at 125 C and far longer at
@@ -189,7 +212,134 @@ stands on the pending list with the rule that the part must follow.
        (about 82 mV of input offset). Every bench starts from a solved
        operating point.
      - degrades start-up
-     - A start-up switch must tie MK2's gate to G through a low resistance
-       until the bias has settled. A supply-ramp transient from zero
-       initial conditions at -40 C must check the offset.
-     - Not built yet: ``adasize:case:c5_power_up``.
+     - The multiplier has no low-pass or pseudo-resistor (C1), so it is
+       ready within microseconds of power-up. A startup bench ramps the
+       supply and both bias currents from zero at every corner and prints
+       ``startup_us``.
+     - Not built yet: ``adasize:case:c5_power_up``. To be held by the
+       project row ``startup`` (at most 100 us).
+   * - S1
+     - The plan compared the falling slew with I_2/(C_L + C_c) where the
+       classic model holds. With I_2 tripled the falling edge stays near
+       I_1/C_c, about a third of I_2/(C_L + C_c), because C_c draws its
+       current from node X, which the first stage feeds with at most I_1.
+     - minor, the plan was wrong
+     - The plan, section 8, now has both edges slew at I_1/C_c where the
+       classic model holds, and I_2/(C_L + C_c) bounds the falling edge
+       only where it fails. ``::adasize::equations::slew_fall`` takes I_1/C_c
+       where I_2 > (1 + C_L/C_c) I_1 and equation (24) of An Analytical
+       Model for the Slewing Behavior of CMOS Two-Stage Operational
+       Transconductance Amplifiers otherwise. The failing case stays in as
+       a listed miss.
+     - ``tests/step_bench.test``: step-2.4 (knownBug, listed as
+       ``adasize:miss:step-2.4``), step-2.5 (the falling edge near I_1/C_c)
+       and step-3.1 to step-3.5 (the edge at I_2/(C_L + C_c) where the
+       condition fails). ``tests/equations.test``, the model selection on
+       both sides of the validity boundary. The sweep over I_2 and C_c is not
+       built yet (``adasize:study:slew``, ``adasize:fault:slew_model``).
+   * - S2
+     - The tables are taken at V_SB = 0, so the sizing predicted 0.11 V of
+       tail margin at ss -40 C where the operating point shows 44 mV, and
+       the tail current there is 16 % under its mirror ratio. The worst
+       rising slew (0.655 V/us) is at that corner, and the central block's
+       pair sits closer to the edge.
+     - degrades the slew rows at ss -40 C
+     - The tool must check the saturation margin of every tail with an
+       ngspice operating point at every corner, and raise the pair's gm/ID
+       or lower I_1 where the margin is short.
+     - Not built yet, for the reference as for the central block
+       (``adasize:cmult_ota``), and the crossing at 1.62 V has not been run
+       (``adasize:crossings``). The miller_ota datasheet, section 2, has the
+       predicted UGF 27 % over the measured one at tt 27 C and 51 % at
+       ss -40 C, and the rising slew 47 % over at ss -40 C. It does not
+       print the tail current.
+
+4. Review of the revision
+=========================
+
+The revised plan was read once more against the specification, with small
+ngspice runs of single devices on the kit models and small-signal and step
+models of the first cut. All five findings concern the multiplier, the
+central block, the ramp integrator or the comparator, none of which is built
+yet. The findings of this review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - T1
+     - A diode-connected MK7 puts its own gate on G. At 5 nA and
+       W 0.42/L 8 um it gives K of 64 to 68 over tt 27, ss -40 and
+       ff 125 C. A stack long enough for K of 96 to 104 adds 151 fF, so f_K
+       falls to 63 to 73 kHz, ``k_loaded`` fails at every corner, and the
+       loop crosses at 1.9 to 2.1 MHz on C_m alone with 53 to 61 degrees.
+       Since K f_K = g_mK/(2 pi C_G), K of 100 at 0.9 MHz leaves about
+       13 fF for all of C_G.
+     - blocks the K rows and the phase margin
+     - MK7 is short and in weak inversion like the pair, so K is close to
+       I_tune/(2 I_S) with I_S about 2.5 nA. C_G counts the gates of MK7
+       and MK1, MK6's drain and the wiring, and the tool must size K and
+       f_K from an ngspice AC run of the multiplier at every corner. C_p is
+       kept well above C_G, because the threshold mismatch at G reaches the
+       input multiplied by g_mK/g_m1 >= 3 C_G/C_p.
+     - Not built yet: ``adasize:cap_multiplier``,
+       ``adasize:bench:kfactor``, ``adasize:bench:offset``. To be held by
+       the project rows ``k_loaded`` and ``multiplier_offset`` (stretch).
+   * - T2
+     - With an NMOS MK7, G sits at 0.39 to 0.59 V over five corners, so the
+       source node of an NMOS pair sits at -24 to +29 mV and MK8 cannot
+       carry I_tune. The operating-point check covered only the OTA's tail.
+     - blocks the specification
+     - MK7 and the pair are of opposite types. The operating-point check of
+       S2 must cover every tail, MK8 included, at every corner and at twice
+       I_tune.
+     - Not built yet: ``adasize:cap_multiplier``, ``adasize:cmult_ota``.
+       To be held by the project rows ``k_loaded`` and ``k_tuning``, which
+       fail if MK8 cannot carry I_tune or twice I_tune.
+   * - T3
+     - On the rising edge ``vinn`` falls to 0.4 V and one input device
+       carries the tail, which gave only 73 to 79 % of I_1 in the reference
+       at ss -40 C. The central block's starved slew is
+       (I_1 - I_tune)/C_m, a difference that magnifies that loss. A step
+       model of the first cut gives 0.42 to 0.80 V/us for I_1 of 0.73 to
+       1.0 uA.
+     - blocks the specification
+     - The tail current on the slewing edge is taken from an operating
+       point with ``vinp`` at 0.9 V and ``vinn`` at 0.4 V at every corner,
+       and (I_1 on that edge - I_tune)/C_m must reach 0.6 V/us. The first
+       cut moves to I_1 of 1.3 uA and I_tune of 0.45 uA.
+     - Not built yet: ``adasize:cmult_ota``, ``adasize:study:slew``. To be
+       held by the specification's slew rows on the central block.
+   * - T4
+     - A 1 V fall draws 24 nA out of S against 5 nA of sense current. S
+       drops from 0.89 to 0.42 V, G collapses to 0.25 V, and the pair sinks
+       I_tune from X for about 6 us. The step model gives a 75 mV dip and
+       11.6 us of settling (200 mV and 15 us at 2.5 nA). The ramp's reset
+       release is such an edge, so the ramp INL is -2.3 LSB (-62 LSB at
+       2.5 nA), and the start drift reads zero because every conversion
+       repeats the same reset.
+     - degrades the dip, settling and ramp INL
+     - A catch device, off at the operating point and replicated on the
+       reference side, feeds S from the supply once S has dropped 50 to
+       100 mV. G then recovers at I_S/C_G, well under 1 us.
+     - Not built yet: ``adasize:cap_multiplier``, ``adasize:cmult_ota``,
+       ``adasize:bench:ramp``. To be held by the project row ``settling``
+       (both edges within 5 us at every corner).
+   * - T5
+     - After auto-zero the sampled node moves with the ramp less the input,
+       so for an input of 1.4 to 1.45 V it starts at -0.05 to -0.1 V. At
+       ff 125 C an NMOS switch of W 0.42/L 0.5 leaks 24 pA at 0 V and
+       280 pA at -0.1 V, which takes 2 to 4 mV from a 100 to 200 fF node.
+       Typical runs pass.
+     - blocks ``comparator_spread`` and the ADC INL
+     - A capacitor to ground halves the move of the node and keeps its
+       junctions inside the rails. The comparator bench runs at 0.45, 0.9
+       and 1.45 V.
+     - Not built yet: ``adasize:comparator``,
+       ``adasize:case:c3_comparator_range``. To be held by the project row
+       ``comparator_spread`` (at most 0.5 LSB, 0.49 mV).

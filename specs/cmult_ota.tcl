@@ -9,6 +9,7 @@ gain     70
 pm       55
 ugf      100k
 slew     0.5e6
+idd      15u
 area     10000
 corners  {
     tt_27  tt_m40 tt_125

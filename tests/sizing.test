@@ -157,25 +157,68 @@ test sizing-4.3 {load and driver share one current density} -body {
     close_to $m4 $m5 1e-9
 } -result 1
 
-test sizing-4.4 {a gain that no length set reaches stops with the reason} -body {
+test sizing-4.4 {a gain that no length set reaches stops naming the gain row} -body {
     set hard $spec
     dict set hard gain 120.0
     ::adasize::sizing::miller_ota $hard
-} -returnCodes error -match glob -result {adasize: no miller_ota sizing meets the spec at every corner: *}
+} -returnCodes error -match glob -result {adasize: miller_ota cannot meet spec row gain: * dB at *}
 
-test sizing-4.5 {an impossible spec writes nothing} -body {
+test sizing-4.5 {an impossible UGF writes nothing} -body {
     set path [file join $scratch hard.tcl]
     set handle [open [file join $root specs miller_ota.tcl] r]
     set text [read $handle]
     close $handle
-    regsub -line {^gain\s+\S+} $text {gain 120} text
+    regsub -line {^ugf\s+\S+} $text {ugf 5meg} text
     file mkdir [file join $scratch hard]
     set handle [open [file join $scratch hard miller_ota.tcl] w]
     puts $handle $text
     close $handle
-    catch {::adasize::flow::size [file join $scratch hard miller_ota.tcl] [file join $scratch hardout]}
-    file exists [file join $scratch hardout]
-} -result 0
+    set code [catch {::adasize::flow::size [file join $scratch hard miller_ota.tcl] [file join $scratch hardout]} message]
+    list $code [string match {*spec row ugf*} $message] [file exists [file join $scratch hardout]]
+} -result {1 1 0}
+
+# 2 pi 5 MHz 1.5 pF is 47 uS of g_m1, about 6 uA of tail current at gm/ID
+# 16, and the validity bound then asks for some 26 uA of sink
+test sizing-4.6 {a UGF that needs more than the supply current stops naming the ugf row} -body {
+    set hard $spec
+    dict set hard ugf 5e6
+    ::adasize::sizing::miller_ota $hard
+} -returnCodes error -match glob -result {adasize: miller_ota cannot meet spec row ugf: the UGF needs more tail current, and at * over the idd limit of 15 uA}
+
+# The reference draws 0.5 + 1.5 + 7.5 = 9.5 uA
+test sizing-4.7 {an idd limit at the design's own current is met} -body {
+    set tight $spec
+    dict set tight idd 9.5e-6
+    set sizes [::adasize::sizing::miller_ota $tight]
+    expr {[dict get $sizes devices] eq [dict get [::adasize::sizing::miller_ota $spec] devices]}
+} -result 1
+
+test sizing-4.8 {an idd limit just under the design's current stops naming the slew row} -body {
+    set tight $spec
+    dict set tight idd 9.49e-6
+    ::adasize::sizing::miller_ota $tight
+} -returnCodes error -match glob -result {adasize: miller_ota cannot meet spec row slew: * draw 9.5 uA with the bias, over the idd limit of 9.49 uA}
+
+test sizing-4.9 {an area budget under the gates and C_c stops naming the area row} -body {
+    set tight $spec
+    dict set tight area 500.0
+    ::adasize::sizing::miller_ota $tight
+} -returnCodes error -match glob -result {adasize: miller_ota cannot meet spec row area: * over the area budget of 500 um2}
+
+test sizing-4.10 {the furthest failure is reported in either order} -body {
+    set early [::adasize::sizing::Failure slew "too much current"]
+    set late [::adasize::sizing::Failure ugf "too little gm"]
+    list [dict get [::adasize::sizing::Furthest [list $early $late]] row] \
+         [dict get [::adasize::sizing::Furthest [list $late $early]] row]
+} -result {ugf ugf}
+
+test sizing-4.11 {a pair past every table's reach names the tables, not a row} -body {
+    set rules $::adasize::sizing::rules
+    dict set ::adasize::sizing::rules pair_gmid 40.0
+    set code [catch {::adasize::sizing::miller_ota $spec} message]
+    set ::adasize::sizing::rules $rules
+    list $code [string match "adasize: miller_ota cannot be sized within the device tables: *" $message]
+} -result {1 1}
 
 file delete -force -- $scratch
 cleanupTests

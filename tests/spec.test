@@ -40,6 +40,7 @@ set ends {
     pm      30     89       29.9    89.1
     ugf     1k     100meg   999     100.1meg
     slew    1k     1g       999     1.001g
+    idd     1u     1m       0.99u   1.001m
     area    100    1e6      99.9    1.0001e6
 }
 
@@ -105,7 +106,7 @@ test spec-vref-follows-supply "a vref valid at 1.98 V is refused at 1.62 V" -bod
 
 test spec-keys "keys are listed in table order" -body {
     ::adasize::spec::keys
-} -result {supply cload iref gain pm ugf slew area corners vref}
+} -result {supply cload iref gain pm ugf slew idd area corners vref}
 
 foreach key [::adasize::spec::keys] {
     test spec-missing-$key "a missing $key is refused" -body {

@@ -4,7 +4,7 @@
 
 namespace eval ::adasize::benches {
     variable decks {
-        miller_ota  {loop step supply}
+        miller_ota  {loop step supply offset psrr}
     }
     variable templates [file join [file dirname [file normalize [info script]]] benches]
 }

@@ -67,6 +67,64 @@ proc ::adasize::ngspice::models {corner} {
     return ".lib $lib $process"
 }
 
+# Slow devices go with high passives and fast ones with low, as in the
+# specification's corners.
+namespace eval ::adasize::ngspice {
+    variable passives {tt {nom typical} ss {high high} ff {low low}}
+}
+
+# Model lines of one corner with its passives: the kit's own .lib section
+# of the process, with its nominal resistor and capacitor files swapped for
+# the corner's. The kit has no section that pairs ss or ff devices with
+# high or low passives. The corner's temperature closes the lines.
+proc ::adasize::ngspice::corner_models {corner} {
+    variable passives
+    lassign [corner_parts $corner] process temperature
+
+    set line [models $corner]
+    set lib [lindex $line 1]
+    if {[catch {open $lib r} channel]} {
+        return -code error "adasize: cannot read the model library $lib: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    set pattern [format {^\.lib %s$\n(.*?)^\.endl %s$} $process $process]
+    if {![regexp -lineanchor -- $pattern $text -> body]} {
+        return -code error "adasize: the model library $lib has no section $process"
+    }
+
+    lassign [dict get $passives $process] params rescap
+    set swaps [list \
+        parameters_res_nom.spice         parameters_res_${params}.spice \
+        parameters_cap_nom.spice         parameters_cap_${params}.spice \
+        res_typical__cap_typical.spice   res_${rescap}__cap_${rescap}.spice \
+        res_typical__cap_typical__lin.spice res_${rescap}__cap_${rescap}__lin.spice]
+    set folder [file dirname $lib]
+    set lines {}
+    set swapped 0
+    foreach row [split $body \n] {
+        if {[regexp {^\.include\s+(\S+)$} $row -> path]} {
+            set name [file tail $path]
+            if {[dict exists $swaps $name]} {
+                set path [file join [file dirname $path] [dict get $swaps $name]]
+                incr swapped
+            }
+            set path [file join $folder $path]
+            if {![file isfile $path]} {
+                return -code error "adasize: model file $path of corner $corner is missing"
+            }
+            lappend lines ".include $path"
+        } elseif {[regexp {^\.param\s} $row]} {
+            lappend lines $row
+        }
+    }
+    if {$swapped != 4} {
+        return -code error "adasize: section $process of $lib has $swapped of the 4 passive files expected"
+    }
+    lappend lines ".temp $temperature"
+    return [join $lines \n]
+}
+
 # ============================================================================
 # Figures
 # ============================================================================

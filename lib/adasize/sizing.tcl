@@ -120,11 +120,6 @@ proc ::adasize::sizing::mim_side {capacitance} {
 # load and the driver M5 share one current density. M3 and M4 have one
 # single-finger unit per tail unit, M5 one two-finger unit per sink unit.
 
-proc ::adasize::sizing::stage_gain {gmid_in gain_in gmid_load gain_load} {
-    set ratio [expr {$gmid_in / ($gmid_in / $gain_in + $gmid_load / $gain_load)}]
-    return [expr {20.0 * log10($ratio)}]
-}
-
 proc ::adasize::sizing::unit {kind width length units {fingers 1}} {
     return [dict create model sky130_fd_pr__${kind}_01v8 w [snap $width] l $length nf $fingers units $units]
 }
@@ -133,7 +128,6 @@ proc ::adasize::sizing::unit {kind width length units {fingers 1}} {
 # phase margin counts p2 = gm5/C_L, the left-half-plane zero of R_z and the
 # pole of R_z with the gate capacitance of M5.
 proc ::adasize::sizing::evaluate {spec design} {
-    set pi [expr {acos(-1)}]
     set corners [dict get $spec corners]
     set cload [dict get $spec cload]
     set vref  [dict get $spec vref]
@@ -146,21 +140,22 @@ proc ::adasize::sizing::evaluate {spec design} {
         set a1 [::adasize::tables::lookup nfet_01v8 $corner $pair_l   $g1 gm_gds]
         set a4 [::adasize::tables::lookup pfet_01v8 $corner $load_l   $g4 gm_gds]
         set a6 [::adasize::tables::lookup nfet_01v8 $corner $mirror_l $g6 gm_gds]
-        set gain [expr {[stage_gain $g1 $a1 $g4 $a4] + [stage_gain $g4 $a4 $g6 $a6]}]
 
+        # M5 runs at the load's density, so it shares the load's gm/ID
         set gm1 [expr {$g1 * $i1 / 2.0}]
+        set gm4 [expr {$g4 * $i1 / 2.0}]
         set gm5 [expr {$g4 * $i2}]
+        set gm6 [expr {$g6 * $i2}]
+        set first  [::adasize::equations::stage_gain $gm1 [expr {$gm1 / $a1}] [expr {$gm4 / $a4}]]
+        set second [::adasize::equations::stage_gain $gm5 [expr {$gm5 / $a4}] [expr {$gm6 / $a6}]]
+        set gain [expr {20.0 * log10($first * $second)}]
+
         set cx  [expr {[::adasize::tables::lookup pfet_01v8 $corner $load_l $g4 cgg_w] * $load_w * 2 * $sink_units}]
-        set ugf [expr {$gm1 / (2.0 * $pi * $cc)}]
-        set p2  [expr {$gm5 / (2.0 * $pi * $cload)}]
-        set z   [expr {1.0 / (2.0 * $pi * $cc * ($rz - 1.0 / $gm5))}]
-        set p3  [expr {1.0 / (2.0 * $pi * $rz * $cx)}]
-        if {$rz > 1.0 / $gm5} {
-            set lead [expr {atan($ugf / $z) * 180.0 / $pi}]
-        } else {
-            set lead [expr {-atan($ugf / abs($z)) * 180.0 / $pi}]
-        }
-        set pm [expr {90.0 - atan($ugf / $p2) * 180.0 / $pi + $lead - atan($ugf / $p3) * 180.0 / $pi}]
+        set ugf [::adasize::equations::ugf $gm1 $cc]
+        set p2  [::adasize::equations::second_pole $gm5 $cload]
+        set z   [::adasize::equations::nulling_zero $gm5 $cc $rz]
+        set p3  [::adasize::equations::rc_pole $rz $cx]
+        set pm  [::adasize::equations::phase_margin $ugf $p2 $z $p3]
 
         # input headroom: tail drain at V_ref less the pair's gate drive
         set vgs1 [::adasize::tables::lookup nfet_01v8 $corner $pair_l $g1 vgs]
@@ -196,37 +191,39 @@ proc ::adasize::sizing::miller_ota {spec} {
     set iref  [dict get $spec iref]
     set slew  [dict get $spec slew]
 
-    # compensation capacitor and tail current
+    # compensation capacitor and the tail current for the slew
     set cc_side [mim_side [expr {$cc_ratio * $cload}]]
     set cc [mim_capacitance $cc_side $cc_side]
-    set tail_units [expr {max(1, int(ceil($slew_margin * $slew * $cc / $iref - 1e-9)))}]
-    set slew_units [expr {int(ceil($slew_margin * $slew * ($cload + $cc) / $iref - 1e-9))}]
-
-    # The sink current is kept above the validity bound of the classic slew
-    # model, because below it M4 enters triode on the falling edge and node X
-    # must recover from near vdd, which shows as a dip after the edge.
-    set valid_units [expr {int(ceil($validity_margin * (1.0 + $cload / $cc) * $tail_units - 1e-9))}]
-    set slew_units [expr {max($slew_units, $valid_units)}]
+    set slew_tail [expr {max(1, int(ceil($slew_margin * $slew * $cc / $iref - 1e-9)))}]
 
     set best ""
-    set reasons {}
+    set failures {}
     foreach mirror_l $mirror_lengths {
         set mirror_w [snap_up [expr {$iref / [::adasize::tables::lookup nfet_01v8 $typical $mirror_l $mirror_gmid id_w]}]]
         if {$mirror_w < $minimum_width} {
-            lappend reasons "the mirror unit at L = $mirror_l um would be [format %.3f $mirror_w] um wide"
+            lappend failures [Failure width "the mirror unit at L = $mirror_l um would be [format %.3f $mirror_w] um wide"]
             continue
         }
         foreach load_l $load_lengths {
             set load_w [snap_up [expr {$iref / 2.0 / [::adasize::tables::lookup pfet_01v8 $typical $load_l $load_gmid id_w]}]]
             if {$load_w < $minimum_width} {
-                lappend reasons "the load unit at L = $load_l um would be [format %.3f $load_w] um wide"
+                lappend failures [Failure width "the load unit at L = $load_l um would be [format %.3f $load_w] um wide"]
                 continue
             }
             foreach pair_l $pair_lengths {
-                set candidate [candidate $spec $typical $cc $tail_units $slew_units \
-                    $pair_l $load_l $load_w $mirror_l $mirror_w]
-                if {[dict exists $candidate reason]} {
-                    lappend reasons [dict get $candidate reason]
+                # The tail grows past the slew's need only while the UGF is short
+                for {set tail_units $slew_tail} {$tail_units <= $most_units} {incr tail_units} {
+                    set candidate [candidate $spec $typical $cc $cc_side $tail_units \
+                        $pair_l $load_l $load_w $mirror_l $mirror_w]
+                    if {![dict exists $candidate row] || [dict get $candidate row] ne "ugf"} {
+                        break
+                    }
+                }
+                if {[dict exists $candidate row]} {
+                    if {$tail_units > $slew_tail && [dict get $candidate row] in {slew pm}} {
+                        set candidate [Failure ugf "the UGF needs more tail current, and at [dict get $candidate reason]"]
+                    }
+                    lappend failures $candidate
                     continue
                 }
                 if {$best eq "" || [dict get $candidate area] < [dict get $best area]} {
@@ -236,7 +233,11 @@ proc ::adasize::sizing::miller_ota {spec} {
         }
     }
     if {$best eq ""} {
-        return -code error "adasize: no miller_ota sizing meets the spec at every corner: [lindex [lsort -unique $reasons] 0]"
+        set furthest [Furthest $failures]
+        if {[dict get $furthest row] in {width reach}} {
+            return -code error "adasize: miller_ota cannot be sized within the device tables: [dict get $furthest reason]"
+        }
+        return -code error "adasize: miller_ota cannot meet spec row [dict get $furthest row]: [dict get $furthest reason]"
     }
 
     set design [dict get $best design]
@@ -257,33 +258,89 @@ proc ::adasize::sizing::miller_ota {spec} {
     set figures [dict get $best figures]
     set report [dict create \
         i1 [dict get $design i1] i2 [dict get $design i2] cc $cc rz [dict get $design rz] \
-        pair_reach [dict get $best reach] corners $figures]
+        pair_reach [dict get $best reach] inputs $design corners $figures]
     return [dict create cell miller_ota devices $devices design $report]
 }
 
-# One set of lengths. The pair sits at pair_gmid for input headroom, the
-# sink current grows from the slew need until the phase margin holds at
-# every corner, and R_z puts the zero at zero_ratio/gm5 of the typical
-# corner.
-proc ::adasize::sizing::candidate {spec typical cc tail_units slew_units pair_l load_l load_w mirror_l mirror_w} {
+# ----------------------------------------------------------------------------
+# Failures of a spec
+# ----------------------------------------------------------------------------
+
+# Checks in the order a candidate meets them, the first two on the device
+# tables and the rest on rows of the spec. An impossible spec is reported
+# by the candidate that got furthest.
+namespace eval ::adasize::sizing {
+    variable stages {width reach slew pm gain ugf vref area}
+}
+
+proc ::adasize::sizing::Failure {row reason} {
+    return [dict create row $row reason $reason]
+}
+
+proc ::adasize::sizing::Furthest {failures} {
+    variable stages
+    set furthest ""
+    set reached -1
+    foreach failure $failures {
+        set stage [lsearch -exact $stages [dict get $failure row]]
+        if {$stage > $reached} {
+            set furthest $failure
+            set reached $stage
+        }
+    }
+    if {$furthest eq ""} {
+        return [Failure width "no length set was tried"]
+    }
+    return $furthest
+}
+
+# ----------------------------------------------------------------------------
+# One candidate
+# ----------------------------------------------------------------------------
+
+# One set of lengths and one tail current. The pair sits at pair_gmid for
+# input headroom, the sink current grows from the slew need until the phase
+# margin holds at every corner, and R_z puts the zero at zero_ratio/gm5 of
+# the typical corner.
+proc ::adasize::sizing::candidate {spec typical cc cc_side tail_units pair_l load_l load_w mirror_l mirror_w} {
     variable rules
     dict with rules {}
-    set iref [dict get $spec iref]
+    set iref  [dict get $spec iref]
+    set cload [dict get $spec cload]
+    set slew  [dict get $spec slew]
+    set idd   [dict get $spec idd]
     set corners [dict get $spec corners]
     set where "L = $pair_l/$load_l/$mirror_l um"
 
     lassign [reach nfet_01v8 $corners $pair_l] top limit
     if {$pair_gmid > $top - $reach_margin} {
-        return [dict create reason "$where: the pair's gm/ID of $pair_gmid is past the reach of $limit"]
+        return [Failure reach "$where: the pair's gm/ID of $pair_gmid is past the reach of $limit"]
     }
     set i1 [expr {$tail_units * $iref}]
     set pair_current [expr {$i1 / 2.0 / $pair_units}]
     set pair_w [snap_up [expr {$pair_current / [::adasize::tables::lookup nfet_01v8 $typical $pair_l $pair_gmid id_w]}]]
     if {$pair_w < $minimum_width} {
-        return [dict create reason "$where: the pair unit would be [format %.3f $pair_w] um wide"]
+        return [Failure width "$where: the pair unit would be [format %.3f $pair_w] um wide"]
+    }
+
+    # The sink current is kept above the validity bound of the classic slew
+    # model, because below it M4 enters triode on the falling edge and node X
+    # must recover from near vdd, which shows as a dip after the edge.
+    set slew_units [expr {int(ceil($slew_margin * $slew * ($cload + $cc) / $iref - 1e-9))}]
+    set valid_units [expr {int(ceil($validity_margin * (1.0 + $cload / $cc) * $tail_units - 1e-9))}]
+    set slew_units [expr {max($slew_units, $valid_units)}]
+    set supply [expr {$iref * (1 + $tail_units + $slew_units)}]
+    if {$supply > $idd} {
+        return [Failure slew [format "%s: I_1 of %.3g uA and I_2 of %.3g uA draw %.3g uA with the bias, over the idd limit of %.3g uA" \
+            $where [expr {$i1 * 1e6}] [expr {$slew_units * $iref * 1e6}] [expr {$supply * 1e6}] [expr {$idd * 1e6}]]]
     }
 
     for {set sink_units $slew_units} {$sink_units <= $most_units} {incr sink_units} {
+        set supply [expr {$iref * (1 + $tail_units + $sink_units)}]
+        if {$supply > $idd} {
+            return [Failure pm [format "%s: the phase margin needs more than %.3g uA of supply current, the idd limit" \
+                $where [expr {$idd * 1e6}]]]
+        }
         set i2 [expr {$sink_units * $iref}]
         set load_density [expr {$iref / 2.0 / $load_w}]
         set gm5 [expr {[gmid_at pfet_01v8 $typical $load_l $load_density] * $i2}]
@@ -302,24 +359,84 @@ proc ::adasize::sizing::candidate {spec typical cc tail_units slew_units pair_l 
         }
     }
     if {$sink_units > $most_units} {
-        return [dict create reason "$where: the phase margin needs more than $most_units sink units"]
+        return [Failure pm "$where: the phase margin needs more than $most_units sink units"]
     }
 
     lassign [worst $figures gain_db] gain where_gain
     if {$gain < [dict get $spec gain] + $gain_margin} {
-        return [dict create reason "$where: gain [format %.1f $gain] dB at $where_gain"]
+        return [Failure gain "$where: gain [format %.1f $gain] dB at $where_gain"]
     }
     lassign [worst $figures ugf_hz] ugf where_ugf
     if {$ugf < [dict get $spec ugf]} {
-        return [dict create reason "$where: UGF [format %.3g $ugf] Hz at $where_ugf"]
+        return [Failure ugf "$where: UGF [format %.3g $ugf] Hz at $where_ugf"]
     }
     lassign [worst $figures headroom_v] headroom where_headroom
     if {$headroom < $headroom_margin} {
-        return [dict create reason "$where: input headroom [format %.3f $headroom] V at $where_headroom"]
+        return [Failure vref "$where: input headroom [format %.3f $headroom] V at $where_headroom"]
     }
 
+    # Gate area of every device and the drawn C_c, a lower bound on the block
     set area [expr {2 * $pair_units * $pair_w * $pair_l
                     + (2 * $tail_units + 2 * $sink_units) * $load_w * $load_l
                     + (1 + $tail_units + $sink_units) * $mirror_w * $mirror_l}]
+    set least [expr {$area + $cc_side * $cc_side}]
+    if {$least > [dict get $spec area]} {
+        return [Failure area [format "%s: gates and C_c alone take %.0f um2, over the area budget of %.0f um2" \
+            $where $least [dict get $spec area]]]
+    }
     return [dict create design $design figures $figures area $area reach [list $top $limit]]
+}
+
+# ----------------------------------------------------------------------------
+# Predictions
+# ----------------------------------------------------------------------------
+
+# Each figure that the benches measure, at every corner, from the sizes and
+# the tables. The step bench is inverting unity gain with equal resistors,
+# so its feedback factor is 1/2, and its output step is 1 V.
+namespace eval ::adasize::sizing {
+    variable step_size 1.0
+    variable step_beta 0.5
+}
+
+proc ::adasize::sizing::predict {spec sizes} {
+    variable step_size
+    variable step_beta
+    if {![dict exists $sizes design inputs]} {
+        return -code error "adasize: the sizes of [dict get $sizes cell] hold no design inputs to predict from"
+    }
+    set design [dict get $sizes design inputs]
+    set figures [evaluate $spec $design]
+    set cload [dict get $spec cload]
+    set iref  [dict get $spec iref]
+    dict with design {}
+
+    set result {}
+    foreach corner [dict get $spec corners] {
+        set figure [dict get $figures $corner]
+        set rise [::adasize::equations::slew_first $i1 $cc]
+        set inputs [dict create i1 $i1 i2 $i2 cl $cload cc $cc]
+        if {![::adasize::equations::classic_valid $i1 $i2 $cload $cc]} {
+            # M4 carries the whole tail current on the falling edge. Its
+            # threshold is V_SG less the square-law overdrive 2/(gm/ID).
+            set density [expr {$i1 / ($tail_units * $load_w)}]
+            set gmid4 [gmid_at pfet_01v8 $corner $load_l $density]
+            set vsg4 [::adasize::tables::lookup pfet_01v8 $corner $load_l $gmid4 vgs]
+            dict set inputs rc $rz
+            dict set inputs gm4 [expr {$gmid4 * $i1}]
+            dict set inputs vth [expr {-($vsg4 - 2.0 / $gmid4)}]
+            dict set inputs swing [::adasize::equations::slewing_swing $step_size $i1 [dict get $figure gm1] $step_beta]
+        }
+        set fall [::adasize::equations::slew_fall $inputs]
+        dict set result $corner [dict create \
+            dc_gain_db         [dict get $figure gain_db] \
+            ugf_hz             [dict get $figure ugf_hz] \
+            phase_margin_deg   [dict get $figure pm_deg] \
+            slew_rise_v_per_us [expr {$rise * 1e-6}] \
+            slew_fall_v_per_us [expr {[dict get $fall sr] * 1e-6}] \
+            slew_fall_model    [dict get $fall model] \
+            idd_ua             [expr {($iref + $i1 + $i2) * 1e6}] \
+            cc_pf              [expr {$cc * 1e12}]]
+    }
+    return $result
 }

@@ -22,6 +22,7 @@ namespace eval ::adasize::spec {
         pm      {unit deg  low 30     high 89                central 55}
         ugf     {unit Hz   low 1k     high 100meg            central 100k}
         slew    {unit V/s  low 1k     high 1g                central 0.5e6}
+        idd     {unit A    low 1u     high 1m                central 15u}
         area    {unit um2  low 100    high 1e6               central 10000}
         corners {unit list}
         vref    {unit V    low 0.3    high {supply minus 0.3} central 0.9}

@@ -2,24 +2,26 @@
 
 adasize is a Tcl sizing tool for small-area compensated amplifiers on SKY130. It reads a specification as a Tcl dict, sizes a block from gm/ID and intrinsic-gain tables that it builds from ngspice DC sweeps, and writes the sized SPICE subcircuit, the Magic Tcl that draws the block and the LEF that Magic writes. The benches are plain ngspice decks, and every binding figure is measured on the extracted layout at nine corners by `signoff`.
 
-The first block is the reference two-stage Miller OTA `miller_ota` (NMOS input pair, PMOS mirror, PMOS common-source output, C_c on cap_mim_m3_1 with a res_xhigh_po nulling resistor). The central block, the OTA compensated by a cascoded Gm-based capacitance multiplier, and the ramp integrator of a 10-bit single-slope ADC follow. What is not built yet stands in `signoff/pending`.
+The first block is the reference two-stage Miller OTA `miller_ota` (NMOS input pair, PMOS mirror, PMOS common-source output, C_c on cap_mim_m3_1 with a res_xhigh_po nulling resistor). Its datasheet, `doc/miller_ota_datasheet.rst`, compares every predicted figure with ngspice on the schematic at nine corners and gives the worst case after extraction. The central block, the OTA compensated by a cascoded Gm-based capacitance multiplier, and the ramp integrator of a 10-bit single-slope ADC follow. What is not built yet, and every prediction that misses its measurement by more than 25 %, stands in `signoff/pending`.
 
 ## 1. Set-up
 
 Two commands:
 
 ```
-make          # size, netlist and layout of the default spec (specs/miller_ota.tcl), committed views updated
-make test     # unit tests, rebuild of every netlist and layout from source, signoff run on each configuration
+make          # size, benches, layout and datasheet of the default spec (specs/miller_ota.tcl), committed views updated
+make test     # unit tests, rebuild of every netlist and layout from source, signoff run and datasheet check of each configuration
 ```
 
-`make SPEC=specs/NAME.tcl` runs the flow on another spec. `make tables` rebuilds the device tables in `tests/cases/gmid/` (18 ngspice sweeps).
+`make SPEC=specs/NAME.tcl` runs the flow on another spec. `make tables` rebuilds the device tables in `tests/cases/gmid/` (18 ngspice sweeps). The datasheet reads the sign-off report, so `make` runs `signoff run` on the installed views before it writes the datasheet.
+
+A spec is a Tcl dict with the keys `supply`, `cload`, `iref`, `gain`, `pm`, `ugf`, `slew`, `idd` (the supply-current limit), `area`, `corners` and `vref`. A spec that no sizing can meet stops `adasize size` with an error that names the row that cannot be met, and nothing is written.
 
 ## 2. Tools
 
 | Tool | Use |
 |---|---|
-| tclsh 8.6, tcltest | the tool and its unit tests |
+| tclsh 8.6, tcltest, tcllib | the tool and its unit tests (tcllib's json reads the sign-off report) |
 | ngspice 45 | device tables and benches |
 | Magic 8.3 | layout, GDS and LEF |
 | netgen, KLayout | LVS and DRC, run by signoff |
@@ -37,12 +39,16 @@ Each step writes only its own folder. Generated files are committed beside their
 | Device tables | `adasize tables` | kit models | `tests/cases/gmid/DEVICE_CORNER.tsv` |
 | Sizing | `adasize size SPEC -out build` | spec, tables, `blocks/BLOCK.spice` | `build/size/BLOCK.dict`, `build/netlists/BLOCK.spice` |
 | Layout | `adasize layout SPEC -out build` | sizes, `layout/lib/*.tcl` | `build/layout/BLOCK.tcl`, `build/gds/BLOCK.gds`, `build/lef/BLOCK.lef` |
-| Views | `make install` | `build/` | `netlists/`, `layout/`, `lef/` |
-| Sign-off | `signoff run signoff/BLOCK.toml` | views, `benches/*.sp` | `build/signoff/BLOCK/` |
+| Benches | `adasize benches SPEC -out build` | spec, `lib/adasize/benches/*.sp` | `build/benches/BLOCK/*.sp` |
+| Views | `make install` | `build/` | `netlists/`, `benches/`, `layout/`, `lef/` |
+| Sign-off | `signoff run signoff/BLOCK.toml` | views, `benches/BLOCK/*.sp` | `build/signoff/BLOCK/` |
+| Datasheet | `adasize datasheet SPEC -out build -doc doc` | sizes, `build/benches/`, `build/signoff/BLOCK/report.json` | `doc/BLOCK_datasheet.rst`, run folders in `build/datasheet/BLOCK/` |
+
+The predictions come from the gm/ID tables and the equations of `lib/adasize/equations.tcl`, each cited there by document title and equation. The datasheet step runs the loop, step and supply benches and a C_c run on the schematic at every corner of the spec, one ngspice run for each bench and corner, as many at once as there are cores. A prediction more than 25 % from its measurement at any corner is a miss. The step writes the datasheet and then fails if a miss is not listed as `adasize:prediction:BLOCK:ROW` in `signoff/pending`, or if a listed miss is now met.
 
 ## 4. Tests
 
-`make test` runs the tcltest suites in `tests/` (`tclsh tests/all.tcl`), rebuilds every netlist, bench and layout into `build/`, and runs `signoff run` whole on each signed-off configuration. `.ci/run` installs what is missing, calls `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`.
+`make test` runs the tcltest suites in `tests/` (`tclsh tests/all.tcl`), rebuilds every netlist, bench and layout into `build/`, runs `signoff run` whole on each signed-off configuration, and rebuilds each datasheet into `build/doc/`. The datasheet check fails on an unlisted or a met miss, and when the rebuilt datasheet differs from the committed one. `.ci/run` installs what is missing, calls `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`.
 
 The run times below were taken on 2026-12-25 on a clean clone, with an empty HOME, each command held to two cores of an 8-core machine by `taskset -c 0,1`.
 
