@@ -150,6 +150,10 @@ test datasheet-3.3 {a prediction row naming no figure fails} -body {
     ::adasize::datasheet::listed [write_case garbled.txt "adasize:prediction:miller_ota:ugf  typo\n"] miller_ota
 } -returnCodes error -match glob -result {adasize: * lists adasize:prediction:miller_ota:ugf, which names no predicted figure*}
 
+test datasheet-3.7 {a prediction row listed twice fails} -body {
+    ::adasize::datasheet::listed [write_case twice.txt "adasize:prediction:miller_ota:cc  one\nadasize:prediction:miller_ota:cc  two\n"] miller_ota
+} -returnCodes error -match glob -result {adasize: * lists adasize:prediction:miller_ota:cc twice}
+
 proc summary_with {args} {
     set predicted [dict create tt_27 [figures_at 1.0]]
     set measured [dict create tt_27 [figures_at 1.0 {*}$args]]
@@ -292,7 +296,8 @@ test datasheet-7.1 {a miss is marked and carries its pending reason} -body {
     set text [::adasize::datasheet::render sizes $sizes predictions $predicted \
         comparison $comparison summary [::adasize::datasheet::summary $comparison] \
         report $report listed {unity_gain_freq {UGF predicted high}} \
-        spec_source specs/miller_ota.tcl run_folder build/datasheet/miller_ota \
+        spec_source specs/miller_ota.tcl sizes_path build/size/miller_ota.dict \
+        run_folder build/datasheet/miller_ota \
         report_path build/signoff/miller_ota/report.json]
     list [regexp {\+50\.0\s+- miss} $text] \
          [regexp {adasize:prediction:miller_ota:unity_gain_freq\s+- tt_27\s+- UGF predicted high} $text] \

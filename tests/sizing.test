@@ -185,6 +185,17 @@ test sizing-4.6 {a UGF that needs more than the supply current stops naming the 
     ::adasize::sizing::miller_ota $hard
 } -returnCodes error -match glob -result {adasize: miller_ota cannot meet spec row ugf: the UGF needs more tail current, and at * over the idd limit of 15 uA}
 
+# Three tail units give 1.04 MHz at ss_125, so 1.2 MHz takes a fourth,
+# and the validity bound then asks for 20 sink units
+test sizing-4.12 {a UGF over the slew's tail current raises I_1} -body {
+    set faster $spec
+    dict set faster ugf 1.2e6
+    set sizes [::adasize::sizing::miller_ota $faster]
+    lassign [::adasize::sizing::worst [dict get $sizes design corners] ugf_hz] ugf
+    list [dict get $sizes design i1] [dict get $sizes devices M7 units] \
+         [dict get $sizes devices M6 units] [expr {$ugf >= 1.2e6}]
+} -result {2e-6 4 20 1}
+
 # The reference draws 0.5 + 1.5 + 7.5 = 9.5 uA
 test sizing-4.7 {an idd limit at the design's own current is met} -body {
     set tight $spec

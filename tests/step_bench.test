@@ -299,4 +299,18 @@ test step-3.4 {falling edge is the slower one} -body {
     expr {$fall < 0.75 * $rise}
 } -result 1
 
+# The sizing's prediction of the same copy: 8 of the 15 sink units, so
+# I_2 = 4 uA against the bound of 6.5 uA, and equation (24) of the slewing
+# model applies. The datasheet's 25 % rule holds it to the measured edge.
+test step-3.6 {falling slew within 25 % of the triode-limited prediction} -body {
+    set spec [::adasize::spec::read [file join $root specs miller_ota.tcl]]
+    set sizes [::adasize::sizing::miller_ota $spec]
+    dict set sizes design inputs i2 [expr {8 * [dict get $spec iref]}]
+    dict set sizes design inputs sink_units 8
+    set predicted [dict get [::adasize::sizing::predict $spec $sizes] tt_27]
+    list [dict get $predicted slew_fall_model] \
+         [::adasize::datasheet::is_miss [::adasize::datasheet::gap \
+             [dict get $predicted slew_fall_v_per_us] $fall linear]]
+} -result {triode 0}
+
 cleanupTests

@@ -6,7 +6,8 @@ namespace eval ::adasize::datasheet {
     # A gap over this fraction of the measured value is a miss
     variable limit 0.25
 
-    # figure             row             bench   shown  scale  format  sense
+    # Each bench figure with its row name in signoff/pending, the unit and
+    # scale it is shown in, and the sense in which it is worst
     variable figures {
         dc_gain_db         {row dc_gain         bench loop   unit dB   scale 1    format %.1f sense min kind db     label {DC gain}}
         ugf_hz             {row unity_gain_freq bench loop   unit kHz  scale 1e-3 format %.0f sense min kind linear label {Unity-gain frequency}}
@@ -132,6 +133,9 @@ proc ::adasize::datasheet::listed {pending block} {
         set name [string range $key [string length "adasize:prediction:$block:"] end]
         if {$name ni $rows} {
             return -code error "adasize: $pending lists $key, which names no predicted figure (known: [join $rows {, }])"
+        }
+        if {[dict exists $result $name]} {
+            return -code error "adasize: $pending lists $key twice"
         }
         dict set result $name [string trim [string range $line [string length $key] end]]
     }
@@ -404,7 +408,8 @@ proc ::adasize::datasheet::render {args} {
     lappend rows [list "C_c, area" [format %.1f [expr {[dict get $cc w] * [dict get $cc l]}]] um2]
     lappend rows [list "R_z, nominal" [format %.1f [expr {[dict get $design rz] * 1e-3}]] kOhm]
     lappend rows [list "R_z, drawn" "[dict get $rz w] x [dict get $rz l]" um]
-    lappend lines {*}[Table "The operating currents and the compensation network are listed below." \
+    lappend lines {*}[Table "The operating currents and the compensation network, from \`\`$sizes_path\`\` of\
+        \`\`adasize size $spec_source\`\`, are listed below." \
         "40 30 30" {Quantity Value Unit} $rows]
 
     set rows {}
@@ -415,7 +420,7 @@ proc ::adasize::datasheet::render {args} {
         lappend rows [list $name [dict get $size model] [dict get $size w] [dict get $size l] \
             [dict get $size nf] [dict get $size units]]
     }
-    lappend lines {*}[Table "The transistors are sized as follows (W and L in um, per unit)." \
+    lappend lines {*}[Table "The transistors of the same sizes are listed below, with W and L in um for each unit." \
         "10 40 12 12 12 14" {Device Model W L nf Units} $rows]
 
     # predicted against measured
@@ -524,6 +529,7 @@ proc ::adasize::datasheet::write {spec_path out doc {pending ""}} {
     set text [render sizes $sizes predictions $predictions comparison $comparison \
         summary $summary report $report listed $listed \
         spec_source [::adasize::flow::relative $spec_path] \
+        sizes_path [::adasize::flow::relative [file join $out size $block.dict]] \
         run_folder [::adasize::flow::relative [file join $out datasheet $block]] \
         report_path [::adasize::flow::relative $report_path]]
     set path [file join $doc ${block}_datasheet.rst]

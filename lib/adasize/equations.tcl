@@ -1,12 +1,11 @@
 # ============================================================================
 # equations.tcl        source equations of the sized blocks
 # ============================================================================
-# Cited documents:
-#   [SRE]  A Slew Rate Enhancement Technique for Operational Amplifiers based
-#          on a Tunable Active Gm-based Capacitance Multiplication Circuit
-#   [SLEW] An Analytical Model for the Slewing Behavior of CMOS Two-Stage
-#          Operational Transconductance Amplifiers
-# SI units throughout: A, F, S, Ohm, V, s. Slew rates are in V/s.
+# Short titles cite "A Slew Rate Enhancement Technique for Operational
+# Amplifiers based on a Tunable Active Gm-based Capacitance Multiplication
+# Circuit" and "An Analytical Model for the Slewing Behavior of CMOS
+# Two-Stage Operational Transconductance Amplifiers". SI units throughout,
+# slew rates in V/s.
 
 namespace eval ::adasize::equations {
     variable pi [expr {acos(-1)}]
@@ -64,18 +63,19 @@ proc ::adasize::equations::Inputs {given rules} {
 # Capacitance multiplier
 # ============================================================================
 
-# [SRE] section 2: K = g_m1 r_o7, with the paper's M1 and M7
+# K = g_m1 r_o7 with the paper's M1 and M7 (Slew Rate Enhancement
+# Technique, section 2)
 proc ::adasize::equations::k_factor {gm1 ro7} {
     return [expr {[Positive gm1 $gm1] * [Positive ro7 $ro7]}]
 }
 
-# [SRE] section 2: C_eq = C_p (1 + K)
+# C_eq = C_p (1 + K) (Slew Rate Enhancement Technique, section 2)
 proc ::adasize::equations::c_eq {cp k} {
     return [expr {[Positive cp $cp] * (1.0 + [NonNegative k $k])}]
 }
 
-# [SRE] section 3: the slew is enhanced while the tuning current stays
-# below (1 + K) I_ss
+# The slew is enhanced while the tuning current stays below (1 + K) I_ss
+# (Slew Rate Enhancement Technique, section 3)
 proc ::adasize::equations::slew_enhanced {itune k iss} {
     set itune [Positive itune $itune]
     set k [NonNegative k $k]
@@ -87,18 +87,20 @@ proc ::adasize::equations::slew_enhanced {itune k iss} {
 # Two-stage slewing
 # ============================================================================
 
-# [SLEW] section 1: first-stage limit I_1/C_c
+# First-stage limit I_1/C_c (Analytical Model for the Slewing Behavior,
+# section 1)
 proc ::adasize::equations::slew_first {i1 cc} {
     return [expr {[Positive i1 $i1] / [Positive cc $cc]}]
 }
 
-# [SLEW] section 1 and equation (14): second-stage limit I_2/(C_L + C_c)
+# Second-stage limit I_2/(C_L + C_c) (Analytical Model for the Slewing
+# Behavior, section 1 and equation (14))
 proc ::adasize::equations::slew_second {i2 cl cc} {
     return [expr {[Positive i2 $i2] / ([Positive cl $cl] + [Positive cc $cc])}]
 }
 
-# [SLEW] equation (7): the classic model holds only if
-# I_2 > (1 + C_L/C_c) I_1
+# The classic model holds only if I_2 > (1 + C_L/C_c) I_1 (Analytical
+# Model for the Slewing Behavior, equation (7))
 proc ::adasize::equations::classic_valid {i1 i2 cl cc} {
     set i1 [Positive i1 $i1]
     set i2 [Positive i2 $i2]
@@ -120,7 +122,7 @@ proc ::adasize::equations::slewing_swing {step i1 gm1 beta} {
 }
 
 # ----------------------------------------------------------------------------
-# Triode-limited slew, [SLEW] section 2
+# Triode-limited slew, Analytical Model for the Slewing Behavior, section 2
 # ----------------------------------------------------------------------------
 # Inputs, with M4 the mirror output device of the first stage:
 #   i1 i2 cl cc   tail and sink currents, load and Miller capacitors
@@ -139,7 +141,9 @@ proc ::adasize::equations::triode_terms {inputs} {
     # (15) and (21)
     set h [expr {$gm4 * $sum}]
 
-    # (16) and (22), as printed. The absolute value vanishes at R_c k_4 V_eff4 = 1.
+    # (16) and (22) as printed, which vanish at R_c k_4 V_eff4 = 1. Solving
+    # (8) to (11) gives C_L C_c (1 + R_c k_4 V_eff4) instead, three times the
+    # printed p at R_c k_4 V_eff4 = 0.5. The printed form is kept.
     set p [expr {abs($cl * $cc * ($rc * $gm4 - 1.0))}]
     if {$p == 0.0} {
         return -code error "adasize: p of equation (16) is zero (R_c k_4 V_eff4 = 1), so the triode slew model is singular"
@@ -241,9 +245,9 @@ proc ::adasize::equations::Crossing {trajectory target guess} {
 # Negative slew of the NMOS-input OTA
 # ----------------------------------------------------------------------------
 
-# The classic model of [SLEW] section 1 where equation (7) holds, and the
-# triode-limited SR_N^- of equation (24) where it does not. Returns the
-# magnitude and the model used.
+# The classic model where equation (7) holds, and the triode-limited SR_N^-
+# of equation (24) where it does not (Analytical Model for the Slewing
+# Behavior, sections 1 and 2). Returns the magnitude and the model used.
 proc ::adasize::equations::slew_fall {given} {
     foreach name {i1 i2 cl cc} {
         if {![dict exists $given $name]} {
