@@ -338,8 +338,9 @@ proc ::adasize::datasheet::measure {spec sizes out} {
 
     set result {}
     foreach job $jobs {
-        set name [lindex $job 0]
+        lassign $job name deck rundir
         lassign [split $name /] corner bench
+        ::adasize::util::write_atomic [file join $rundir output.txt] [dict get $outputs $name]
         set values [bench_figures $bench [dict get $outputs $name]]
         dict for {figure value} $values {
             dict set result $corner $figure $value
@@ -429,7 +430,8 @@ proc ::adasize::datasheet::render {args} {
         "(W = 10 um, V_DS = 0.9 V, V_SB = 0) and the equations of \`\`lib/adasize/equations.tcl\`\`," \
         "and measured by the project's loop, step and supply benches and a 1 kHz AC run of C_c" \
         "on the sized schematic. The runs were made by \`\`adasize datasheet $spec_source\`\`," \
-        "one ngspice run for each bench and corner in \`\`$run_folder/CORNER/BENCH\`\`." \
+        "one ngspice run for each bench and corner, whose deck and output are kept in" \
+        "\`\`$run_folder/CORNER/BENCH\`\`." \
         "A gap is the prediction less the measurement, over the measurement, and the DC" \
         "gain is compared as a linear gain. A gap over [expr {round($limit * 100)}] % is a miss." ""
 

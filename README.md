@@ -55,6 +55,6 @@ The run times below were taken on 2026-12-25 on a clean clone, with an empty HOM
 | Command | Time |
 |---|---|
 | `signoff run signoff/miller_ota.toml` | 3 min 20 s |
-| `.ci/run` | 9 min 16 s |
+| `.ci/run` | 9 min 42 s |
 
 A test case that fails for a known reason carries the tcltest constraint `knownBug`, is counted as skipped, and stands as an `adasize:miss:` row in `signoff/pending`.
