@@ -76,6 +76,10 @@ test equations-2.3 {validity just under the bound} -body {
     ::adasize::equations::classic_valid 1.5e-6 [expr {6.5e-6 * (1 - 1e-6)}] 5e-12 1.5e-12
 } -result 0
 
+test equations-2.3a {I_2 exactly at the bound is not valid, since (7) is strict} -body {
+    ::adasize::equations::classic_valid 1.5e-6 [expr {(1.0 + 5e-12 / 1.5e-12) * 1.5e-6}] 5e-12 1.5e-12
+} -result 0
+
 test equations-2.4 {the model changes exactly at the validity bound} -body {
     set models {}
     foreach factor {0.999999 1.000001} {
