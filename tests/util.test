@@ -216,5 +216,23 @@ test util-write-partial "a write cut short keeps the old file whole" -body {
         [glob -nocomplain -directory $scratch -types hidden *limited*]
 } -result [list 1 "old\n" {}]
 
+# ============================================================================
+# Reading
+# ============================================================================
+
+test util-read-back "a written file reads back as written" -body {
+    set path [file join $scratch readback.txt]
+    ::adasize::util::write_atomic $path "one\ntwo\n"
+    ::adasize::util::read_text $path
+} -result "one\ntwo\n"
+
+test util-read-missing "a missing file fails and is named" -body {
+    ::adasize::util::read_text [file join $scratch absent.txt]
+} -returnCodes error -match glob -result "adasize: cannot read */absent.txt: *"
+
+test util-read-folder "a folder fails" -body {
+    ::adasize::util::read_text $scratch
+} -returnCodes error -match glob -result "adasize: cannot read *"
+
 file delete -force -- $scratch
 cleanupTests

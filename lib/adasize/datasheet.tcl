@@ -116,9 +116,7 @@ proc ::adasize::datasheet::listed {pending block} {
     if {![file readable $pending]} {
         return -code error "adasize: the pending list $pending is missing"
     }
-    set channel [open $pending r]
-    set text [read $channel]
-    close $channel
+    set text [::adasize::util::read_text $pending]
 
     set rows {}
     dict for {figure row} $figures {
@@ -179,9 +177,7 @@ proc ::adasize::datasheet::read_report {path} {
     if {![file readable $path]} {
         return -code error "adasize: sign-off report $path is missing: run signoff first"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::adasize::util::read_text $path]
     if {[catch {::json::json2dict $text} report]} {
         return -code error "adasize: sign-off report $path is not valid JSON: $report"
     }
@@ -318,7 +314,7 @@ proc ::adasize::datasheet::measure {spec sizes out} {
         if {![file readable $path]} {
             return -code error "adasize: bench deck $path is missing"
         }
-        dict set texts $bench [::adasize::layout::read_text $path]
+        dict set texts $bench [::adasize::util::read_text $path]
     }
     if {![dict exists $sizes devices CC]} {
         return -code error "adasize: $block has no C_c to measure"

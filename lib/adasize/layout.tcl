@@ -661,7 +661,7 @@ proc ::adasize::layout::build {block {outdir ""}} {
     }
     variable plans
     if {[dict exists $plans $block]} {
-        set lef [read_text [dict get $outputs lef]]
+        set lef [::adasize::util::read_text [dict get $outputs lef]]
         foreach port [dict get $plans $block ports] {
             set name [lindex $port 0]
             if {![regexp -line "^  PIN $name\$" $lef]} {
@@ -672,9 +672,3 @@ proc ::adasize::layout::build {block {outdir ""}} {
     return $outputs
 }
 
-proc ::adasize::layout::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}

@@ -3,7 +3,7 @@
 # ============================================================================
 
 namespace eval ::adasize::util {
-    namespace export number write_atomic root format_number
+    namespace export number write_atomic read_text root format_number
 
     variable repository [file dirname [file dirname [file dirname \
         [file normalize [info script]]]]]
@@ -81,6 +81,18 @@ proc ::adasize::util::format_number {value} {
 proc ::adasize::util::root {} {
     variable repository
     return $repository
+}
+
+proc ::adasize::util::read_text {path} {
+    if {[catch {open $path r} channel]} {
+        return -code error "adasize: cannot read $path: $channel"
+    }
+    set failed [catch {read $channel} text]
+    close $channel
+    if {$failed} {
+        return -code error "adasize: cannot read $path: $text"
+    }
+    return $text
 }
 
 # The temporary file sits in the target folder so that the final rename
