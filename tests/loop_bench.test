@@ -286,7 +286,7 @@ test loop-2.3 {phase margin of the two-pole loop within 1 degree} -body {
 
 test loop-2.4 {one crossing, and a note for the missing -180 degree point} -body {
     list [format %g [loopBench::figure two_pole unity_crossings]] [loopBench::remarks two_pole]
-} -result {1 {{note: no -180 degree crossing below 100 MHz, gain margin taken at 100 MHz}}}
+} -result {1 {{note: no -180 degree crossing below 100 MHz, the loss at 100 MHz is printed as a floor}}}
 
 # ----------------------------------------------------------------------------
 # Three unity crossings
@@ -421,12 +421,12 @@ loopBench::measure loop over_unity [loopBench::linearCell {
 
 test loop-5.1 {loop under 0 dB prints no UGF and no phase margin} -body {
     lsort [dict keys [loopBench::figures below_unity]]
-} -result {dc_gain_db gain_margin_db unity_crossings}
+} -result {dc_gain_db gain_margin_floor_db unity_crossings}
 
 test loop-5.2 {loop under 0 dB reports no crossing and an error line} -body {
     list [format %g [loopBench::figure below_unity unity_crossings]] \
         [loopBench::remarks below_unity]
-} -result {0 {{error: the loop gain has no unity crossing below 100 MHz} {note: no -180 degree crossing below 100 MHz, gain margin taken at 100 MHz}}}
+} -result {0 {{error: the loop gain has no unity crossing below 100 MHz} {note: no -180 degree crossing below 100 MHz, the loss at 100 MHz is printed as a floor}}}
 
 test loop-5.3 {loop under 0 dB reads its DC gain} -body {
     loopBench::within [loopBench::figure below_unity dc_gain_db] -0.175 0.05
@@ -441,7 +441,7 @@ test loop-5.4 {loop just over 0 dB crosses once} -body {
 test loop-5.5 {loop over 0 dB to the end of the sweep prints no UGF and no phase margin} -body {
     list [lsort [dict keys [loopBench::figures over_unity]]] \
         [lindex [loopBench::remarks over_unity] 0]
-} -result {{dc_gain_db gain_margin_db unity_crossings} {error: the loop gain has no unity crossing below 100 MHz}}
+} -result {{dc_gain_db gain_margin_floor_db unity_crossings} {error: the loop gain has no unity crossing below 100 MHz}}
 
 # ----------------------------------------------------------------------------
 # Supply bench
@@ -453,6 +453,30 @@ loopBench::measure supply supply [loopBench::supplyCell 600k]
 test loop-6.1 {idd is the load plus the reference current, as a positive figure} -body {
     loopBench::within [loopBench::figure supply idd_ua] 3.5 0.01
 } -result 1
+
+# ----------------------------------------------------------------------------
+# Gain margin floor
+# ----------------------------------------------------------------------------
+# Poles at 10 kHz and 1 MHz with A0 = 100 leave the phase at -179.42 degrees
+# at 100 MHz. The loss there is
+# 10 log10(1 + 10^8) + 10 log10(1 + 10^4) - 40 = 80.0004 dB.
+
+loopBench::measure loop short_of_180 [loopBench::linearCell {
+    {pole 100 10k}
+    {pole 1   1meg}
+}]
+
+test loop-7.1 {phase short of -180 degrees prints the floor and no gain margin} -body {
+    lsort [dict keys [loopBench::figures short_of_180]]
+} -result {dc_gain_db gain_margin_floor_db phase_margin_deg ugf_hz unity_crossings}
+
+test loop-7.2 {floor is the loss at 100 MHz within 0.001 dB} -body {
+    loopBench::within [loopBench::figure short_of_180 gain_margin_floor_db] 80.0004 0.001
+} -result 1
+
+test loop-7.3 {phase through -180 degrees prints the gain margin and no floor} -body {
+    lsort [dict keys [loopBench::figures three_pole]]
+} -result {dc_gain_db gain_margin_db phase_margin_deg ugf_hz unity_crossings}
 
 # ----------------------------------------------------------------------------
 # Cleanup

@@ -310,7 +310,8 @@ test measure-3.4 {settling waits for the falling edge to stay in the band} -body
 # ----------------------------------------------------------------------------
 # Ramps of 1 V/us on the rise and 0.5 V/us on the fall that stop at 81 % or
 # 79 % of the 1 V step. At 81 % both slews are the ramp rates. At 79 % the
-# edge never reaches its 80 % level. The fall of rise_79 goes on to 0.3 V,
+# edge never reaches its 80 % level, which leaves out its own slew and the
+# settling time and dip of the run. The fall of rise_79 goes on to 0.3 V,
 # so that its own 80 % level (0.39 V) is reached and only the rise is short.
 
 stepMeasure::measure step reach_81 [stepMeasure::waveCell {
@@ -343,13 +344,21 @@ test measure-4.1 {edges stopping at 81 % of the step give their slews} -body {
         [stepMeasure::remarks reach_81]
 } -result {1 1 {}}
 
-test measure-4.2 {rising edge stopping at 79 % prints no slew and no dip} -body {
+test measure-4.2 {rising edge stopping at 79 % prints no rising slew, settling or dip} -body {
     list [lsort [dict keys [stepMeasure::figures rise_79]]] [stepMeasure::remarks rise_79]
-} -result {settle_us {{error: an edge did not reach 80 % of its step}}}
+} -result {slew_fall_v_per_us {{error: the rising edge did not reach 80 % of its step}}}
 
-test measure-4.3 {falling edge stopping at 79 % prints no slew and no dip} -body {
+test measure-4.3 {falling edge stopping at 79 % prints no falling slew, settling or dip} -body {
     list [lsort [dict keys [stepMeasure::figures fall_79]]] [stepMeasure::remarks fall_79]
-} -result {settle_us {{error: an edge did not reach 80 % of its step}}}
+} -result {slew_rise_v_per_us {{error: the falling edge did not reach 80 % of its step}}}
+
+test measure-4.4 {falling edge beside a short rise keeps its 0.5 V/us slew} -body {
+    stepMeasure::near [stepMeasure::figure rise_79 slew_fall_v_per_us] 0.5 0.01
+} -result 1
+
+test measure-4.5 {rising edge beside a short fall keeps its 1 V/us slew} -body {
+    stepMeasure::near [stepMeasure::figure fall_79 slew_rise_v_per_us] 1.0 0.01
+} -result 1
 
 # ----------------------------------------------------------------------------
 # Cleanup

@@ -91,6 +91,9 @@ while k < npoints
 end
 
 * first -180 degree crossing
+* Without a crossing the loss at 100 MHz is only a lower bound on the gain
+* margin. It is printed under its own name, so a limit on gain_margin_db
+* finds no figure instead of passing on the bound.
 let gmargin = -gaindb[npoints-1]
 let found = 0
 let k = 1
@@ -119,10 +122,13 @@ else
   echo "error: the loop gain has no unity crossing below 100 MHz"
 end
 if found eq 0
-  echo "note: no -180 degree crossing below 100 MHz, gain margin taken at 100 MHz"
+  echo "note: no -180 degree crossing below 100 MHz, the loss at 100 MHz is printed as a floor"
+  let gain_margin_floor_db = gmargin
+  print gain_margin_floor_db
+else
+  let gain_margin_db = gmargin
+  print gain_margin_db
 end
-let gain_margin_db = gmargin
-print gain_margin_db
 .endc
 
 .end

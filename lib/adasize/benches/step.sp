@@ -71,7 +71,9 @@ let k80rise = npoints - vecmax(rising*(vout ge v80rise)*(npoints - index))
 let k20fall = npoints - vecmax(falling*(vout le v20fall)*(npoints - index))
 let k50fall = npoints - vecmax(falling*(vout le v50fall)*(npoints - index))
 let k80fall = npoints - vecmax(falling*(vout le v80fall)*(npoints - index))
-let reached = (k80rise lt npoints) and (k80fall lt npoints)
+let reached_rise = k80rise lt npoints
+let reached_fall = k80fall lt npoints
+let reached = reached_rise and reached_fall
 
 * settling to 1 mV
 let settle1 = 0
@@ -131,24 +133,34 @@ let dip_mv = 1e3*dip1
 if dip2 gt dip1
   let dip_mv = 1e3*dip2
 end
-if reached
+if reached_rise
   let k = k20rise
   let t20rise = time[k-1] + (v20rise - vout[k-1])*(time[k] - time[k-1])/(vout[k] - vout[k-1])
   let k = k80rise
   let t80rise = time[k-1] + (v80rise - vout[k-1])*(time[k] - time[k-1])/(vout[k] - vout[k-1])
+  let slew_rise_v_per_us = 1e-6*(v80rise - v20rise)/(t80rise - t20rise)
+  print slew_rise_v_per_us
+else
+  echo "error: the rising edge did not reach 80 % of its step"
+end
+if reached_fall
   let k = k20fall
   let t20fall = time[k-1] + (v20fall - vout[k-1])*(time[k] - time[k-1])/(vout[k] - vout[k-1])
   let k = k80fall
   let t80fall = time[k-1] + (v80fall - vout[k-1])*(time[k] - time[k-1])/(vout[k] - vout[k-1])
-  let slew_rise_v_per_us = 1e-6*(v80rise - v20rise)/(t80rise - t20rise)
   let slew_fall_v_per_us = 1e-6*(v20fall - v80fall)/(t80fall - t20fall)
-  print slew_rise_v_per_us
   print slew_fall_v_per_us
-  print dip_mv
 else
-  echo "error: an edge did not reach 80 % of its step"
+  echo "error: the falling edge did not reach 80 % of its step"
 end
-print settle_us
+
+* An edge that stalls short of 80 % settles quickly onto the wrong level.
+* Settling and dip are printed only when both edges got there, so a limit
+* on either finds no figure instead of passing.
+if reached
+  print dip_mv
+  print settle_us
+end
 .endc
 
 .end
