@@ -5,7 +5,9 @@
 SPEC    ?= specs/miller_ota.tcl
 BLOCK   := $(basename $(notdir $(SPEC)))
 ADASIZE := tclsh bin/adasize
-SIGNED  := miller_ota
+SIGNED  := miller_ota cmult_ota
+LAID    := miller_ota
+SHEETS  := miller_ota
 BUILD   := build
 
 .PHONY: all tables size layout benches install datasheet build unit signoff datasheets test clean
@@ -26,30 +28,36 @@ benches:
 	$(ADASIZE) benches $(SPEC) -out $(BUILD)
 
 layout: size
-	$(ADASIZE) layout $(SPEC) -out $(BUILD)
+	if echo " $(LAID) " | grep -q " $(BLOCK) "; then $(ADASIZE) layout $(SPEC) -out $(BUILD); fi
 
+# The sizing writes the netlist of every cell of the block (cmult_ota also
+# writes cap_multiplier), and each of them is installed.
 install: size benches layout
 	mkdir -p benches/$(BLOCK)
-	cp $(BUILD)/netlists/$(BLOCK).spice netlists/$(BLOCK).spice
+	cp $(BUILD)/netlists/*.spice netlists/
 	cp $(BUILD)/benches/$(BLOCK)/*.sp benches/$(BLOCK)/
-	cp $(BUILD)/layout/$(BLOCK).tcl layout/$(BLOCK).tcl
-	cp $(BUILD)/lef/$(BLOCK).lef lef/$(BLOCK).lef
+	if echo " $(LAID) " | grep -q " $(BLOCK) "; then \
+	    cp $(BUILD)/layout/$(BLOCK).tcl layout/$(BLOCK).tcl && \
+	    cp $(BUILD)/lef/$(BLOCK).lef lef/$(BLOCK).lef; \
+	fi
 
 # The datasheet reads the worst case after extraction from the sign-off
 # report, so the block is signed off on the installed views first.
 datasheet: install
 	signoff run signoff/$(BLOCK).toml
-	$(ADASIZE) datasheet $(SPEC) -out $(BUILD) -doc doc
+	if echo " $(SHEETS) " | grep -q " $(BLOCK) "; then $(ADASIZE) datasheet $(SPEC) -out $(BUILD) -doc doc; fi
 
 # ----------------------------------------------------------------------------
 # Tests: rebuild from source into build/ only, then sign off
 # ----------------------------------------------------------------------------
 
 build:
-	for spec in $(foreach block,$(SIGNED),specs/$(block).tcl); do \
-	    $(ADASIZE) size $$spec -out $(BUILD) && \
-	    $(ADASIZE) benches $$spec -out $(BUILD) && \
-	    $(ADASIZE) layout $$spec -out $(BUILD) || exit 1; \
+	for block in $(SIGNED); do \
+	    $(ADASIZE) size specs/$$block.tcl -out $(BUILD) && \
+	    $(ADASIZE) benches specs/$$block.tcl -out $(BUILD) || exit 1; \
+	done
+	for block in $(LAID); do \
+	    $(ADASIZE) layout specs/$$block.tcl -out $(BUILD) || exit 1; \
 	done
 
 unit:
@@ -63,7 +71,7 @@ signoff:
 # Each datasheet is rebuilt into build/doc, its misses checked against
 # signoff/pending, and compared with the committed one.
 datasheets:
-	for block in $(SIGNED); do \
+	for block in $(SHEETS); do \
 	    if $(ADASIZE) datasheet specs/$$block.tcl -out $(BUILD) -doc $(BUILD)/doc && \
 	       diff -u doc/$${block}_datasheet.rst $(BUILD)/doc/$${block}_datasheet.rst; then \
 	        echo "datasheet $$block: PASS"; \

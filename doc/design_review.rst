@@ -42,10 +42,10 @@ The findings of the plan review are listed in the table below.
        margin and the crossing count.
      - The loop bench (``phase_margin_deg`` is the least margin over
        all crossings, ``unity_crossings``), run by ``signoff run
-       signoff/miller_ota.toml`` at nine corners, and
-       ``tests/loop_bench.test`` on stand-ins with three unity crossings. The central block and the
-       planted case without C_m are not built yet
-       (``adasize:cmult_ota``, ``adasize:case:r1_no_cm``).
+       signoff/miller_ota.toml`` and ``signoff/cmult_ota.toml`` at nine
+       corners, the planted case of ``tests/cmult_bench.test`` (the
+       central block without C_m fails the loop bench), and
+       ``tests/loop_bench.test`` on stand-ins with three unity crossings.
    * - R2
      - A branch-current error dI at node G moves G by dI K/g_mK and puts
        K dI into node X. A 1 % error gives 14 to 18 mV of input offset and
@@ -94,8 +94,11 @@ The findings of the plan review are listed in the table below.
      - The kfactor bench terminates ``out`` in the node-X impedance of the
        sized OTA, so K under load falls to about two thirds of its value
        without the cascode. The project row ``k_loaded`` catches it.
-     - Not built yet: ``adasize:bench:kfactor``,
-       ``adasize:fault:cascode_removed``.
+     - The kfactor bench of ``signoff/cmult_ota.toml`` (``out`` in R_X
+       and C_X of the sized OTA, ``rout_mohm``), the row ``k_loaded`` and
+       the fault entry ``cascode_removed_k``, caught on the schematic. The
+       entry ``cascode_removed_pm`` is a listed miss: without the cascode
+       the schematic phase margin stays at 102 to 109 degrees.
    * - R7
      - Magic extracts the substrate as one net, so deleting one p+ ring
        leaves its devices tied to ``vss`` through the other rings and LVS
@@ -202,7 +205,9 @@ of the second review are listed below.
        inversion, K = g_mK/g_m7 is close to I_tune/(2 I_S) and follows
        I_tune. The kfactor bench prints ``k_tune_ratio`` at twice the
        tuning current.
-     - Not built yet: ``adasize:case:c4_tuning``,
+     - The kfactor bench's ``k_tune_ratio`` and the row ``k_tuning`` at
+       nine corners, and ``tests/cmult_bench.test``, which compares the
+       ratio with g_mK at the two tuning currents.
        ``adasize:bench:kfactor``. To be held by the project row
        ``k_tuning`` (at least 1.5).
    * - C5
@@ -287,9 +292,11 @@ yet. The findings of this review are listed below.
        f_K from an ngspice AC run of the multiplier at every corner. C_p is
        kept well above C_G, because the threshold mismatch at G reaches the
        input multiplied by g_mK/g_m1 >= 3 C_G/C_p.
-     - Not built yet: ``adasize:cap_multiplier``,
-       ``adasize:bench:kfactor``, ``adasize:bench:offset``. To be held by
-       the project rows ``k_loaded`` and ``multiplier_offset`` (stretch).
+     - The sizing of ``cmult_ota`` runs the multiplier's AC at every corner
+       and grows the sense units until K under load reaches 115
+       (``tests/multiplier.test``), and the row ``k_loaded``. Not built
+       yet: ``adasize:bench:offset``, for the stretch row
+       ``multiplier_offset``.
    * - T2
      - With an NMOS MK7, G sits at 0.39 to 0.59 V over five corners, so the
        source node of an NMOS pair sits at -24 to +29 mV and MK8 cannot
@@ -298,9 +305,11 @@ yet. The findings of this review are listed below.
      - MK7 and the pair are of opposite types. The operating-point check of
        S2 must cover every tail, MK8 included, at every corner and at twice
        I_tune.
-     - Not built yet: ``adasize:cap_multiplier``, ``adasize:cmult_ota``.
-       To be held by the project rows ``k_loaded`` and ``k_tuning``, which
-       fail if MK8 cannot carry I_tune or twice I_tune.
+     - MK7 is a PMOS diode and the pair is NMOS. The sizing solves the
+       operating point at every corner, at the nominal and twice the
+       tuning current, and stops when the OTA's tail or MK8 leaves
+       saturation. It reports each least margin with its corner
+       (``tests/multiplier.test``). The rows ``k_loaded`` and ``k_tuning``.
    * - T3
      - On the rising edge ``vinn`` falls to 0.4 V and one input device
        carries the tail, which gave only 73 to 79 % of I_1 in the reference
@@ -313,8 +322,11 @@ yet. The findings of this review are listed below.
        point with ``vinp`` at 0.9 V and ``vinn`` at 0.4 V at every corner,
        and (I_1 on that edge - I_tune)/C_m must reach 0.6 V/us. The first
        cut moves to I_1 of 1.3 uA and I_tune of 0.45 uA.
-     - Not built yet: ``adasize:cmult_ota``, ``adasize:study:slew``. To be
-       held by the specification's slew rows on the central block.
+     - The sizing takes the tail current from that operating point, with
+       node X held at its level, and grows the tail until the starved slew
+       reaches 0.6 V/us at every corner. The slew rows of
+       ``signoff/cmult_ota.toml`` on the schematic and
+       ``tests/cmult_bench.test``. Not built yet: ``adasize:study:slew``.
    * - T4
      - A 1 V fall draws 24 nA out of S against 5 nA of sense current. S
        drops from 0.89 to 0.42 V, G collapses to 0.25 V, and the pair sinks
@@ -327,9 +339,12 @@ yet. The findings of this review are listed below.
      - A catch device, off at the operating point and replicated on the
        reference side, feeds S from the supply once S has dropped 50 to
        100 mV. G then recovers at I_S/C_G, well under 1 us.
-     - Not built yet: ``adasize:cap_multiplier``, ``adasize:cmult_ota``,
-       ``adasize:bench:ramp``. To be held by the project row ``settling``
-       (both edges within 5 us at every corner).
+     - In the drawn multiplier MK7 is a PMOS diode, so S sits low and the
+       edge that cuts MK6 off is the rising one. The catch device MK11 runs
+       from S to MK6's gate node and sinks S once MK9 has pulled that node
+       down. The row ``settling`` is missed on the schematic
+       (``cmult_ota:spec:settling/schematic``). Not built yet:
+       ``adasize:bench:ramp``.
    * - T5
      - After auto-zero the sampled node moves with the ramp less the input,
        so for an input of 1.4 to 1.45 V it starts at -0.05 to -0.1 V. At

@@ -17,3 +17,4 @@ corners  {
     ff_m40 ff_27  ff_125
 }
 vref     0.9
+itune    0.5u

@@ -116,5 +116,33 @@ test write-14 {a failed render keeps the file already written} -body {
     expr {[file size $path] == $before}
 } -result 1
 
+# ----------------------------------------------------------------------------
+# Instances of the project's own cells
+# ----------------------------------------------------------------------------
+
+test cell-1 {an instance of an own cell is written unchanged} -body {
+    set path [file join $scratch outer.spice]
+    set handle [open $path w]
+    puts $handle ".subckt outer a b vdd vss\nXM1 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1\nXIN a b vdd vss inner\n.ends"
+    close $handle
+    set sizes [dict create cell outer devices [dict create M1 [::adasize::sizing::unit nfet 0.5 1 2]]]
+    set text [::adasize::netlist::render $path $sizes]
+    lsearch -all -inline -regexp [split $text \n] {^X}
+} -result {{XM1_1    a b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1} {XM1_2    a b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1} {XIN      a b vdd vss inner}}
+
+test cell-2 {a size given to an own cell's instance fails} -body {
+    set path [file join $scratch outer.spice]
+    set sizes [dict create cell outer devices [dict create \
+        M1 [::adasize::sizing::unit nfet 0.5 1 1] IN [::adasize::sizing::unit nfet 0.5 1 1]]]
+    ::adasize::netlist::render $path $sizes
+} -returnCodes error -result {adasize: IN is an instance of inner and takes no size}
+
+test cell-3 {the committed cmult_ota holds the multiplier as one instance} -body {
+    set topology [::adasize::netlist::topology [file join $root blocks cmult_ota.spice]]
+    list [dict get $topology devices MUL model] [dict get $topology devices MUL nets]
+} -result {cap_multiplier {vout x itune isense vdd vss}}
+
+
 file delete -force $scratch
+
 cleanupTests

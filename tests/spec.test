@@ -163,13 +163,54 @@ test spec-corner-subset "a subset keeps its order" -body {
 } -result {ff_125 ss_m40}
 
 # ============================================================================
+# Keys of one block
+# ============================================================================
+
+proc tuned_with {args} {
+    global base
+    ::adasize::spec::check [dict replace $base block cmult_ota itune 0.5u {*}$args]
+}
+
+test spec-itune-central "cmult_ota takes the tuning current" -body {
+    expr {[dict get [tuned_with] itune] == 0.5e-6}
+} -result 1
+
+test spec-itune-missing "cmult_ota without itune is refused" -body {
+    ::adasize::spec::check [dict replace $base block cmult_ota]
+} -returnCodes error -result {adasize: spec key itune is missing}
+
+test spec-itune-other-block "itune is unknown to miller_ota" -body {
+    ::adasize::spec::check [dict replace $base block miller_ota itune 0.5u]
+} -returnCodes error -result {adasize: unknown spec key itune}
+
+test spec-itune-low "itune at 10 nA is accepted" -body {
+    expr {[dict get [tuned_with itune 10n] itune] == 10e-9}
+} -result 1
+
+test spec-itune-below "itune just under 10 nA is refused" -body {
+    tuned_with itune 9.99n
+} -returnCodes error -match glob -result {adasize: spec key itune: 9.99n is below*}
+
+test spec-itune-above "itune just over 10 uA is refused" -body {
+    tuned_with itune 10.01u
+} -returnCodes error -match glob -result {adasize: spec key itune: 10.01u is above*}
+
+test spec-itune-garbled "a garbled itune names the key" -body {
+    tuned_with itune 0.5uu
+} -returnCodes error -match glob -result {adasize: spec key itune: cannot read*}
+
+# ============================================================================
 # Files
 # ============================================================================
 
 foreach block {miller_ota cmult_ota} {
     test spec-file-$block "specs/$block.tcl reads cleanly with central values" -body {
         set result [::adasize::spec::read [file join [::adasize::util::root] specs $block.tcl]]
-        list [dict get $result block] [expr {[dict remove $result block] eq $base}]
+        set central $base
+        if {$block eq "cmult_ota"} {
+            dict set central itune 5e-7
+        }
+        list [dict get $result block] [expr {[dict remove $result block] eq $central}]
     } -result [list $block 1]
 }
 

@@ -5,6 +5,7 @@
 namespace eval ::adasize::flow {
     variable sizers {
         miller_ota  ::adasize::sizing::miller_ota
+        cmult_ota   ::adasize::multiplier::cmult_ota
     }
 }
 
@@ -62,7 +63,23 @@ proc ::adasize::flow::sizes_text {sizes spec_path} {
         }
         lappend lines [format "    %-3s \{%s\}" $name [join $words { }]]
     }
-    lappend lines "\}" "design \{" [format_dict [dict get $sizes design] 4] "\}" ""
+    lappend lines "\}"
+    if {[dict exists $sizes subcells]} {
+        lappend lines "subcells \{"
+        dict for {subcell devices} [dict get $sizes subcells] {
+            lappend lines "    $subcell \{"
+            dict for {name size} $devices {
+                set words {}
+                dict for {key value} $size {
+                    lappend words $key [format_value $value]
+                }
+                lappend lines [format "        %-6s \{%s\}" $name [join $words { }]]
+            }
+            lappend lines "    \}"
+        }
+        lappend lines "\}"
+    }
+    lappend lines "design \{" [format_dict [dict get $sizes design] 4] "\}" ""
     return [join $lines \n]
 }
 
@@ -105,13 +122,21 @@ proc ::adasize::flow::size {spec_path out} {
     set sizes [[dict get $sizers $block] $spec]
 
     set root [::adasize::util::root]
-    set topology [file join $root blocks $block.spice]
-    set netlist [::adasize::netlist::render $topology $sizes [relative $spec_path]]
+    set netlists [dict create $block [::adasize::netlist::render [file join $root blocks $block.spice] \
+        $sizes [relative $spec_path]]]
+    if {[dict exists $sizes subcells]} {
+        dict for {subcell devices} [dict get $sizes subcells] {
+            dict set netlists $subcell [::adasize::netlist::render [file join $root blocks $subcell.spice] \
+                [dict create cell $subcell devices $devices] [relative $spec_path]]
+        }
+    }
     set text [sizes_text $sizes $spec_path]
 
-    # both files are rendered before either is written
+    # every file is rendered before any is written
     ::adasize::util::write_atomic [file join $out size $block.dict] $text
-    ::adasize::util::write_atomic [file join $out netlists $block.spice] $netlist
+    dict for {cell netlist} $netlists {
+        ::adasize::util::write_atomic [file join $out netlists $cell.spice] $netlist
+    }
     return $block
 }
 
@@ -127,6 +152,11 @@ proc ::adasize::flow::layout {spec_path out} {
 
 proc ::adasize::flow::benches {spec_path out} {
     set spec [::adasize::spec::read $spec_path]
-    ::adasize::benches::write $spec [relative $spec_path] [file join $out benches]
+    set sizes {}
+    set path [file join $out size [dict get $spec block].dict]
+    if {[dict get $spec block] eq "cmult_ota"} {
+        set sizes [read_sizes $path]
+    }
+    ::adasize::benches::write $spec [relative $spec_path] [file join $out benches] $sizes
     return [dict get $spec block]
 }

@@ -83,6 +83,12 @@ proc ::adasize::netlist::topology {path} {
 # Size checks
 # ----------------------------------------------------------------------------
 
+# An instance of one of the project's own cells, such as cap_multiplier in
+# cmult_ota, is written unchanged and has no size.
+proc ::adasize::netlist::is_cell {model} {
+    return [expr {![string match sky130_fd_pr__* $model]}]
+}
+
 proc ::adasize::netlist::on_grid {value} {
     variable grid
     set steps [expr {$value / $grid}]
@@ -165,6 +171,12 @@ proc ::adasize::netlist::render {block_path sizes {source ""}} {
         }
     }
     dict for {name instance} [dict get $topology devices] {
+        if {[is_cell [dict get $instance model]]} {
+            if {[dict exists $devices $name]} {
+                return -code error "adasize: $name is an instance of [dict get $instance model] and takes no size"
+            }
+            continue
+        }
         if {![dict exists $devices $name]} {
             return -code error "adasize: device $name of $block_path has no size"
         }
@@ -182,9 +194,13 @@ proc ::adasize::netlist::render {block_path sizes {source ""}} {
     lappend lines ""
     lappend lines ".subckt $cell [join [dict get $topology ports] { }]"
     dict for {name instance} [dict get $topology devices] {
+        set nets [join [dict get $instance nets] { }]
+        if {[is_cell [dict get $instance model]]} {
+            lappend lines [format "%-8s %s %s" X$name $nets [dict get $instance model]]
+            continue
+        }
         set size [dict get $devices $name]
         set model [dict get $size model]
-        set nets [join [dict get $instance nets] { }]
         if {[string match *fet* $model]} {
             set nf [dict get $size nf]
             set width [expr {[dict get $size w] * $nf}]

@@ -27,15 +27,30 @@ namespace eval ::adasize::spec {
         corners {unit list}
         vref    {unit V    low 0.3    high {supply minus 0.3} central 0.9}
     }
+
+    # Keys that only one block takes, required there and unknown elsewhere
+    variable block_keys {
+        cmult_ota {
+            itune   {unit A    low 10n    high 10u               central 0.5u}
+        }
+    }
 }
 
 # ============================================================================
 # Table access
 # ============================================================================
 
-proc ::adasize::spec::keys {} {
+proc ::adasize::spec::keys {{block ""}} {
+    return [dict keys [keys_of $block]]
+}
+
+proc ::adasize::spec::keys_of {block} {
     variable table
-    return [dict keys $table]
+    variable block_keys
+    if {[dict exists $block_keys $block]} {
+        return [dict merge $table [dict get $block_keys $block]]
+    }
+    return $table
 }
 
 proc ::adasize::spec::central {} {
@@ -108,8 +123,8 @@ proc ::adasize::spec::read {path} {
 # ============================================================================
 
 proc ::adasize::spec::check {spec} {
-    variable table
     variable blocks
+    set table [keys_of [expr {[dict exists $spec block] ? [dict get $spec block] : ""}]]
 
     if {![string is list $spec]} {
         return -code error "adasize: spec is not a Tcl list"

@@ -1,0 +1,407 @@
+# ============================================================================
+# multiplier.tcl       sizing of the capacitance-multiplier OTA
+# ============================================================================
+
+namespace eval ::adasize::multiplier {
+    # Device geometry of cap_multiplier. Each entry is model, unit width,
+    # length and units; the sense units of MKB3 are set by the sizing.
+    variable geometry {
+        MKB1   {pfet 0.42 4   16}
+        MKB2   {pfet 0.42 4   1}
+        MKB3   {nfet 0.42 8   sense}
+        MK5    {nfet 0.42 8   1}
+        MK6    {nfet 0.42 1   1}
+        MK9    {nfet 1.26 1   1}
+        MK10   {pfet 0.42 4   1}
+        MK11   {nfet 1.26 0.5 1}
+        MK7    {pfet 0.42 0.5 1}
+        MK5R   {nfet 0.42 8   1}
+        MK6R   {nfet 0.42 1   1}
+        MK9R   {nfet 1.26 1   1}
+        MK10R  {pfet 0.42 4   1}
+        MK11R  {nfet 1.26 0.5 1}
+        MK7R   {pfet 0.42 0.5 1}
+        MK1    {nfet 3    0.5 1}
+        MK2    {nfet 3    0.5 1}
+        MK8    {nfet 1.68 2   4}
+        MK3    {pfet 0.5  2   8}
+        MK4    {pfet 0.5  2   9}
+        MK12   {pfet 0.5  2   4}
+        MK13   {pfet 3    0.5 1}
+        MK14   {nfet 1.68 4   4}
+        MKT1   {nfet 1.68 2   4}
+        MKT2   {nfet 1.68 4   4}
+        MKT3   {pfet 0.5  2   4}
+        MKT5   {nfet 1.68 4   4}
+        MKT4   {pfet 0.42 8   1}
+        MKT4B  {pfet 0.42 8   1}
+    }
+
+    # Design rules. k_target is the least K under the node-X load at any
+    # corner, above the K row of 100 so that mismatch has room. The sense
+    # current is I_isense/16 divided by the sense units, so K grows with them.
+    variable rules {
+        cp_side          5.3
+        k_target         115
+        k_floor          100
+        sense_units      12
+        most_sense_units 24
+        fk_ratio         3.0
+        local_margin     1.5
+        starved_slew     0.6e6
+        saturated_pm     45.0
+        tail_units       3
+        sink_units       10
+        most_rounds      5
+        ugf_margin       1.1
+    }
+
+    # Run folder of the sizing's ngspice checks; empty takes build/run
+    variable rundir ""
+}
+
+# ----------------------------------------------------------------------------
+# Sizes of the two cells
+# ----------------------------------------------------------------------------
+
+proc ::adasize::multiplier::devices {sense_units cp_side} {
+    variable geometry
+    set devices [dict create]
+    dict for {name entry} $geometry {
+        lassign $entry kind width length units
+        if {$units eq "sense"} {
+            set units $sense_units
+        }
+        dict set devices $name [::adasize::sizing::unit $kind $width $length $units]
+    }
+    dict set devices CP [dict create model sky130_fd_pr__cap_mim_m3_1 w $cp_side l $cp_side units 1]
+    return $devices
+}
+
+# The core takes the reference's lengths and unit widths, so the two blocks
+# differ only in their compensation and their currents.
+proc ::adasize::multiplier::core {tail_units sink_units cm_side rz_l} {
+    set mirror_w 0.45
+    set pair_w   0.525
+    set load_w   0.73
+    set devices [dict create]
+    dict set devices M8 [::adasize::sizing::unit nfet $mirror_w 2 1]
+    dict set devices M7 [::adasize::sizing::unit nfet $mirror_w 2 $tail_units]
+    dict set devices M6 [::adasize::sizing::unit nfet $mirror_w 2 $sink_units]
+    dict set devices MS [::adasize::sizing::unit nfet $mirror_w 2 1]
+    dict set devices M1 [::adasize::sizing::unit nfet $pair_w 4 4]
+    dict set devices M2 [::adasize::sizing::unit nfet $pair_w 4 4]
+    dict set devices M3 [::adasize::sizing::unit pfet $load_w 2 $tail_units]
+    dict set devices M4 [::adasize::sizing::unit pfet $load_w 2 $tail_units]
+    dict set devices M5 [::adasize::sizing::unit pfet $load_w 2 $sink_units 2]
+    dict set devices RZ [dict create model sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l $rz_l units 1]
+    dict set devices CM [dict create model sky130_fd_pr__cap_mim_m3_1 w $cm_side l $cm_side units 1]
+    return $devices
+}
+
+# ----------------------------------------------------------------------------
+# Checks in ngspice at every corner
+# ----------------------------------------------------------------------------
+
+# The sized subcircuits are placed in one deck with the OTA in unity
+# feedback. Three operating points are solved: nominal, twice the tuning
+# current, and the slewing edge of a rising step, where vinn sits at 0.4 V
+# and node X is held at its nominal level by a source, as the Miller
+# current holds it during the slew (review finding T3).
+proc ::adasize::multiplier::op_deck {corner spec netlists body vx} {
+    set iref  [::adasize::util::format_number [dict get $spec iref]]
+    set itune [::adasize::util::format_number [dict get $spec itune]]
+    set vdd   [::adasize::util::format_number [dict get $spec supply]]
+    set vref  [::adasize::util::format_number [dict get $spec vref]]
+    set cload [::adasize::util::format_number [dict get $spec cload]]
+    set lines [list "cmult_ota operating points at $corner" [::adasize::ngspice::corner_models $corner]]
+    lappend lines $netlists
+    lappend lines "vsup vdd 0 $vdd" "vgnd vss 0 0" "iref vdd ibias $iref" "itn vdd itune $itune"
+    lappend lines "cl vout 0 $cload" "vinp vinp 0 $vref"
+    if {$vx eq ""} {
+        lappend lines "vfb vinn vout 0"
+    } else {
+        lappend lines "vinn vinn 0 0.4" "vhold x 0 [::adasize::util::format_number $vx]"
+    }
+    lappend lines $body ".control" "set num_threads=1" "op"
+    foreach {label device kind quantity} {
+        tail_vds     xm7_1   nfet vds
+        tail_vdsat   xm7_1   nfet vdsat
+        mk8_vds      xmul.xmk8_1 nfet vds
+        mk8_vdsat    xmul.xmk8_1 nfet vdsat
+        gm_mk1       xmul.xmk1_1 nfet gm
+        gm_pair      xm1_1   nfet gm
+        gm_mk7       xmul.xmk7_1 pfet gm
+        gds_mk7      xmul.xmk7_1 pfet gds
+    } {
+        lappend lines "let $label = @m.$device.msky130_fd_pr__${kind}_01v8\[$quantity\]"
+        lappend lines "echo \"$label = \$&$label\""
+    }
+    lappend lines "let vx = v(x)" {echo "vx = $&vx"}
+    lappend lines "let idd = -i(vsup)" {echo "idd = $&idd"}
+    lappend lines "let tail_current = 0"
+    foreach unit [Units $body xm7] {
+        lappend lines "let tail_current = tail_current + @m.$unit.msky130_fd_pr__nfet_01v8\[id\]"
+    }
+    lappend lines {echo "tail_current = $&tail_current"}
+    if {$vx eq ""} {
+        lappend lines "let gds_x = 0" "let cx = 0" "let gm5 = 0"
+        foreach unit [concat [Units $body xm2] ] {
+            lappend lines "let gds_x = gds_x + @m.$unit.msky130_fd_pr__nfet_01v8\[gds\]"
+        }
+        foreach unit [Units $body xm4] {
+            lappend lines "let gds_x = gds_x + @m.$unit.msky130_fd_pr__pfet_01v8\[gds\]"
+        }
+        foreach unit [Units $body xm5] {
+            lappend lines "let cx = cx + @m.$unit.msky130_fd_pr__pfet_01v8\[cgg\]"
+            lappend lines "let gm5 = gm5 + @m.$unit.msky130_fd_pr__pfet_01v8\[gm\]"
+        }
+        lappend lines {echo "gds_x = $&gds_x"} {echo "cx = $&cx"} {echo "gm5 = $&gm5"}
+        lappend lines "alter itn = [::adasize::util::format_number [expr {2.0 * [dict get $spec itune]}]]" "op"
+        lappend lines "let mk8_vds_double = @m.xmul.xmk8_1.msky130_fd_pr__nfet_01v8\[vds\]"
+        lappend lines "let mk8_vdsat_double = @m.xmul.xmk8_1.msky130_fd_pr__nfet_01v8\[vdsat\]"
+        lappend lines {echo "mk8_vds_double = $&mk8_vds_double"} {echo "mk8_vdsat_double = $&mk8_vdsat_double"}
+    }
+    lappend lines ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+proc ::adasize::multiplier::Units {body prefix} {
+    set units {}
+    foreach line [split $body \n] {
+        set name [string tolower [lindex $line 0]]
+        if {[string match ${prefix}_* $name]} {
+            lappend units $name
+        }
+    }
+    return $units
+}
+
+# The multiplier alone, with out terminated in the node-X impedance of the
+# OTA at the same corner, at the nominal and twice the tuning current. As in
+# the kfactor bench, lhold keeps out at the OTA's node-X level at DC.
+proc ::adasize::multiplier::ac_deck {corner spec netlist load} {
+    set itune [dict get $spec itune]
+    set lines [list "cap_multiplier K at $corner" [::adasize::ngspice::corner_models $corner] $netlist]
+    lappend lines "vsup vdd 0 [::adasize::util::format_number [dict get $spec supply]]" "vgnd vss 0 0"
+    lappend lines "itn vdd itune [::adasize::util::format_number $itune]"
+    lappend lines "isn isense 0 [::adasize::util::format_number [dict get $spec iref]]"
+    lappend lines "vtop top 0 dc [::adasize::util::format_number [dict get $spec vref]] ac 1"
+    lappend lines "vmeas out load 0"
+    lappend lines "rx load xbias [::adasize::util::format_number [dict get $load rx]]"
+    lappend lines "vxb xbias 0 [::adasize::util::format_number [dict get $load vx]]"
+    lappend lines "cx load 0 [::adasize::util::format_number [dict get $load cx]]"
+    lappend lines "lhold load xbias 1e9"
+    lappend lines "xmul top out itune isense vdd vss cap_multiplier"
+    lappend lines ".control" "set num_threads=1" "ac dec 20 10 10meg"
+    lappend lines {let kmag = abs(i(vmeas)/(-i(vtop)))} {let freq = real(frequency)}
+    lappend lines {let band = freq le 100k} {let k_min = -vecmax(-kmag*band - 1e12*(1 - band))}
+    lappend lines {echo "k_min = $&k_min"}
+    lappend lines {meas ac k_low find kmag at=1k}
+    lappend lines {let edge = kmag[0]/sqrt(2)} {meas ac f_k when kmag=edge fall=1}
+    lappend lines "alter itn = [::adasize::util::format_number [expr {2.0 * $itune}]]" "ac dec 20 10 10meg"
+    lappend lines {let kdouble = abs(i(vmeas)/(-i(vtop)))} {meas ac k_double find kdouble at=1k}
+    lappend lines ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+proc ::adasize::multiplier::cmult_ota {spec} {
+    variable rules
+    dict with rules {}
+    if {![dict exists $spec itune]} {
+        return -code error "adasize: cmult_ota needs the tuning current, spec key itune"
+    }
+    set corners [dict get $spec corners]
+    set cload [dict get $spec cload]
+    set iref  [dict get $spec iref]
+    set itune [dict get $spec itune]
+    set cp [::adasize::sizing::mim_capacitance $cp_side $cp_side]
+
+    # First cut of C_m from the local-loop rule with the plan's figures,
+    # grown below from the measured G_f, C_X and g_m5
+    set cm [expr {$local_margin * sqrt(30e-6 * $cload * 0.2e-12 / 60e-6)}]
+    set sense $sense_units
+    set history {}
+    for {set round 1} {$round <= $most_rounds} {incr round} {
+        set cm_side [::adasize::sizing::mim_side $cm]
+        set cm [::adasize::sizing::mim_capacitance $cm_side $cm_side]
+        set rz_l [::adasize::sizing::xhigh_length 30e3]
+        set sizes [Sizes $tail_units $sink_units $cm_side $rz_l $sense $cp_side]
+        set checks [Check $spec $sizes]
+
+        # requirements from the measured figures
+        set needs {}
+        lassign [::adasize::sizing::worst $checks k_min] k_least k_where
+        if {$k_least < $k_target} {
+            lappend needs k
+        }
+        set local 0.0
+        dict for {corner figure} $checks {
+            set gf [expr {2.0 * acos(-1) * [dict get $figure f_k] * $cp * (1.0 + [dict get $figure k_min])}]
+            set need [expr {$local_margin * sqrt($gf * $cload * [dict get $figure cx] / [dict get $figure gm5])}]
+            set local [expr {max($local, $need)}]
+        }
+        dict for {corner figure} $checks {
+            dict set checks $corner starved_slew [expr {([dict get $figure edge_current] - $itune) / $cm}]
+        }
+        lassign [::adasize::sizing::worst $checks starved_slew] slew_least slew_where
+
+        lassign [::adasize::sizing::worst $checks ugf] ugf_least ugf_where
+        if {$ugf_least < $ugf_margin * [dict get $spec ugf]} {
+            lappend needs ugf
+        }
+        lappend history [dict create round $round sense_units $sense tail_units $tail_units cm $cm \
+            k_min $k_least k_corner $k_where cm_local $local starved_slew $slew_least slew_corner $slew_where \
+            ugf $ugf_least ugf_corner $ugf_where]
+        if {$local > $cm} {
+            lappend needs local
+        }
+        dict for {corner figure} $checks {
+            if {[dict get $figure crossings] != 1 || [dict get $figure pm] < [dict get $spec pm]} {
+                return -code error [format "adasize: cmult_ota cannot meet spec row pm: %s unity crossings and %.1f degrees at %s" \
+                    [dict get $figure crossings] [dict get $figure pm] $corner]
+            }
+        }
+        if {$slew_least < $starved_slew} {
+            return -code error [format "adasize: cmult_ota cannot meet spec row slew: the starved rising slew (I_1 on the edge - I_tune)/C_m is %.3g V/us at %s, under %.3g V/us" \
+                [expr {$slew_least * 1e-6}] $slew_where [expr {$starved_slew * 1e-6}]]
+        }
+        if {$needs eq {}} {
+            break
+        }
+        if {"k" in $needs} {
+            set sense [expr {int(ceil($sense * $k_target / $k_least))}]
+            if {$sense > $most_sense_units} {
+                return -code error [format "adasize: cmult_ota cannot meet spec row k: K under load is %.1f at %s and the sense current cannot fall further" $k_least $k_where]
+            }
+        }
+        if {"local" in $needs} {
+            set cm [expr {$local * 1.02}]
+        }
+        if {"ugf" in $needs} {
+            incr tail_units
+            if {[expr {$iref * (1 + $tail_units + $sink_units)}] > [dict get $spec idd]} {
+                return -code error [format "adasize: cmult_ota cannot meet spec row ugf: %.3g Hz at %s and the tail cannot grow within idd" $ugf_least $ugf_where]
+            }
+        }
+    }
+    if {$needs ne {}} {
+        return -code error "adasize: cmult_ota did not settle in $most_rounds rounds of checks ([join $needs {, }] still short)"
+    }
+
+    # least saturation margins and where they are
+    set margins {}
+    foreach {key label} {tail_margin tail mk8_margin mk8 mk8_margin_double mk8_double} {
+        lassign [::adasize::sizing::worst $checks $key] value where
+        if {$value < 0} {
+            return -code error [format "adasize: cmult_ota leaves %s out of saturation at %s (margin %.3f V)" $label $where $value]
+        }
+        dict set margins $label [list [format %.4f $value] $where]
+    }
+    dict set sizes design [dict create itune $itune cp $cp cm $cm sense_units $sense tail_units $tail_units \
+        margins $margins rounds $history corners $checks]
+    return $sizes
+}
+
+proc ::adasize::multiplier::Sizes {tail_units sink_units cm_side rz_l sense cp_side} {
+    return [dict create cell cmult_ota \
+        devices [core $tail_units $sink_units $cm_side $rz_l] \
+        subcells [dict create cap_multiplier [devices $sense $cp_side]]]
+}
+
+# Runs the checks at every corner: the OTA's operating points first, then
+# the multiplier with that corner's node-X load.
+proc ::adasize::multiplier::Check {spec sizes} {
+    variable rundir
+    set root [::adasize::util::root]
+    set subnet [::adasize::netlist::render [file join $root blocks cap_multiplier.spice] \
+        [dict create cell cap_multiplier devices [dict get $sizes subcells cap_multiplier]]]
+    set core [::adasize::netlist::render [file join $root blocks cmult_ota.spice] $sizes]
+    set body [Body $core]
+    set out [expr {$rundir ne "" ? $rundir : [file join $root build run sizing cmult_ota]}]
+
+    set jobs {}
+    foreach corner [dict get $spec corners] {
+        lappend jobs [list $corner/op [op_deck $corner $spec $subnet $body ""] [file join $out $corner op]]
+    }
+    set results [::adasize::ngspice::run_many $jobs]
+    set checks [dict create]
+    set jobs {}
+    foreach corner [dict get $spec corners] {
+        set figures [::adasize::ngspice::figures [dict get $results $corner/op]]
+        set figure [dict create \
+            vx [dict get $figures vx] rx [expr {1.0 / [dict get $figures gds_x]}] \
+            cx [dict get $figures cx] gm5 [dict get $figures gm5] idd [dict get $figures idd] \
+            k_ratio_op [expr {[dict get $figures gm_mk1] / ([dict get $figures gm_mk7] + [dict get $figures gds_mk7])}] \
+            gm1 [expr {4 * [dict get $figures gm_pair]}] \
+            tail_margin [expr {[dict get $figures tail_vds] - [dict get $figures tail_vdsat]}] \
+            mk8_margin [expr {[dict get $figures mk8_vds] - [dict get $figures mk8_vdsat]}] \
+            mk8_margin_double [expr {[dict get $figures mk8_vds_double] - [dict get $figures mk8_vdsat_double]}]]
+        dict set checks $corner $figure
+        lappend jobs [list $corner/edge [op_deck $corner $spec $subnet $body [dict get $figure vx]] [file join $out $corner edge]]
+        lappend jobs [list $corner/ac [ac_deck $corner $spec $subnet $figure] [file join $out $corner ac]]
+        lappend jobs [list $corner/loop [loop_deck $corner $spec $subnet $core] [file join $out $corner loop]]
+    }
+    set results [::adasize::ngspice::run_many $jobs]
+    foreach corner [dict get $spec corners] {
+        set edge [::adasize::ngspice::figures [dict get $results $corner/edge]]
+        set ac [::adasize::ngspice::figures [dict get $results $corner/ac]]
+        dict set checks $corner edge_current [dict get $edge tail_current]
+        foreach key {k_min k_low f_k k_double} {
+            dict set checks $corner $key [dict get $ac $key]
+        }
+        dict set checks $corner k_tune_ratio [expr {[dict get $ac k_double] / [dict get $ac k_low]}]
+        set loop [::adasize::ngspice::figures [dict get $results $corner/loop]]
+        foreach key {ugf_hz phase_margin_deg unity_crossings} {
+            if {![dict exists $loop $key]} {
+                return -code error "adasize: the loop check of cmult_ota at $corner printed no $key"
+            }
+        }
+        dict set checks $corner ugf [dict get $loop ugf_hz]
+        dict set checks $corner pm [dict get $loop phase_margin_deg]
+        dict set checks $corner crossings [dict get $loop unity_crossings]
+    }
+    return $checks
+}
+
+# The loop bench of the block at one corner, with the kit's models inlined
+# and the sized netlists in place of their includes.
+proc ::adasize::multiplier::loop_deck {corner spec subnet core} {
+    set template [file join $::adasize::benches::templates loop.sp]
+    set text [::adasize::benches::render $template cmult_ota $spec sizing]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.lib\s} $line]} {
+            lappend lines [::adasize::ngspice::corner_models $corner]
+        } elseif {[regexp {^\.include\s} $line]} {
+            lappend lines $subnet $core
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+# The body of the sized cmult_ota, placed at the top of a deck so that node
+# X can be held by a source.
+proc ::adasize::multiplier::Body {netlist} {
+    set lines {}
+    set inside 0
+    foreach line [split $netlist \n] {
+        if {[regexp -nocase {^\.subckt\s} $line]} {
+            set inside 1
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            break
+        }
+        if {$inside && [string trim $line] ne "" && [string index $line 0] ne "*"} {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}

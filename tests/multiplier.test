@@ -1,0 +1,75 @@
+# ============================================================================
+# multiplier.test      sizing of the capacitance-multiplier OTA
+# ============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require adasize
+
+set root [::adasize::util::root]
+set ::adasize::multiplier::rundir [file join $root build run tests multiplier.[pid]]
+set spec [::adasize::spec::read [file join $root specs cmult_ota.tcl]]
+
+proc render_cells {sizes} {
+    global root
+    set main [::adasize::netlist::render [file join $root blocks cmult_ota.spice] $sizes specs/cmult_ota.tcl]
+    set sub [::adasize::netlist::render [file join $root blocks cap_multiplier.spice] \
+        [dict create cell cap_multiplier devices [dict get $sizes subcells cap_multiplier]] specs/cmult_ota.tcl]
+    return [list $main $sub]
+}
+
+proc committed {name} {
+    global root
+    return [::adasize::util::read_text [file join $root netlists $name.spice]]
+}
+
+# ----------------------------------------------------------------------------
+# Sizing of the central spec
+# ----------------------------------------------------------------------------
+
+set sized [::adasize::multiplier::cmult_ota $spec]
+
+test multiplier-1.1 {one spec gives the committed netlists byte for byte} -body {
+    lassign [render_cells $sized] main sub
+    list [expr {$main eq [committed cmult_ota]}] [expr {$sub eq [committed cap_multiplier]}]
+} -result {1 1}
+
+test multiplier-1.2 {K under the node-X load reaches its target at every corner} -body {
+    set short {}
+    dict for {corner figure} [dict get $sized design corners] {
+        if {[dict get $figure k_min] < [dict get $::adasize::multiplier::rules k_target]} {
+            lappend short $corner
+        }
+    }
+    set short
+} -result {}
+
+test multiplier-1.3 {each least margin names a corner of the spec} -body {
+    set where {}
+    dict for {label entry} [dict get $sized design margins] {
+        lassign $entry value corner
+        lappend where $label [expr {$corner in [dict get $spec corners] && $value >= 0}]
+    }
+    set where
+} -result {tail 1 mk8 1 mk8_double 1}
+
+test multiplier-1.4 {the direct capacitor meets the local-loop rule it was grown to} -body {
+    set last [lindex [dict get $sized design rounds] end]
+    expr {[dict get $last cm] >= [dict get $last cm_local]}
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Specs that cannot be met
+# ----------------------------------------------------------------------------
+
+test multiplier-2.1 {a spec without the tuning current fails} -body {
+    ::adasize::multiplier::cmult_ota [dict remove $spec itune]
+} -returnCodes error -result {adasize: cmult_ota needs the tuning current, spec key itune}
+
+test multiplier-2.2 {a tuning current far too small for K names the row} -body {
+    ::adasize::multiplier::cmult_ota [dict replace $spec itune 20e-9]
+} -returnCodes error -match glob -result {adasize: cmult_ota cannot meet spec row k: *}
+
+file delete -force $::adasize::multiplier::rundir
+cleanupTests

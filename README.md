@@ -2,7 +2,7 @@
 
 adasize is a Tcl sizing tool for small-area compensated amplifiers on SKY130. It reads a specification as a Tcl dict, sizes a block from gm/ID and intrinsic-gain tables that it builds from ngspice DC sweeps, and writes the sized SPICE subcircuit, the Magic Tcl that draws the block and the LEF that Magic writes. The benches are plain ngspice decks, and every binding figure is measured on the extracted layout at nine corners by `signoff`.
 
-The first block is the reference two-stage Miller OTA `miller_ota` (NMOS input pair, PMOS mirror, PMOS common-source output, C_c on cap_mim_m3_1 with a res_xhigh_po nulling resistor). Its datasheet, `doc/miller_ota_datasheet.rst`, compares every predicted figure with ngspice on the schematic at nine corners and gives the worst case after extraction. The central block, the OTA compensated by a cascoded Gm-based capacitance multiplier, and the ramp integrator of a 10-bit single-slope ADC follow. What is not built yet, and every prediction that misses its measurement by more than 25 %, stands in `signoff/pending`.
+The first block is the reference two-stage Miller OTA `miller_ota` (NMOS input pair, PMOS mirror, PMOS common-source output, C_c on cap_mim_m3_1 with a res_xhigh_po nulling resistor). Its datasheet, `doc/miller_ota_datasheet.rst`, compares every predicted figure with ngspice on the schematic at nine corners and gives the worst case after extraction. The central block `cmult_ota` is the same OTA compensated by a direct MiM capacitor C_m with its nulling resistor in parallel with `cap_multiplier`, a cascoded Gm-based capacitance multiplier with a 60 fF C_p. It is built and signed off on the schematic at nine corners (loop, step, supply and kfactor benches), and its layout follows. The ramp integrator of a 10-bit single-slope ADC follows after it. What is not built yet, and every prediction that misses its measurement by more than 25 %, stands in `signoff/pending`.
 
 ## 1. Set-up
 
@@ -15,7 +15,7 @@ make test     # unit tests, rebuild of every netlist and layout from source, sig
 
 `make SPEC=specs/NAME.tcl` runs the flow on another spec. `make tables` rebuilds the device tables in `tests/cases/gmid/` (18 ngspice sweeps). The datasheet reads the sign-off report, so `make` runs `signoff run` on the installed views before it writes the datasheet.
 
-A spec is a Tcl dict with the keys `supply`, `cload`, `iref`, `gain`, `pm`, `ugf`, `slew`, `idd` (the supply-current limit), `area`, `corners` and `vref`. A spec that no sizing can meet stops `adasize size` with an error that names the row that cannot be met, and nothing is written.
+A spec is a Tcl dict with the keys `supply`, `cload`, `iref`, `gain`, `pm`, `ugf`, `slew`, `idd` (the supply-current limit), `area`, `corners` and `vref`. The spec of `cmult_ota` adds `itune`, the tuning current sunk into its `itune` port (10 nA to 10 uA). A spec that no sizing can meet stops `adasize size` with an error that names the row that cannot be met, and nothing is written.
 
 ## 2. Tools
 
@@ -37,12 +37,14 @@ Each step writes only its own folder. Generated files are committed beside their
 | Step | Command | Reads | Writes |
 |---|---|---|---|
 | Device tables | `adasize tables` | kit models | `tests/cases/gmid/DEVICE_CORNER.tsv` |
-| Sizing | `adasize size SPEC -out build` | spec, tables, `blocks/BLOCK.spice` | `build/size/BLOCK.dict`, `build/netlists/BLOCK.spice` |
+| Sizing | `adasize size SPEC -out build` | spec, tables, `blocks/*.spice` | `build/size/BLOCK.dict`, `build/netlists/CELL.spice` for each cell of the block |
 | Layout | `adasize layout SPEC -out build` | sizes, `layout/lib/*.tcl` | `build/layout/BLOCK.tcl`, `build/gds/BLOCK.gds`, `build/lef/BLOCK.lef` |
 | Benches | `adasize benches SPEC -out build` | spec, `lib/adasize/benches/*.sp` | `build/benches/BLOCK/*.sp` |
 | Views | `make install` | `build/` | `netlists/`, `benches/`, `layout/`, `lef/` |
 | Sign-off | `signoff run signoff/BLOCK.toml` | views, `benches/BLOCK/*.sp` | `build/signoff/BLOCK/` |
 | Datasheet | `adasize datasheet SPEC -out build -doc doc` | sizes, `build/benches/`, `build/signoff/BLOCK/report.json` | `doc/BLOCK_datasheet.rst`, run folders in `build/datasheet/BLOCK/` |
+
+The sizing of `cmult_ota` checks itself in ngspice at every corner of the spec: the operating point in unity feedback (with twice the tuning current too), the tail current on the slewing edge with `vinp` at 0.9 V, `vinn` at 0.4 V and node X held, the multiplier's K under the node-X load, and the loop bench. It grows the sense units, C_m or the tail until K, the local-loop rule for C_m and the UGF are met, and it stops with an error that names the row when they cannot be, or when a tail leaves saturation. The least saturation margins and their corners are written to `build/size/cmult_ota.dict`.
 
 The predictions come from the gm/ID tables and the equations of `lib/adasize/equations.tcl`, each cited there by document title and equation. The datasheet step runs the loop, step and supply benches and a C_c run on the schematic at every corner of the spec, one ngspice run for each bench and corner, as many at once as there are cores. A prediction more than 25 % from its measurement at any corner is a miss. The step writes the datasheet and then fails if a miss is not listed as `adasize:prediction:BLOCK:ROW` in `signoff/pending`, or if a listed miss is now met.
 
