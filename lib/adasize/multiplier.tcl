@@ -260,7 +260,12 @@ proc ::adasize::multiplier::cmult_ota {spec} {
         if {$local > $cm} {
             lappend needs local
         }
+        # The loop is judged once K is met, because a short K shows first
+        # as a short phase margin.
         dict for {corner figure} $checks {
+            if {"k" in $needs} {
+                break
+            }
             if {[dict get $figure crossings] != 1 || [dict get $figure pm] < [dict get $spec pm]} {
                 return -code error [format "adasize: cmult_ota cannot meet spec row pm: %s unity crossings and %.1f degrees at %s" \
                     [dict get $figure crossings] [dict get $figure pm] $corner]

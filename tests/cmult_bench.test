@@ -1,0 +1,455 @@
+# ============================================================================
+# cmult_bench.test     cmult_ota benches against hand checks
+# ============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require adasize
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+namespace eval ::cmultBench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable runs [file join $root build run cmult_bench.[pid]]
+    variable benches [file join $root benches cmult_ota]
+    variable cell [file join $root netlists cmult_ota.spice]
+    variable multiplier [file join $root netlists cap_multiplier.spice]
+    variable workers 2
+    variable results [dict create]
+    variable benchTexts [dict create]
+
+    proc readFile {path} {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        return $text
+    }
+
+    proc writeFile {path text} {
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+
+    # Each bench is read once, so the hand values take the parameters the
+    # runs were given.
+    proc bench {name} {
+        variable benches
+        variable benchTexts
+        if {![dict exists $benchTexts $name]} {
+            dict set benchTexts $name [readFile [file join $benches $name.sp]]
+        }
+        dict get $benchTexts $name
+    }
+
+    # The bench with its .lib line swapped for the inlined tt_27 models and
+    # its one .include line for an include of each of FILES
+    proc swapDeck {bench files} {
+        set deck {}
+        set libs 0
+        set includes 0
+        foreach line [split $bench \n] {
+            if {[regexp {^\.lib\s} $line]} {
+                lappend deck [::adasize::ngspice::corner_models tt_27]
+                incr libs
+            } elseif {[regexp {^\.include\s} $line]} {
+                foreach file $files {
+                    lappend deck ".include $file"
+                }
+                incr includes
+            } else {
+                lappend deck $line
+            }
+        }
+        if {$libs != 1 || $includes != 1} {
+            return -code error "adasize: bench needs one .lib and one .include line, found $libs and $includes"
+        }
+        return [join $deck \n]
+    }
+
+    # The bench with LINES placed after the one line that matches PATTERN
+    proc insertAfter {bench pattern lines} {
+        set deck {}
+        set found 0
+        foreach line [split $bench \n] {
+            lappend deck $line
+            if {[regexp $pattern $line]} {
+                lappend deck {*}$lines
+                incr found
+            }
+        }
+        if {$found != 1} {
+            return -code error "adasize: bench has $found lines matching $pattern"
+        }
+        return [join $deck \n]
+    }
+
+    # The bench with its control block replaced by LINES
+    proc withControl {bench lines} {
+        if {![regexp -lineanchor -indices {^\.control[ \t]*\n.*?^\.endc[ \t]*$} $bench span]} {
+            return -code error "adasize: bench has no .control block"
+        }
+        string replace $bench {*}$span [join [list .control {*}$lines .endc] \n]
+    }
+
+    # Operating-point value of every unit of a device, summed, as an ngspice
+    # expression
+    proc unitSum {netlist device model quantity} {
+        set terms {}
+        foreach line [split $netlist \n] {
+            if {[regexp -nocase "^(X${device}_\\S+)\\s" $line -> name]} {
+                lappend terms "@m.xdut.[string tolower $name].m$model\[$quantity\]"
+            }
+        }
+        if {$terms eq {}} {
+            return -code error "adasize: no unit of $device in the netlist"
+        }
+        return "([join $terms { + }])"
+    }
+
+    # MiM capacitance in farads: 2 fF/um2 over sides each grown by 0.15 um
+    proc mimCapacitance {netlist device} {
+        set total 0.0
+        set units 0
+        foreach line [split $netlist \n] {
+            if {![regexp -nocase "^X${device}_\\S+\\s.*sky130_fd_pr__cap_mim_m3_1\\s(.*)\$" $line -> rest]} {
+                continue
+            }
+            if {![regexp {\mw=(\S+)} $rest -> width] || ![regexp {\ml=(\S+)} $rest -> length]} {
+                return -code error "adasize: $device unit without w and l: $line"
+            }
+            set total [expr {$total + 2e-15 * ($width + 0.15) * ($length + 0.15)}]
+            incr units
+        }
+        if {$units == 0} {
+            return -code error "adasize: no MiM unit of $device in the netlist"
+        }
+        return $total
+    }
+
+    proc benchParam {bench name} {
+        if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*\$" $bench -> value]} {
+            return -code error "adasize: no .param $name in the bench"
+        }
+        ::adasize::util::number $value
+    }
+
+    proc withoutDevice {netlist device} {
+        set count [regsub -all -line "^X${device}_\\S+\\s.*\$\\n" $netlist {} copy]
+        if {$count == 0} {
+            return -code error "adasize: no unit of $device in the netlist"
+        }
+        return $copy
+    }
+
+    # Jobs through the project's runner. A failed batch is kept as its
+    # message for every job, so each test that reads it fails with it.
+    proc runBatch {jobs} {
+        variable runs
+        variable workers
+        variable results
+        set list {}
+        dict for {name deck} $jobs {
+            lappend list [list $name $deck [file join $runs $name]]
+        }
+        if {[catch {::adasize::ngspice::run_many $list $workers} outputs]} {
+            foreach name [dict keys $jobs] {
+                dict set results $name [dict create failure $outputs]
+            }
+            return
+        }
+        dict for {name text} $outputs {
+            dict set results $name [dict create output $text]
+        }
+    }
+
+    # One job on its own, with a failure kept as its message
+    proc runAlone {name deck} {
+        variable runs
+        variable results
+        if {[catch {::adasize::ngspice::run $deck [file join $runs $name]} output]} {
+            dict set results $name [dict create failure $output]
+        } else {
+            dict set results $name [dict create output $output]
+        }
+    }
+
+    proc output {name} {
+        variable results
+        if {![dict exists $results $name]} {
+            return -code error "adasize: no run $name"
+        }
+        set result [dict get $results $name]
+        if {[dict exists $result failure]} {
+            return -code error [dict get $result failure]
+        }
+        return [dict get $result output]
+    }
+
+    proc figure {name key} {
+        ::adasize::ngspice::figure [output $name] $key
+    }
+
+    proc replaceLine {bench pattern line} {
+        set count [regsub -all -line -- "$pattern.*\$" $bench [string map {\\ \\\\ & \\&} $line] deck]
+        if {$count != 1} {
+            return -code error "adasize: bench has $count lines matching $pattern"
+        }
+        return $deck
+    }
+
+    # A loop run fails R1 when it has more than one unity crossing, a margin
+    # under 55 degrees or no margin at all. The bench reports a loop without
+    # a crossing as an error, so that message counts as no margin.
+    proc loopFails {name} {
+        variable results
+        set result [dict get $results $name]
+        if {[dict exists $result failure]} {
+            if {[string match {*no unity crossing*} [dict get $result failure]]} {
+                return 1
+            }
+            return -code error [dict get $result failure]
+        }
+        set figures [::adasize::ngspice::figures [dict get $result output]]
+        if {![dict exists $figures phase_margin_deg]} {
+            return 1
+        }
+        expr {[dict get $figures unity_crossings] > 1 || [dict get $figures phase_margin_deg] < 55}
+    }
+
+    proc near {value reference fraction} {
+        expr {abs($value - $reference) <= $fraction * abs($reference)}
+    }
+}
+
+file delete -force $::cmultBench::runs
+file mkdir $::cmultBench::runs
+
+# ----------------------------------------------------------------------------
+# Helper input checks
+# ----------------------------------------------------------------------------
+
+set sample [join {
+    {XRZ_1    x nc vss sky130_fd_pr__res_xhigh_po_0p35 l=4.095}
+    {XCM_1    nc vout sky130_fd_pr__cap_mim_m3_1 w=23.95 l=23.95}
+    {XMUL     vout x itune isense vdd vss cap_multiplier}
+    {}
+} \n]
+
+test cmult-0.1 {the MiM capacitance grows each side by 0.15 um} -body {
+    format %.4e [cmultBench::mimCapacitance $sample CM]
+} -result 1.1616e-12
+
+test cmult-0.2 {the copy without XCM_1 keeps XRZ_1 and XMUL} -body {
+    set copy [cmultBench::withoutDevice $sample CM]
+    list [regexp -line {^XCM_} $copy] [regexp -line {^XRZ_1\s} $copy] [regexp -line {^XMUL\s} $copy]
+} -result {0 1 1}
+
+test cmult-0.3 {a bench without a control block is refused} -body {
+    cmultBench::withControl "title\nop\n.end" op
+} -returnCodes error -result {adasize: bench has no .control block}
+
+test cmult-0.4 {a missing source line is refused} -body {
+    cmultBench::replaceLine "title\nvsup vdd 0 1.8" {^itn\s} {itn vdd itune 1u}
+} -returnCodes error -result {adasize: bench has 0 lines matching ^itn\s}
+
+test cmult-0.5 {the R1 verdict on stored loop results} -body {
+    set saved $cmultBench::results
+    dict set cmultBench::results single [dict create output \
+        "unity_crossings = 1\nphase_margin_deg = 60"]
+    dict set cmultBench::results double [dict create output \
+        "unity_crossings = 3\nphase_margin_deg = 60"]
+    dict set cmultBench::results narrow [dict create output \
+        "unity_crossings = 1\nphase_margin_deg = 40"]
+    dict set cmultBench::results none [dict create failure \
+        "adasize: ngspice run in /x failed: output: error: the loop gain has no unity crossing below 100 MHz"]
+    set verdicts {}
+    foreach name {single double narrow none} {
+        lappend verdicts [cmultBench::loopFails $name]
+    }
+    set cmultBench::results $saved
+    set verdicts
+} -result {0 1 1 1}
+
+test cmult-0.6 {a loop run that failed for another reason is an error} -body {
+    dict set cmultBench::results broken [dict create failure "adasize: singular matrix"]
+    cmultBench::loopFails broken
+} -cleanup {
+    dict unset cmultBench::results broken
+} -returnCodes error -result {adasize: singular matrix}
+
+# ----------------------------------------------------------------------------
+# Decks and runs
+# ----------------------------------------------------------------------------
+
+namespace eval ::cmultBench {
+    variable cellText [readFile $cell]
+    variable multiplierText [readFile $multiplier]
+    variable pair [unitSum $multiplierText MK1 sky130_fd_pr__nfet_01v8 gm]
+    variable diode [unitSum $multiplierText MK7 sky130_fd_pr__pfet_01v8 gm]
+    variable diodeOutput [unitSum $multiplierText MK7 sky130_fd_pr__pfet_01v8 gds]
+    variable tail [unitSum $cellText M7 sky130_fd_pr__nfet_01v8 id]
+
+    # The runs include copies of the netlists, so a resize during the run
+    # cannot split the figures from the device values read above.
+    variable multiplierCopy [file join $runs cap_multiplier.spice]
+    variable cellCopy [file join $runs cmult_ota.spice]
+    writeFile $multiplierCopy $multiplierText
+    writeFile $cellCopy $cellText
+    variable blockFiles [list $multiplierCopy $cellCopy]
+
+    # K at 1 kHz printed
+    variable kfactorDeck [insertAfter [swapDeck [bench kfactor] [list $multiplierCopy]] \
+        {^meas ac k_nominal\s} {{let k_1khz = k_nominal} {print k_1khz}}]
+
+    # Output resistance at twice itune
+    variable kfactorDouble [replaceLine $kfactorDeck {^itn\s} {itn    vdd    itune  {2*itune}}]
+
+    # Operating points at the nominal and twice itune
+    variable kfactorOp [withControl [swapDeck [bench kfactor] [list $multiplierCopy]] [list \
+        {set num_threads=1} \
+        op \
+        "let gm_pair = $pair" \
+        "let gm_diode = $diode" \
+        "let gds_diode = $diodeOutput" \
+        {print gm_pair} \
+        {print gm_diode} \
+        {print gds_diode} \
+        {alter itn dc = $&itwice} \
+        op \
+        "let gm_pair_double = $pair" \
+        {print gm_pair_double}]]
+
+    variable supplyOp [insertAfter [swapDeck [bench supply] $blockFiles] \
+        {^print idd_ua} [list "let tail_ua = 1e6*$tail" {print tail_ua}]]
+
+    # Copy of the block without the direct Miller capacitor
+    variable plantedCell [file join $runs cmult_ota_no_cm.spice]
+    writeFile $plantedCell [withoutDevice $cellText CM]
+}
+
+cmultBench::runBatch [dict create \
+    step          [cmultBench::swapDeck [cmultBench::bench step] $cmultBench::blockFiles] \
+    kfactor       $cmultBench::kfactorDeck \
+    kfactorDouble $cmultBench::kfactorDouble \
+    kfactorOp     $cmultBench::kfactorOp \
+    supplyOp      $cmultBench::supplyOp \
+    loop          [cmultBench::swapDeck [cmultBench::bench loop] $cmultBench::blockFiles]]
+
+# The planted copy runs on its own, because a loop without a unity crossing
+# is reported as a failed run and would stop the batch.
+cmultBench::runAlone loopNoCm [cmultBench::swapDeck [cmultBench::bench loop] \
+    [list $cmultBench::multiplierCopy $cmultBench::plantedCell]]
+
+# ----------------------------------------------------------------------------
+# K against the operating point
+# ----------------------------------------------------------------------------
+# The multiplier's own K is gm1/(gm7 + gds7). The bench reads the current
+# into R_X, so the hand value is scaled by rout/(rout + R_X). The sized
+# netlists give, at tt_27:
+#
+#   Quantity                     Value
+#   gm1, gm7, gds7               5.79 uS, 30.3 nS, 0.28 nS
+#   gm1/(gm7 + gds7)             189.2
+#   rout, R_X                    32.7 MOhm, 12.3 MOhm
+#   hand K under the load        137.5
+#   bench K at 1 kHz             148.3
+#
+# The bench reads about 8 % above the hand value, so 10 % is allowed.
+
+test cmult-1.1 {K at 1 kHz within 10 % of gm1/(gm7 + gds7) under the load division} -body {
+    set rout [expr {1e6 * [cmultBench::figure kfactor rout_mohm]}]
+    set load [cmultBench::benchParam [cmultBench::bench kfactor] rx]
+    set hand [expr {[cmultBench::figure kfactorOp gm_pair]
+        / ([cmultBench::figure kfactorOp gm_diode] + [cmultBench::figure kfactorOp gds_diode])
+        * $rout / ($rout + $load)}]
+    cmultBench::near [cmultBench::figure kfactor k_1khz] $hand 0.10
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Tuning ratio
+# ----------------------------------------------------------------------------
+# Doubling itune raises gm1 by 1.924 but K by only 1.613, because MK14 also
+# doubles its current and rout falls from 32.7 to 19.5 MOhm. The change in
+# load division (0.844) accounts for the gap to within 1 %.
+
+test cmult-2.1 {k_tune_ratio within 25 % of the gm1 ratio} -body {
+    set ratio [expr {[cmultBench::figure kfactorOp gm_pair_double] / [cmultBench::figure kfactorOp gm_pair]}]
+    cmultBench::near [cmultBench::figure kfactor k_tune_ratio] $ratio 0.25
+} -result 1
+
+test cmult-2.2 {k_tune_ratio within 3 % of the gm1 ratio times the change in load division} -body {
+    set load [cmultBench::benchParam [cmultBench::bench kfactor] rx]
+    set nominal [expr {1e6 * [cmultBench::figure kfactor rout_mohm]}]
+    set double [expr {1e6 * [cmultBench::figure kfactorDouble rout_mohm]}]
+    set ratio [expr {[cmultBench::figure kfactorOp gm_pair_double] / [cmultBench::figure kfactorOp gm_pair]
+        * ($double / ($double + $load)) / ($nominal / ($nominal + $load))}]
+    cmultBench::near [cmultBench::figure kfactor k_tune_ratio] $ratio 0.03
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Starved rising slew
+# ----------------------------------------------------------------------------
+# The starved value takes I_tune off the first stage's current and leaves
+# C_p out. The coded rule keeps the whole of I_1 and adds C_p, and it
+# over-predicts the edge. At tt_27:
+#
+#   Quantity                     Value
+#   I_1 (M7 units)               1.784 uA
+#   C_m, C_p                     1.162 pF, 59.4 fF
+#   (I_1 - I_tune)/C_m           1.105 V/us
+#   I_1/(C_m + C_p)              1.461 V/us
+#   bench rising slew            1.158 V/us
+
+proc cmultBench::slewLimits {} {
+    variable cellText
+    variable multiplierText
+    set current [expr {1e-6 * [figure supplyOp tail_ua]}]
+    set tune [benchParam [bench step] itune]
+    set direct [mimCapacitance $cellText CM]
+    set parallel [mimCapacitance $multiplierText CP]
+    list [expr {1e-6 * ($current - $tune) / $direct}] [expr {1e-6 * $current / ($direct + $parallel)}]
+}
+
+test cmult-3.1 {rising slew within 35 % of (I_1 - I_tune)/C_m} -body {
+    lassign [cmultBench::slewLimits] starved coded
+    cmultBench::near [cmultBench::figure step slew_rise_v_per_us] $starved 0.35
+} -result 1
+
+test cmult-3.2 {rising slew is below the coded rule I_1/(C_m + C_p)} -body {
+    lassign [cmultBench::slewLimits] starved coded
+    expr {[cmultBench::figure step slew_rise_v_per_us] < $coded}
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Review finding R1
+# ----------------------------------------------------------------------------
+
+test cmult-4.1 {the unchanged block passes the loop bench} -body {
+    list [expr {[cmultBench::figure loop unity_crossings] == 1}] \
+        [expr {[cmultBench::figure loop phase_margin_deg] >= 55}]
+} -result {1 1}
+
+# R1 expects the block to lose its margin without C_m. At tt_27 the copy
+# keeps one crossing and 111 degrees at 170 kHz (107 degrees at 154 kHz with
+# C_m), because K C_p of the multiplier (about 150 x 59 fF) is several times
+# C_m. The case is kept and listed as a miss.
+test cmult-4.2 {the block without C_m fails the loop bench} -constraints knownBug -body {
+    cmultBench::loopFails loopNoCm
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Cleanup
+# ----------------------------------------------------------------------------
+# Run folders are kept when a test failed.
+
+if {$::tcltest::numTests(Failed) == 0} {
+    file delete -force $::cmultBench::runs
+}
+
+cleanupTests
