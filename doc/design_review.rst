@@ -342,8 +342,9 @@ yet. The findings of this review are listed below.
      - In the drawn multiplier MK7 is a PMOS diode, so S sits low and the
        edge that cuts MK6 off is the rising one. The catch device MK11 runs
        from S to MK6's gate node and sinks S once MK9 has pulled that node
-       down. The row ``settling`` is missed on the schematic
-       (``cmult_ota:spec:settling/schematic``). Not built yet:
+       down. The row ``settling`` is missed on the schematic at all nine
+       corners (``cmult_ota:spec:settling/schematic``, which gives the
+       cause and the variants tried). Not built yet:
        ``adasize:bench:ramp``.
    * - T5
      - After auto-zero the sampled node moves with the ramp less the input,
