@@ -95,6 +95,40 @@ test benches-1.8 {two writes give byte-identical decks} -body {
 # Sizes file
 # ----------------------------------------------------------------------------
 
+# ----------------------------------------------------------------------------
+# Decks of the tuned block
+# ----------------------------------------------------------------------------
+
+set tuned [::adasize::spec::read [file join $root specs cmult_ota.tcl]]
+set tuned_sizes [::adasize::flow::read_sizes [file join $root tests cases cmult_ota_sizes.dict]]
+
+test benches-3.1 {a block with a tuning port gets its source, parameter and port} -body {
+    set text [::adasize::benches::render [file join $templates loop.sp] cmult_ota $tuned specs/cmult_ota.tcl]
+    list [llength [regexp -all -inline -line {^\.param itune=5e-07$} $text]] \
+         [llength [regexp -all -inline -line {^itune  vdd    itune  \{itune\}$} $text]] \
+         [regexp -line -inline {^xdut .*$} $text]
+} -result {1 1 {{xdut vinp vinn vout ibias itune vdd vss cmult_ota}}}
+
+test benches-3.2 {the kfactor deck takes the node-X load of the typical corner} -body {
+    set extra [::adasize::benches::load $tuned_sizes]
+    set text [::adasize::benches::render [file join $templates kfactor.sp] cmult_ota $tuned specs/cmult_ota.tcl $extra]
+    regexp -all -inline -line {^\.param (?:vx|rx|cx|itune)=\S+$} $text
+} -result {{.param itune=5e-07} {.param vx=0.73} {.param rx=1.23e+07} {.param cx=1.4e-13}}
+
+test benches-3.3 {the kfactor deck without the sizes fails} -body {
+    ::adasize::benches::load {}
+} -returnCodes error -result {adasize: the kfactor bench needs the sizes of cmult_ota, with their operating points}
+
+test benches-3.4 {the committed decks of cmult_ota are the rendered ones} -body {
+    set same {}
+    foreach name {loop step supply kfactor} {
+        set extra [expr {$name eq "kfactor" ? [::adasize::benches::load $tuned_sizes] : {}}]
+        set text [::adasize::benches::render [file join $templates $name.sp] cmult_ota $tuned specs/cmult_ota.tcl $extra]
+        lappend same [expr {$text eq [read_file [file join $root benches cmult_ota $name.sp]]}]
+    }
+    set same
+} -result {1 1 1 1}
+
 test benches-2.1 {a missing sizes file fails} -body {
     ::adasize::flow::read_sizes [file join $scratch none.dict]
 } -returnCodes error -match glob -result {adasize: sizes file */none.dict is missing}

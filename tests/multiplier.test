@@ -60,6 +60,28 @@ test multiplier-1.4 {the direct capacitor meets the local-loop rule it was grown
 } -result 1
 
 # ----------------------------------------------------------------------------
+# Bandwidth rule
+# ----------------------------------------------------------------------------
+
+test multiplier-3.1 {f_K just over three times the UGF passes} -body {
+    ::adasize::multiplier::bandwidth_short {tt_27 {f_k 300.001e3 ugf 100e3}} 3.0
+} -result {}
+
+test multiplier-3.2 {f_K just under three times the UGF names the corner} -body {
+    ::adasize::multiplier::bandwidth_short {tt_27 {f_k 299.999e3 ugf 100e3}} 3.0
+} -result tt_27
+
+test multiplier-3.3 {the short corner is found in either order} -body {
+    list [::adasize::multiplier::bandwidth_short {ss_m40 {f_k 1e6 ugf 100e3} ff_125 {f_k 250e3 ugf 100e3}} 3.0] \
+         [::adasize::multiplier::bandwidth_short {ff_125 {f_k 250e3 ugf 100e3} ss_m40 {f_k 1e6 ugf 100e3}} 3.0]
+} -result {ff_125 ff_125}
+
+test multiplier-3.4 {a missing or garbled figure fails} -body {
+    list [catch {::adasize::multiplier::bandwidth_short {tt_27 {ugf 100e3}} 3.0} one] $one \
+         [catch {::adasize::multiplier::bandwidth_short {tt_27 {f_k abc ugf 100e3}} 3.0} two] $two
+} -result {1 {adasize: the checks of cmult_ota at tt_27 hold no f_k} 1 {adasize: the checks of cmult_ota at tt_27 hold no f_k}}
+
+# ----------------------------------------------------------------------------
 # Specs that cannot be met
 # ----------------------------------------------------------------------------
 

@@ -43,13 +43,11 @@ namespace eval ::adasize::multiplier {
     variable rules {
         cp_side          5.3
         k_target         115
-        k_floor          100
         sense_units      12
         most_sense_units 24
         fk_ratio         3.0
         local_margin     1.5
         starved_slew     0.6e6
-        saturated_pm     45.0
         tail_units       3
         sink_units       10
         most_rounds      5
@@ -260,8 +258,16 @@ proc ::adasize::multiplier::cmult_ota {spec} {
         if {$local > $cm} {
             lappend needs local
         }
-        # The loop is judged once K is met, because a short K shows first
-        # as a short phase margin.
+        # The loop and the multiplier's bandwidth are judged once K is met,
+        # because a short K shows first as a short phase margin.
+        if {"k" ni $needs} {
+            set short [bandwidth_short $checks $fk_ratio]
+            if {$short ne ""} {
+                set figure [dict get $checks $short]
+                return -code error [format "adasize: cmult_ota cannot meet the multiplier bandwidth rule: f_K is %.3g Hz at %s, under %.3g times the UGF of %.3g Hz" \
+                    [dict get $figure f_k] $short $fk_ratio [dict get $figure ugf]]
+            }
+        }
         dict for {corner figure} $checks {
             if {"k" in $needs} {
                 break
@@ -310,6 +316,22 @@ proc ::adasize::multiplier::cmult_ota {spec} {
     dict set sizes design [dict create itune $itune cp $cp cm $cm sense_units $sense tail_units $tail_units \
         margins $margins rounds $history corners $checks]
     return $sizes
+}
+
+# The first corner, in the order of the checks, where the multiplier's
+# bandwidth f_K is under ratio times the loop's UGF; empty when none is.
+proc ::adasize::multiplier::bandwidth_short {checks ratio} {
+    dict for {corner figure} $checks {
+        foreach key {f_k ugf} {
+            if {![dict exists $figure $key] || ![string is double -strict [dict get $figure $key]]} {
+                return -code error "adasize: the checks of cmult_ota at $corner hold no $key"
+            }
+        }
+        if {[dict get $figure f_k] < $ratio * [dict get $figure ugf]} {
+            return $corner
+        }
+    }
+    return ""
 }
 
 proc ::adasize::multiplier::Sizes {tail_units sink_units cm_side rz_l sense cp_side} {
