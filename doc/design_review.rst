@@ -43,8 +43,10 @@ The findings of the plan review are listed in the table below.
      - The loop bench (``phase_margin_deg`` is the least margin over
        all crossings, ``unity_crossings``), run by ``signoff run
        signoff/miller_ota.toml`` and ``signoff/cmult_ota.toml`` at nine
-       corners, the planted case of ``tests/cmult_bench.test`` (the
-       central block without C_m fails the loop bench), and
+       corners, and the planted case of ``tests/cmult_bench.test``. The
+       copy without C_m rings in the step bench (cmult-4.3), but the loop
+       bench still reads one crossing with 107 to 117 degrees, so the case
+       as written stands as the listed miss ``adasize:miss:cmult-4.2``. Also
        ``tests/loop_bench.test`` on stand-ins with three unity crossings.
    * - R2
      - A branch-current error dI at node G moves G by dI K/g_mK and puts

@@ -331,6 +331,14 @@ namespace eval ::cmultBench {
     # Copy of the block without the direct Miller capacitor
     variable plantedCell [file join $runs cmult_ota_no_cm.spice]
     writeFile $plantedCell [withoutDevice $cellText CM]
+
+    # Swing of vout in the second half of the high level, after the edge
+    variable rippleLines {
+        {meas tran ripple_high max v(vout) from=15u to=25u}
+        {meas tran ripple_low min v(vout) from=15u to=25u}
+        {let ripple_mv = 1e3*(ripple_high - ripple_low)}
+        {print ripple_mv}
+    }
 }
 
 cmultBench::runBatch [dict create \
@@ -339,7 +347,11 @@ cmultBench::runBatch [dict create \
     kfactorDouble $cmultBench::kfactorDouble \
     kfactorOp     $cmultBench::kfactorOp \
     supplyOp      $cmultBench::supplyOp \
-    loop          [cmultBench::swapDeck [cmultBench::bench loop] $cmultBench::blockFiles]]
+    loop          [cmultBench::swapDeck [cmultBench::bench loop] $cmultBench::blockFiles] \
+    stepRipple    [cmultBench::insertAfter [cmultBench::swapDeck [cmultBench::bench step] $cmultBench::blockFiles] \
+                      {^tran\s} $cmultBench::rippleLines] \
+    stepNoCm      [cmultBench::insertAfter [cmultBench::swapDeck [cmultBench::bench step] \
+                      [list $cmultBench::multiplierCopy $cmultBench::plantedCell]] {^tran\s} $cmultBench::rippleLines]]
 
 # The planted copy runs on its own, because a loop without a unity crossing
 # is reported as a failed run and would stop the batch.
@@ -441,6 +453,18 @@ test cmult-4.1 {the unchanged block passes the loop bench} -body {
 # C_m. The case is kept and listed as a miss.
 test cmult-4.2 {the block without C_m fails the loop bench} -constraints knownBug -body {
     cmultBench::loopFails loopNoCm
+} -result 1
+
+# The loop bench breaks the loop at vinn, so it does not show the local loop
+# that the multiplier closes around M5 without C_m. The step bench does: at
+# tt_27 the copy swings about 0.4 V between 15 and 25 us, the block with C_m
+# about 40 mV (the relaxation listed under the settling row).
+test cmult-4.3 {the block without C_m rings in the step bench} -body {
+    expr {[cmultBench::figure stepNoCm ripple_mv] > 200}
+} -result 1
+
+test cmult-4.4 {the block with C_m swings far less than the copy without it} -body {
+    expr {[cmultBench::figure stepRipple ripple_mv] < 100}
 } -result 1
 
 # ----------------------------------------------------------------------------
