@@ -7,8 +7,8 @@ adasize design review
 
 This file holds the findings of the reviews of the plan: R1 to R9 of the
 plan review, the cases C1 to C5 of a second reading with the findings S1 and
-S2 of the reference block's first landing, and T1 to T5 of the review of the
-revised plan. Each row gives the failing case, its severity, the fix that
+S2 of the reference block's first landing and S3 of the central block's,
+and T1 to T5 of the review of the revised plan. Each row gives the failing case, its severity, the fix that
 the revised plan carries or the reason for none, and the test or run that
 covers it. Where the part is not built yet, the row names its entries in
 ``signoff/pending`` and the project row of the plan, section 9, that will
@@ -254,12 +254,26 @@ of the second review are listed below.
      - The tool must check the saturation margin of every tail with an
        ngspice operating point at every corner, and raise the pair's gm/ID
        or lower I_1 where the margin is short.
-     - Not built yet, for the reference as for the central block
-       (``adasize:cmult_ota``), and the crossing at 1.62 V has not been run
-       (``adasize:crossings``). The miller_ota datasheet, section 2, has the
-       predicted UGF 27 % over the measured one at tt 27 C and 51 % at
-       ss -40 C, and the rising slew 47 % over at ss -40 C. It does not
-       print the tail current.
+     - ``adasize size`` solves the operating point at every corner. For
+       the reference it reports the least tail margin (43.6 mV at
+       ss -40 C) and the least tail current on the slewing edge (1.205 uA
+       of 1.5 uA at ss -40 C), and stops when a tail leaves saturation
+       (``tests/multiplier.test``). The central block's sizing does the same
+       for its tail and MK8. The margins are reported, not yet raised, and
+       the crossing at 1.62 V has not been run (``adasize:crossings``).
+   * - S3
+     - In the central block the loop of MK9 and MK6 that holds node S has
+       two integrating nodes, A and S with C_p on it. Inside the OTA it
+       rings at 1.2 to 1.4 MHz, so the output keeps swinging by about
+       50 mV after a 10 mV step. The loop bench breaks only the outer loop
+       at ``vinn`` and reads one crossing with 104 to 111 degrees.
+     - blocks the specification (settling)
+     - None yet. A capacitor from A to S stops the swing but lowers the
+       corner of K and costs phase margin; the variants tried are listed in
+       the pending row.
+     - ``tests/cmult_bench.test`` cmult-5.1 (listed miss
+       ``adasize:miss:cmult-5.1``) and the row ``settling`` on the
+       schematic (``cmult_ota:spec:settling/schematic``).
 
 4. Review of the revision
 =========================

@@ -332,6 +332,9 @@ namespace eval ::cmultBench {
     variable plantedCell [file join $runs cmult_ota_no_cm.spice]
     writeFile $plantedCell [withoutDevice $cellText CM]
 
+    # A 10 mV step, inputs and output near 0.9 V throughout
+    variable smallStep {vstep  vin    0      pwl(0 {vref+0.005} 1u {vref+0.005} 1.001u {vref-0.005} 26u {vref-0.005} 26.001u {vref+0.005})}
+
     # Swing of vout in the second half of the high level, after the edge
     variable rippleLines {
         {meas tran ripple_high max v(vout) from=15u to=25u}
@@ -351,7 +354,9 @@ cmultBench::runBatch [dict create \
     stepRipple    [cmultBench::insertAfter [cmultBench::swapDeck [cmultBench::bench step] $cmultBench::blockFiles] \
                       {^tran\s} $cmultBench::rippleLines] \
     stepNoCm      [cmultBench::insertAfter [cmultBench::swapDeck [cmultBench::bench step] \
-                      [list $cmultBench::multiplierCopy $cmultBench::plantedCell]] {^tran\s} $cmultBench::rippleLines]]
+                      [list $cmultBench::multiplierCopy $cmultBench::plantedCell]] {^tran\s} $cmultBench::rippleLines] \
+    stepSmall     [cmultBench::insertAfter [cmultBench::replaceLine [cmultBench::swapDeck [cmultBench::bench step] \
+                      $cmultBench::blockFiles] {^vstep\s} $cmultBench::smallStep] {^tran\s} $cmultBench::rippleLines]]
 
 # The planted copy runs on its own, because a loop without a unity crossing
 # is reported as a failed run and would stop the batch.
@@ -465,6 +470,19 @@ test cmult-4.3 {the block without C_m rings in the step bench} -body {
 
 test cmult-4.4 {the block with C_m swings far less than the copy without it} -body {
     expr {[cmultBench::figure stepRipple ripple_mv] < 100}
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Small-signal settling
+# ----------------------------------------------------------------------------
+# After a 10 mV step the output should settle with the loop's own margin.
+# At tt_27 it keeps swinging by about 50 mV at about 1.4 MHz instead: the
+# loop of MK9 and MK6 that holds S rings with C_p inside the OTA, which the
+# loop bench does not show because it breaks only the outer loop. The case
+# is kept and listed as a miss.
+
+test cmult-5.1 {a 10 mV step leaves no lasting swing} -constraints knownBug -body {
+    expr {[cmultBench::figure stepSmall ripple_mv] < 2}
 } -result 1
 
 # ----------------------------------------------------------------------------

@@ -82,6 +82,44 @@ test multiplier-3.4 {a missing or garbled figure fails} -body {
 } -result {1 {adasize: the checks of cmult_ota at tt_27 hold no f_k} 1 {adasize: the checks of cmult_ota at tt_27 hold no f_k}}
 
 # ----------------------------------------------------------------------------
+# Tail margins of the reference
+# ----------------------------------------------------------------------------
+
+test multiplier-4.1 {a tail margin just above zero passes and names its corner} -body {
+    set verdict [::adasize::multiplier::margin_verdict miller_ota {
+        tt_27  {tail_margin 0.1    edge_current 1.4e-6}
+        ss_m40 {tail_margin 0.0001 edge_current 1.2e-6}}]
+    list [dict get $verdict tail] [dict get $verdict edge_current]
+} -result {{0.0001 ss_m40} {1.2e-06 ss_m40}}
+
+test multiplier-4.2 {a tail margin just below zero stops the sizing, in either order} -body {
+    set first [catch {::adasize::multiplier::margin_verdict miller_ota {
+        tt_27 {tail_margin -0.0001 edge_current 1e-6} ss_m40 {tail_margin 0.05 edge_current 1e-6}}} one]
+    set second [catch {::adasize::multiplier::margin_verdict miller_ota {
+        ss_m40 {tail_margin 0.05 edge_current 1e-6} tt_27 {tail_margin -0.0001 edge_current 1e-6}}} two]
+    list $first $one $second $two
+} -result {1 {adasize: miller_ota leaves its tail out of saturation at tt_27 (margin -0.0001 V)} 1 {adasize: miller_ota leaves its tail out of saturation at tt_27 (margin -0.0001 V)}}
+
+test multiplier-4.3 {the least edge current is found in either order} -body {
+    list [dict get [::adasize::multiplier::margin_verdict miller_ota {
+              a {tail_margin 0.1 edge_current 1.3e-6} b {tail_margin 0.1 edge_current 1.1e-6}}] edge_current] \
+         [dict get [::adasize::multiplier::margin_verdict miller_ota {
+              b {tail_margin 0.1 edge_current 1.1e-6} a {tail_margin 0.1 edge_current 1.3e-6}}] edge_current]
+} -result {{1.1e-06 b} {1.1e-06 b}}
+
+test multiplier-4.4 {a missing or garbled figure fails} -body {
+    list [catch {::adasize::multiplier::margin_verdict miller_ota {tt_27 {edge_current 1e-6}}} one] $one \
+         [catch {::adasize::multiplier::margin_verdict miller_ota {tt_27 {tail_margin x edge_current 1e-6}}} two] $two
+} -result {1 {adasize: the operating point of miller_ota at tt_27 holds no tail_margin} 1 {adasize: the operating point of miller_ota at tt_27 holds no tail_margin}}
+
+test multiplier-4.5 {the reference's tail margin from its sized netlist} -body {
+    set spec_ref [::adasize::spec::read [file join $root specs miller_ota.tcl]]
+    set verdict [::adasize::multiplier::core_margins $spec_ref [committed miller_ota]]
+    lassign [dict get $verdict tail] margin corner
+    list [expr {$margin > 0 && $margin < 0.2}] $corner
+} -result {1 ss_m40}
+
+# ----------------------------------------------------------------------------
 # Specs that cannot be met
 # ----------------------------------------------------------------------------
 

@@ -130,6 +130,11 @@ proc ::adasize::flow::size {spec_path out} {
                 [dict create cell $subcell devices $devices] [relative $spec_path]]
         }
     }
+    # The reference's operating points are checked on its sized netlist;
+    # the central block checks its own while it is sized.
+    if {$block eq "miller_ota"} {
+        dict set sizes design margins [::adasize::multiplier::core_margins $spec [dict get $netlists $block]]
+    }
     set text [sizes_text $sizes $spec_path]
 
     # every file is rendered before any is written

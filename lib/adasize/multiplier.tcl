@@ -432,3 +432,78 @@ proc ::adasize::multiplier::Body {netlist} {
     }
     return [join $lines \n]
 }
+
+# ----------------------------------------------------------------------------
+# Tail margins of the reference OTA
+# ----------------------------------------------------------------------------
+
+# The reference has no tuning port and no multiplier, so its operating
+# points are solved from its own netlist: the tail's saturation margin in
+# unity feedback at every corner, and the tail current on the slewing edge
+# with node X held (review findings S2 and T3).
+proc ::adasize::multiplier::core_deck {corner spec body vx} {
+    set lines [list "reference operating point at $corner" [::adasize::ngspice::corner_models $corner]]
+    lappend lines "vsup vdd 0 [::adasize::util::format_number [dict get $spec supply]]" "vgnd vss 0 0"
+    lappend lines "iref vdd ibias [::adasize::util::format_number [dict get $spec iref]]"
+    lappend lines "cl vout 0 [::adasize::util::format_number [dict get $spec cload]]"
+    lappend lines "vinp vinp 0 [::adasize::util::format_number [dict get $spec vref]]"
+    if {$vx eq ""} {
+        lappend lines "vfb vinn vout 0"
+    } else {
+        lappend lines "vinn vinn 0 0.4" "vhold x 0 [::adasize::util::format_number $vx]"
+    }
+    lappend lines $body ".control" "set num_threads=1" "op"
+    lappend lines "let tail_margin = @m.xm7_1.msky130_fd_pr__nfet_01v8\[vds\] - @m.xm7_1.msky130_fd_pr__nfet_01v8\[vdsat\]"
+    lappend lines {echo "tail_margin = $&tail_margin"} "let vx = v(x)" {echo "vx = $&vx"}
+    lappend lines "let tail_current = 0"
+    foreach unit [Units $body xm7] {
+        lappend lines "let tail_current = tail_current + @m.$unit.msky130_fd_pr__nfet_01v8\[id\]"
+    }
+    lappend lines {echo "tail_current = $&tail_current"} ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+proc ::adasize::multiplier::core_margins {spec netlist} {
+    variable rundir
+    set root [::adasize::util::root]
+    set out [expr {$rundir ne "" ? $rundir : [file join $root build run sizing [dict get $spec block]]}]
+    set body [Body $netlist]
+    set jobs {}
+    foreach corner [dict get $spec corners] {
+        lappend jobs [list $corner [core_deck $corner $spec $body ""] [file join $out $corner op]]
+    }
+    set results [::adasize::ngspice::run_many $jobs]
+    set checks [dict create]
+    set jobs {}
+    foreach corner [dict get $spec corners] {
+        set figures [::adasize::ngspice::figures [dict get $results $corner]]
+        dict set checks $corner tail_margin [dict get $figures tail_margin]
+        lappend jobs [list $corner [core_deck $corner $spec $body [dict get $figures vx]] [file join $out $corner edge]]
+    }
+    set results [::adasize::ngspice::run_many $jobs]
+    foreach corner [dict get $spec corners] {
+        set figures [::adasize::ngspice::figures [dict get $results $corner]]
+        dict set checks $corner edge_current [dict get $figures tail_current]
+    }
+    return [margin_verdict [dict get $spec block] $checks]
+}
+
+# The least tail margin and edge current with their corners; a tail out of
+# saturation at any corner stops the sizing.
+proc ::adasize::multiplier::margin_verdict {block checks} {
+    dict for {corner figure} $checks {
+        foreach key {tail_margin edge_current} {
+            if {![dict exists $figure $key] || ![string is double -strict [dict get $figure $key]]} {
+                return -code error "adasize: the operating point of $block at $corner holds no $key"
+            }
+        }
+    }
+    lassign [::adasize::sizing::worst $checks tail_margin] margin where
+    if {$margin < 0} {
+        return -code error [format "adasize: %s leaves its tail out of saturation at %s (margin %.4f V)" \
+            $block $where $margin]
+    }
+    lassign [::adasize::sizing::worst $checks edge_current] edge edge_where
+    return [dict create tail [list [format %.4f $margin] $where] \
+        edge_current [list [format %.4g $edge] $edge_where] corners $checks]
+}
