@@ -248,4 +248,37 @@ test equations-4.9 {a non-positive pole or UGF fails} -body {
          [catch {::adasize::equations::phase_margin 1e6 3e6 0 100e6}]
 } -result {1 1 1}
 
+
+# ----------------------------------------------------------------------------
+# Design rules of the multiplier
+# ----------------------------------------------------------------------------
+
+test equations-9.1 {f_K of 59 nS on 10 fF is 939 kHz} -body {
+    format %.4g [::adasize::equations::multiplier_bandwidth 59e-9 10e-15]
+} -result 9.39e+05
+
+test equations-9.2 {C_m of the local loop: 1.5 sqrt(30 uS 5 pF 0.2 pF / 60 uS) = 1.061 pF} -body {
+    format %.4g [::adasize::equations::local_loop_cm 30e-6 5e-12 0.2e-12 60e-6]
+} -result 1.061e-12
+
+test equations-9.3 {a larger g_m5 needs a smaller C_m, in either order of comparison} -body {
+    set small [::adasize::equations::local_loop_cm 30e-6 5e-12 0.2e-12 120e-6]
+    set large [::adasize::equations::local_loop_cm 30e-6 5e-12 0.2e-12 60e-6]
+    list [expr {$small < $large}] [expr {$large > $small}] [format %.4f [expr {$large / $small}]]
+} -result {1 1 1.4142}
+
+test equations-9.4 {1 % of 2.5 nA with K of 100 puts 2.5 nA into X, 0.25 mV at 10 uS} -body {
+    format %.4g [::adasize::equations::multiplier_offset 100 25e-12 60e-9 0 5.7e-6 0 10e-6]
+} -result 0.00025
+
+test equations-9.5 {threshold offsets of MK7 and the pair add with their own gains} -body {
+    # K g_m7 dV_T7 = 100 x 60 nS x 1 mV = 6 nA, g_mK dV_TK = 5.7 uS x -1 mV
+    format %.4g [::adasize::equations::multiplier_offset 100 0 60e-9 1e-3 5.7e-6 -1e-3 10e-6]
+} -result 3e-05
+
+test equations-9.6 {a zero or garbled input fails} -body {
+    list [catch {::adasize::equations::multiplier_bandwidth 0 10e-15} one] $one \
+         [catch {::adasize::equations::local_loop_cm 30e-6 abc 0.2e-12 60e-6} two] $two
+} -result {1 {adasize: equation input gm7 must be positive, not 0.0} 1 {adasize: equation input cl is not a number: 'abc'}}
+
 cleanupTests

@@ -54,6 +54,17 @@ test multiplier-1.3 {each least margin names a corner of the spec} -body {
     set where
 } -result {tail 1 mk8 1 mk8_double 1}
 
+test multiplier-1.5 {f_K of the AC run agrees with g_m7/(2 pi C_G) at the operating point} -body {
+    set far {}
+    dict for {corner figure} [dict get $sized design corners] {
+        set ratio [expr {[dict get $figure f_k] / [dict get $figure f_k_op]}]
+        if {$ratio < 0.75 || $ratio > 1.33} {
+            lappend far $corner [format %.2f $ratio]
+        }
+    }
+    set far
+} -result {}
+
 test multiplier-1.4 {the direct capacitor meets the local-loop rule it was grown to} -body {
     set last [lindex [dict get $sized design rounds] end]
     expr {[dict get $last cm] >= [dict get $last cm_local]}

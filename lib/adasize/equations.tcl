@@ -83,6 +83,36 @@ proc ::adasize::equations::slew_enhanced {itune k iss} {
     return [expr {$itune < (1.0 + $k) * $iss}]
 }
 
+# The design rules below are the plan's own, cited as "adasize
+# architecture", section 6, where each is derived.
+
+# Multiplier bandwidth f_K = g_m7/(2 pi C_G), the pole of node G, where C_G
+# counts the gates of MK7 and MK1 and the drains on G (adasize
+# architecture, section 6, review finding T1)
+proc ::adasize::equations::multiplier_bandwidth {gm7 cg} {
+    variable pi
+    return [expr {[Positive gm7 $gm7] / (2.0 * $pi * [Positive cg $cg])}]
+}
+
+# Above f_K the multiplier is the transconductance G_f = 2 pi f_K C_eq
+# from vout into node X, and the direct capacitor must satisfy
+# C_m >= margin sqrt(G_f C_L C_X / g_m5) with a margin of 1.5 (adasize
+# architecture, section 6, review finding R1)
+proc ::adasize::equations::local_loop_cm {gf cl cx gm5 {margin 1.5}} {
+    set product [expr {[Positive gf $gf] * [Positive cl $cl] * [Positive cx $cx] / [Positive gm5 $gm5]}]
+    return [expr {[Positive margin $margin] * sqrt($product)}]
+}
+
+# DC current at node X from the multiplier, dI_X = K (dI_S + g_m7 dV_T7)
+# + g_mK dV_TK, and the input offset it gives, dI_X/g_m1 (adasize
+# architecture, section 6, review findings R2 and C1)
+proc ::adasize::equations::multiplier_offset {k dis gm7 dvt7 gmk dvtk gm1} {
+    set k [NonNegative k $k]
+    set dix [expr {$k * ([Value dis $dis] + [Positive gm7 $gm7] * [Value dvt7 $dvt7]) \
+        + [Positive gmk $gmk] * [Value dvtk $dvtk]}]
+    return [expr {$dix / [Positive gm1 $gm1]}]
+}
+
 # ============================================================================
 # Two-stage slewing
 # ============================================================================

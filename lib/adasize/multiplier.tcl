@@ -131,6 +131,10 @@ proc ::adasize::multiplier::op_deck {corner spec netlists body vx} {
         gm_pair      xm1_1   nfet gm
         gm_mk7       xmul.xmk7_1 pfet gm
         gds_mk7      xmul.xmk7_1 pfet gds
+        cgg_mk7      xmul.xmk7_1 pfet cgg
+        cdd_mk7      xmul.xmk7_1 pfet cdd
+        cgg_mk1      xmul.xmk1_1 nfet cgg
+        cdd_mk6      xmul.xmk6_1 nfet cdd
     } {
         lappend lines "let $label = @m.$device.msky130_fd_pr__${kind}_01v8\[$quantity\]"
         lappend lines "echo \"$label = \$&$label\""
@@ -239,8 +243,9 @@ proc ::adasize::multiplier::cmult_ota {spec} {
         }
         set local 0.0
         dict for {corner figure} $checks {
-            set gf [expr {2.0 * acos(-1) * [dict get $figure f_k] * $cp * (1.0 + [dict get $figure k_min])}]
-            set need [expr {$local_margin * sqrt($gf * $cload * [dict get $figure cx] / [dict get $figure gm5])}]
+            set ceq [::adasize::equations::c_eq $cp [dict get $figure k_min]]
+            set gf [expr {2.0 * acos(-1) * [dict get $figure f_k] * $ceq}]
+            set need [::adasize::equations::local_loop_cm $gf $cload [dict get $figure cx] [dict get $figure gm5] $local_margin]
             set local [expr {max($local, $need)}]
         }
         dict for {corner figure} $checks {
@@ -365,6 +370,8 @@ proc ::adasize::multiplier::Check {spec sizes} {
             cx [dict get $figures cx] gm5 [dict get $figures gm5] idd [dict get $figures idd] \
             k_ratio_op [expr {[dict get $figures gm_mk1] / ([dict get $figures gm_mk7] + [dict get $figures gds_mk7])}] \
             gm1 [expr {4 * [dict get $figures gm_pair]}] \
+            f_k_op [::adasize::equations::multiplier_bandwidth [dict get $figures gm_mk7] \
+                [expr {[dict get $figures cgg_mk7] + [dict get $figures cdd_mk7] + [dict get $figures cgg_mk1] + [dict get $figures cdd_mk6]}]] \
             tail_margin [expr {[dict get $figures tail_vds] - [dict get $figures tail_vdsat]}] \
             mk8_margin [expr {[dict get $figures mk8_vds] - [dict get $figures mk8_vdsat]}] \
             mk8_margin_double [expr {[dict get $figures mk8_vds_double] - [dict get $figures mk8_vdsat_double]}]]
