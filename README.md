@@ -52,15 +52,15 @@ The predictions come from the gm/ID tables and the equations of `lib/adasize/equ
 
 `make test` runs the tcltest suites in `tests/` (`tclsh tests/all.tcl`), rebuilds every netlist, bench and layout into `build/`, runs `signoff run` whole on each signed-off configuration, and rebuilds each datasheet into `build/doc/`. The datasheet check fails on an unlisted or a met miss, and when the rebuilt datasheet differs from the committed one. `.ci/run` installs what is missing, calls `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`.
 
-The run times below were taken on 2026-12-25 on a clean clone, with an empty HOME, each command held to two cores of an 8-core machine by `taskset -c 0,1`. The first two rows were timed before the central block was added, the last three in one `.ci/run` of commit 7b7fcc7.
+The run times below were taken on 2026-12-25 on a clean clone, with an empty HOME, each command held to two cores of an 8-core machine by `taskset -c 0,1`. The first two rows were timed before the central block was added, the last three in one `.ci/run` of commit c3064b5.
 
 | Command | Time |
 |---|---|
 | `signoff run signoff/miller_ota.toml` alone | 3 min 20 s |
 | `.ci/run` before the central block | 9 min 42 s |
-| spec check of `signoff/miller_ota.toml` within `.ci/run` | 2 min 48 s |
-| spec and fault checks of `signoff/cmult_ota.toml` within `.ci/run` | 5 min 11 s |
-| `.ci/run` | 19 min 57 s |
+| spec check of `signoff/miller_ota.toml` within `.ci/run` | 3 min 11 s |
+| spec and fault checks of `signoff/cmult_ota.toml` within `.ci/run` | 4 min 50 s |
+| `.ci/run` | 22 min 18 s |
 
 `cmult_ota` ends with `SIGNOFF OPEN`: it has no layout yet, so every row is held to the schematic, and the rows that wait for the layout or are missed on the schematic stand in `signoff/pending`.
 
