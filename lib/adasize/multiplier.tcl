@@ -225,7 +225,7 @@ proc ::adasize::multiplier::cmult_ota {spec} {
 
     # First cut of C_m from the local-loop rule with the plan's figures,
     # grown below from the measured G_f, C_X and g_m5
-    set cm [expr {$local_margin * sqrt(30e-6 * $cload * 0.2e-12 / 60e-6)}]
+    set cm [::adasize::equations::local_loop_cm 30e-6 $cload 0.2e-12 60e-6 $local_margin]
     set sense $sense_units
     set history {}
     for {set round 1} {$round <= $most_rounds} {incr round} {
