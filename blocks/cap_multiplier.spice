@@ -9,6 +9,9 @@
 * node A: it is off at the operating point, where A sits one gate-source
 * voltage above S, and conducts once MK6 is cut off and MK9 has pulled A
 * down, which holds S when C_p pushes more than the sense current into it.
+*
+* Note that the loop of MK9 and MK6, with C_p on S, rings at 1.2 to 1.4 MHz
+* inside the OTA and is not damped yet, so the block does not settle.
 
 .subckt cap_multiplier top out itune isense vdd vss
 
