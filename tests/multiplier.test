@@ -12,11 +12,8 @@ set ::adasize::multiplier::rundir [file join $root build run tests multiplier.[p
 set spec [::adasize::spec::read [file join $root specs cmult_ota.tcl]]
 
 proc render_cells {sizes} {
-    global root
-    set main [::adasize::netlist::render [file join $root blocks cmult_ota.spice] $sizes specs/cmult_ota.tcl]
-    set sub [::adasize::netlist::render [file join $root blocks cap_multiplier.spice] \
-        [dict create cell cap_multiplier devices [dict get $sizes subcells cap_multiplier]] specs/cmult_ota.tcl]
-    return [list $main $sub]
+    set netlists [::adasize::netlist::render_cells $sizes specs/cmult_ota.tcl]
+    return [list [dict get $netlists cmult_ota] [dict get $netlists cap_multiplier]]
 }
 
 proc committed {name} {

@@ -240,7 +240,9 @@ proc ::adasize::datasheet::ReportFigure {path name text} {
 
 # A bench deck with the corner's models in place of its .lib line and the
 # sized netlist in place of its include
-proc ::adasize::datasheet::schematic_deck {text netlist corner} {
+# The include line is replaced by an include of the netlist, or by the
+# given netlist text when text is set.
+proc ::adasize::datasheet::schematic_deck {text netlist corner {netlist_text ""}} {
     set lines {}
     set libs 0
     set includes 0
@@ -249,7 +251,7 @@ proc ::adasize::datasheet::schematic_deck {text netlist corner} {
             lappend lines [::adasize::ngspice::corner_models $corner]
             incr libs
         } elseif {[regexp {^\.include\s} $line]} {
-            lappend lines ".include $netlist"
+            lappend lines [expr {$netlist_text ne "" ? $netlist_text : ".include $netlist"}]
             incr includes
         } else {
             lappend lines $line

@@ -50,6 +50,14 @@ proc ::adasize::flow::format_dict {value indent} {
     return [join $lines \n]
 }
 
+proc ::adasize::flow::size_words {size} {
+    set words {}
+    dict for {key value} $size {
+        lappend words $key [format_value $value]
+    }
+    return [join $words { }]
+}
+
 proc ::adasize::flow::sizes_text {sizes spec_path} {
     set rule "# [string repeat = 76]"
     set cell [dict get $sizes cell]
@@ -57,11 +65,7 @@ proc ::adasize::flow::sizes_text {sizes spec_path} {
     lappend lines "# Written by adasize size from [relative $spec_path]. Do not edit."
     lappend lines "" "cell $cell" "spec [relative $spec_path]" "devices \{"
     dict for {name size} [dict get $sizes devices] {
-        set words {}
-        dict for {key value} $size {
-            lappend words $key [format_value $value]
-        }
-        lappend lines [format "    %-3s \{%s\}" $name [join $words { }]]
+        lappend lines [format "    %-3s \{%s\}" $name [size_words $size]]
     }
     lappend lines "\}"
     if {[dict exists $sizes subcells]} {
@@ -69,11 +73,7 @@ proc ::adasize::flow::sizes_text {sizes spec_path} {
         dict for {subcell devices} [dict get $sizes subcells] {
             lappend lines "    $subcell \{"
             dict for {name size} $devices {
-                set words {}
-                dict for {key value} $size {
-                    lappend words $key [format_value $value]
-                }
-                lappend lines [format "        %-6s \{%s\}" $name [join $words { }]]
+                lappend lines [format "        %-6s \{%s\}" $name [size_words $size]]
             }
             lappend lines "    \}"
         }
@@ -121,15 +121,7 @@ proc ::adasize::flow::size {spec_path out} {
     }
     set sizes [[dict get $sizers $block] $spec]
 
-    set root [::adasize::util::root]
-    set netlists [dict create $block [::adasize::netlist::render [file join $root blocks $block.spice] \
-        $sizes [relative $spec_path]]]
-    if {[dict exists $sizes subcells]} {
-        dict for {subcell devices} [dict get $sizes subcells] {
-            dict set netlists $subcell [::adasize::netlist::render [file join $root blocks $subcell.spice] \
-                [dict create cell $subcell devices $devices] [relative $spec_path]]
-        }
-    }
+    set netlists [::adasize::netlist::render_cells $sizes [relative $spec_path]]
     # The reference's operating points are checked on its sized netlist;
     # the central block checks its own while it is sized.
     if {$block eq "miller_ota"} {

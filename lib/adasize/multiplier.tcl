@@ -350,9 +350,9 @@ proc ::adasize::multiplier::Sizes {tail_units sink_units cm_side rz_l sense cp_s
 proc ::adasize::multiplier::Check {spec sizes} {
     variable rundir
     set root [::adasize::util::root]
-    set subnet [::adasize::netlist::render [file join $root blocks cap_multiplier.spice] \
-        [dict create cell cap_multiplier devices [dict get $sizes subcells cap_multiplier]]]
-    set core [::adasize::netlist::render [file join $root blocks cmult_ota.spice] $sizes]
+    set netlists [::adasize::netlist::render_cells $sizes]
+    set subnet [dict get $netlists cap_multiplier]
+    set core [dict get $netlists cmult_ota]
     set body [Body $core]
     set out [expr {$rundir ne "" ? $rundir : [file join $root build run sizing cmult_ota]}]
 
@@ -407,17 +407,7 @@ proc ::adasize::multiplier::Check {spec sizes} {
 proc ::adasize::multiplier::loop_deck {corner spec subnet core} {
     set template [file join $::adasize::benches::templates loop.sp]
     set text [::adasize::benches::render $template cmult_ota $spec sizing]
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp {^\.lib\s} $line]} {
-            lappend lines [::adasize::ngspice::corner_models $corner]
-        } elseif {[regexp {^\.include\s} $line]} {
-            lappend lines $subnet $core
-        } else {
-            lappend lines $line
-        }
-    }
-    return [join $lines \n]
+    return [::adasize::datasheet::schematic_deck $text "" $corner "$subnet\n$core"]
 }
 
 # The body of the sized cmult_ota, placed at the top of a deck so that node

@@ -218,6 +218,21 @@ proc ::adasize::netlist::render {block_path sizes {source ""}} {
     return [join $lines \n]
 }
 
+# Every cell of a block: the block's own netlist and one for each subcell
+# in the sizes, each from its topology in blocks/.
+proc ::adasize::netlist::render_cells {sizes {source ""}} {
+    set blocks [file join [::adasize::util::root] blocks]
+    set cell [dict get $sizes cell]
+    set netlists [dict create $cell [render [file join $blocks $cell.spice] $sizes $source]]
+    if {[dict exists $sizes subcells]} {
+        dict for {subcell devices} [dict get $sizes subcells] {
+            dict set netlists $subcell [render [file join $blocks $subcell.spice] \
+                [dict create cell $subcell devices $devices] $source]
+        }
+    }
+    return $netlists
+}
+
 proc ::adasize::netlist::write {block_path sizes out_path {source ""}} {
     set text [render $block_path $sizes $source]
     ::adasize::util::write_atomic $out_path $text
