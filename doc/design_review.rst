@@ -7,10 +7,10 @@ adasize design review
 
 This file holds the findings of the reviews of the plan: R1 to R9 of the
 plan review, the cases C1 to C5 of a second reading with the findings S1 and
-S2 of the reference block's first landing and S3 of the central block's,
-and T1 to T5 of the review of the revised plan. Each row gives the failing case, its severity, the fix that
-the revised plan carries or the reason for none, and the test or run that
-covers it. Where the part is not built yet, the row names its entries in
+S2 of the reference block's first landing and S3 and S4 of the central
+block's, and T1 to T5 of the review of the revised plan. Each row gives the
+failing case, its severity, the fix that the revised plan carries or the
+reason for none, and the test or run that covers it. Where the part is not built yet, the row names its entries in
 ``signoff/pending`` and the project row of the plan, section 9, that will
 hold it, and the fix column gives the rule that the part must follow.
 
@@ -58,7 +58,12 @@ The findings of the plan review are listed in the table below.
        K dI_S. With I_S about 2.5 nA a 1 % error is about 0.25 mV at the
        input. The offset bench must print the G-to-MK2 difference and the
        multiplier's DC output current referred to the input.
-     - Not built yet: ``adasize:bench:offset``, ``adasize:case:r2_mismatch``.
+     - The offset bench of ``cmult_ota`` prints ``g_skew_mv`` and
+       ``ix_offset_mv`` on 40 mismatch samples (rows ``g_level_mismatch``
+       and ``multiplier_offset``). ``tests/cmult_mismatch.test``
+       cmult-mismatch-4.2 plants 1 % more current in MK5 of a copy of the
+       netlist and finds ``ix_offset_mv`` moved by 0.282 mV against
+       K dI_S/g_m1 = 0.289 mV.
    * - R3
      - During a slew C_p carries C_p SR into G, which moves by 0.93 V, so
        MK6 or MK7 leaves saturation and the pair stays switched after the
@@ -166,11 +171,11 @@ of the second review are listed below.
        replica branch (MK5R to MK9R) sets MK2's gate. The error left at X is
        K dI_S, so I_S is about 2.5 nA. The kfactor, loop and offset benches
        must run on mismatch samples.
-     - Not built yet: ``adasize:case:c1_g_level``,
-       ``adasize:bench:kfactor``, ``adasize:bench:offset``. To be held by
-       the project rows ``k_loaded_mismatch``, ``phase_margin_mismatch``
-       and ``g_level_mismatch`` (G within 20 mV of MK2's gate at every
-       sample).
+     - The rows ``k_loaded_mismatch`` (10 samples, 110.9 to 150),
+       ``phase_margin_mismatch`` (10 samples, 107.3 to 110.3 degrees) and
+       ``g_level_mismatch`` (40 samples, at most 15.0 mV) on the schematic.
+       With MK7 and MK7R at W 0.42/L 0.5 um the skew reached 44 mV, so both
+       are now W 2/L 1 um (S4).
    * - C2
      - Every fast edge charges the low-pass capacitor through the clamp
        (about 20 fC at 1 V/us), and a slow ramp never returns it. After
@@ -223,8 +228,12 @@ of the second review are listed below.
        ready within microseconds of power-up. A startup bench ramps the
        supply and both bias currents from zero at every corner and prints
        ``startup_us``.
-     - Not built yet: ``adasize:case:c5_power_up``. To be held by the
-       project row ``startup`` (at most 100 us).
+     - The startup bench and the row ``startup`` at nine corners. The
+       central block's output never settles within 1 mV, because of S3
+       (``cmult_ota:spec:startup/schematic``). A copy with C_m of 4.5 pF
+       starts in 4.2 us at tt -40 C, and ``tests/cmult_mismatch.test``
+       cmult-mismatch-7.x compares that with the slowest time constants of
+       the bias network (0.37 us) and of the loop (1.46 us).
    * - S1
      - The plan compared the falling slew with I_2/(C_L + C_c) where the
        classic model holds. With I_2 tripled the falling edge stays near
@@ -262,18 +271,43 @@ of the second review are listed below.
        for its tail and MK8. The margins are reported, not yet raised, and
        the crossing at 1.62 V has not been run (``adasize:crossings``).
    * - S3
-     - In the central block the loop of MK9 and MK6 that holds node S has
-       two integrating nodes, A and S with C_p on it. Inside the OTA it
-       rings at 1.2 to 1.4 MHz, so the output keeps swinging by about
+     - The central block rings at 1.2 to 1.4 MHz (2.6 MHz at ss -40 C), so the output keeps swinging by about
        50 mV after a 10 mV step. The loop bench breaks only the outer loop
        at ``vinn`` and reads one crossing with 104 to 111 degrees.
      - blocks the specification (settling)
-     - None yet. A capacitor from A to S stops the swing but lowers the
-       corner of K and costs phase margin; the variants tried are listed in
-       the pending row.
+     - None yet. The oscillation grows from a 0.1 mV disturbance, and the
+       multiplier alone with a stiff source on ``top`` settles, so it is the
+       local loop through M5, C_p, S, G and the pair. Its mid-band gain is
+       about C_p K/C_m (7.5), and it holds two poles near 1 MHz, f_K and
+       the sense node S, whose impedance 1/(g_m6 (1 + T_S)) at 2 nA is
+       comparable with C_p's there. The local-loop rule of the plan assumes
+       a flat G_f above f_K and misses both. C_m must reach about 8 pF
+       (63 um a side) before ss -40 C stops ringing, and the slews then
+       fall to 0.10 to 0.46 V/us even with four times the tail current.
+       The variants tried are listed in the pending row.
      - ``tests/cmult_bench.test`` cmult-5.1 (listed miss
-       ``adasize:miss:cmult-5.1``) and the row ``settling`` on the
-       schematic (``cmult_ota:spec:settling/schematic``).
+       ``adasize:miss:cmult-5.1``), the rows ``settling`` and ``startup``
+       on the schematic (``cmult_ota:spec:settling/schematic``,
+       ``cmult_ota:spec:startup/schematic``).
+   * - S4
+     - With MK7 and MK7R at W 0.42/L 0.5 um, the offset bench of the
+       central block read G up to 44 mV from MK2's gate over 40 samples and
+       an offset sigma of 9.8 mV, 8.9 mV of it from the multiplier. The
+       threshold spread of two 0.21 um2 devices is about 18 mV, and it
+       reaches the input times g_mK/g_m1 (about 0.6).
+     - blocks ``g_level_mismatch`` and the offset rows
+     - MK7 and MK7R are W 2/L 1 um, which holds the skew to 15.0 mV and
+       costs K about a fifth, which the sizing wins back with 21 sense
+       units. The multiplier's share is still 4.96 mV of sigma. Growing
+       each group four times in area on 40 samples (``build/explore/mm``)
+       showed the rest spread over MK5 against MK5R (a sense-current error
+       of some 7 % a sigma in weak inversion, not the 1 % of the plan, which
+       reaches X as K dI_S), the fold's sources MK12 and MK14 with their
+       bias MKT1 to MKT5, and MK7.
+     - The rows ``g_level_mismatch`` (met on the schematic),
+       ``multiplier_offset`` and ``offset_sigma`` (stretch, missed:
+       ``adasize:stretch:cmult_ota:multiplier_offset`` and
+       ``adasize:stretch:cmult_ota:offset_sigma``).
 
 4. Review of the revision
 =========================
@@ -310,9 +344,9 @@ yet. The findings of this review are listed below.
        input multiplied by g_mK/g_m1 >= 3 C_G/C_p.
      - The sizing of ``cmult_ota`` runs the multiplier's AC at every corner
        and grows the sense units until K under load reaches 115
-       (``tests/multiplier.test``), and the row ``k_loaded``. Not built
-       yet: ``adasize:bench:offset``, for the stretch row
-       ``multiplier_offset``.
+       (``tests/multiplier.test``), and the row ``k_loaded``. The stretch
+       row ``multiplier_offset`` reads 4.96 mV of sigma over 40 samples,
+       against 2 mV (``adasize:stretch:cmult_ota:multiplier_offset``).
    * - T2
      - With an NMOS MK7, G sits at 0.39 to 0.59 V over five corners, so the
        source node of an NMOS pair sits at -24 to +29 mV and MK8 cannot

@@ -40,18 +40,21 @@ XMKB3_15 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMKB3_16 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMKB3_17 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMKB3_18 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+XMKB3_19 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+XMKB3_20 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+XMKB3_21 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMK5_1   s nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMK6_1   g a s vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
 XMK9_1   a s vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=1 nf=1
 XMK10_1  a isense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
 XMK11_1  s s a vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 nf=1
-XMK7_1   g g vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
+XMK7_1   g g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1
 XMK5R_1  sr nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMK6R_1  gr ar sr vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
 XMK9R_1  ar sr vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=1 nf=1
 XMK10R_1 ar isense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
 XMK11R_1 sr sr ar vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 nf=1
-XMK7R_1  gr gr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
+XMK7R_1  gr gr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1
 XCP_1    top s sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 XMK1_1   d1 g t vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1
 XMK2_1   f gr t vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1

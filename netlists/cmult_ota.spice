@@ -9,7 +9,6 @@ XM8_1    ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
 XM7_1    tail ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
 XM7_2    tail ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
 XM7_3    tail ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
-XM7_4    tail ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
 XM6_1    vout ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
 XM6_2    vout ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
 XM6_3    vout ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
@@ -32,11 +31,9 @@ XM2_4    x vinp tail vss sky130_fd_pr__nfet_01v8 w=0.525 l=4 nf=1
 XM3_1    n1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=2 nf=1
 XM3_2    n1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=2 nf=1
 XM3_3    n1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=2 nf=1
-XM3_4    n1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=2 nf=1
 XM4_1    x n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=2 nf=1
 XM4_2    x n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=2 nf=1
 XM4_3    x n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=2 nf=1
-XM4_4    x n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.73 l=2 nf=1
 XM5_1    vout x vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=2 nf=2
 XM5_2    vout x vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=2 nf=2
 XM5_3    vout x vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=2 nf=2
@@ -48,6 +45,6 @@ XM5_8    vout x vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=2 nf=2
 XM5_9    vout x vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=2 nf=2
 XM5_10   vout x vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=2 nf=2
 XRZ_1    x nc vss sky130_fd_pr__res_xhigh_po_0p35 l=4.095
-XCM_1    nc vout sky130_fd_pr__cap_mim_m3_1 w=23.955 l=23.955
+XCM_1    nc vout sky130_fd_pr__cap_mim_m3_1 w=22.88 l=22.88
 XMUL     vout x itune isense vdd vss cap_multiplier
 .ends cmult_ota

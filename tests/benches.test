@@ -113,21 +113,38 @@ test benches-3.2 {the kfactor deck takes the node-X load of the typical corner} 
     set extra [::adasize::benches::load $tuned_sizes]
     set text [::adasize::benches::render [file join $templates kfactor.sp] cmult_ota $tuned specs/cmult_ota.tcl $extra]
     regexp -all -inline -line {^\.param (?:vx|rx|cx|itune)=\S+$} $text
-} -result {{.param itune=5e-07} {.param vx=0.73} {.param rx=1.23e+07} {.param cx=1.4e-13}}
+} -result {{.param itune=5e-07} {.param vx=0.73} {.param rx=1.51e+07} {.param cx=1.4e-13}}
 
 test benches-3.3 {the kfactor deck without the sizes fails} -body {
     ::adasize::benches::load {}
 } -returnCodes error -result {adasize: the kfactor bench needs the sizes of cmult_ota, with their operating points}
 
-test benches-3.4 {the committed decks of cmult_ota are the rendered ones} -body {
+test benches-3.4 {the committed decks of cmult_ota are the written ones} -body {
+    set out [file join $scratch tuned]
+    set names [::adasize::benches::write $tuned specs/cmult_ota.tcl $out $tuned_sizes]
     set same {}
-    foreach name {loop step supply kfactor} {
-        set extra [expr {$name eq "kfactor" ? [::adasize::benches::load $tuned_sizes] : {}}]
-        set text [::adasize::benches::render [file join $templates $name.sp] cmult_ota $tuned specs/cmult_ota.tcl $extra]
-        lappend same [expr {$text eq [read_file [file join $root benches cmult_ota $name.sp]]}]
+    foreach name $names {
+        lappend same $name [expr {[read_file [file join $out cmult_ota $name.sp]]
+                                  eq [read_file [file join $root benches cmult_ota $name.sp]]}]
     }
     set same
-} -result {1 1 1 1}
+} -result {loop 1 step 1 supply 1 kfactor 1 offset 1 psrr 1 startup 1}
+
+test benches-3.5 {the offset deck of cmult_ota comes from its own template and divides by g_m1} -body {
+    set text [::adasize::benches::render [file join $templates offset_multiplier.sp] cmult_ota $tuned \
+        specs/cmult_ota.tcl [::adasize::benches::transconductance $tuned_sizes] offset]
+    list [lindex [split $text \n] 2] [regexp -all -inline -line {^\.param gm1=\S+$} $text] \
+        [llength [regexp -all -inline -line {^xdut .* itune .*$} $text]]
+} -result {{* cmult_ota/offset.sp  generated offset bench of cmult_ota} {{.param gm1=1.01e-05}} 1}
+
+test benches-3.6 {the offset deck without g_m1 at the typical corner fails} -body {
+    ::adasize::benches::transconductance [dict create design [dict create corners [dict create ss_27 {gm1 1e-5}]]]
+} -returnCodes error -result {adasize: the offset bench of cmult_ota needs g_m1 at tt_27 from the sizes}
+
+test benches-3.7 {the tuning source ramps as the reference source does} -body {
+    set text [::adasize::benches::render [file join $templates startup.sp] cmult_ota $tuned specs/cmult_ota.tcl]
+    regexp -all -inline -line {^i(?:ref|tune)\s.*$} $text
+} -result {{iref   vdd    ibias  dc {iref} pwl(0 0 {ramp} {iref})} {itune  vdd    itune  dc {itune} pwl(0 0 {ramp} {itune})}}
 
 test benches-2.1 {a missing sizes file fails} -body {
     ::adasize::flow::read_sizes [file join $scratch none.dict]

@@ -5,36 +5,17 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
-package require adasize
+source [file join [file dirname [file normalize [info script]]] benchkit.tcl]
 
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
 
 namespace eval ::cmultBench {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable runs [file join $root build run cmult_bench.[pid]]
-    variable benches [file join $root benches cmult_ota]
-    variable cell [file join $root netlists cmult_ota.spice]
-    variable multiplier [file join $root netlists cap_multiplier.spice]
-    variable workers 2
-    variable results [dict create]
+    variable benches [file join $benchkit::root benches cmult_ota]
+    variable cell [file join $benchkit::root netlists cmult_ota.spice]
+    variable multiplier [file join $benchkit::root netlists cap_multiplier.spice]
     variable benchTexts [dict create]
-
-    proc readFile {path} {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        return $text
-    }
-
-    proc writeFile {path text} {
-        file mkdir [file dirname $path]
-        set channel [open $path w]
-        puts -nonewline $channel $text
-        close $channel
-    }
 
     # Each bench is read once, so the hand values take the parameters the
     # runs were given.
@@ -42,34 +23,9 @@ namespace eval ::cmultBench {
         variable benches
         variable benchTexts
         if {![dict exists $benchTexts $name]} {
-            dict set benchTexts $name [readFile [file join $benches $name.sp]]
+            dict set benchTexts $name [benchkit::readFile [file join $benches $name.sp]]
         }
         dict get $benchTexts $name
-    }
-
-    # The bench with its .lib line swapped for the inlined tt_27 models and
-    # its one .include line for an include of each of FILES
-    proc swapDeck {bench files} {
-        set deck {}
-        set libs 0
-        set includes 0
-        foreach line [split $bench \n] {
-            if {[regexp {^\.lib\s} $line]} {
-                lappend deck [::adasize::ngspice::corner_models tt_27]
-                incr libs
-            } elseif {[regexp {^\.include\s} $line]} {
-                foreach file $files {
-                    lappend deck ".include $file"
-                }
-                incr includes
-            } else {
-                lappend deck $line
-            }
-        }
-        if {$libs != 1 || $includes != 1} {
-            return -code error "adasize: bench needs one .lib and one .include line, found $libs and $includes"
-        }
-        return [join $deck \n]
     }
 
     # The bench with LINES placed after the one line that matches PATTERN
@@ -95,21 +51,6 @@ namespace eval ::cmultBench {
             return -code error "adasize: bench has no .control block"
         }
         string replace $bench {*}$span [join [list .control {*}$lines .endc] \n]
-    }
-
-    # Operating-point value of every unit of a device, summed, as an ngspice
-    # expression
-    proc unitSum {netlist device model quantity} {
-        set terms {}
-        foreach line [split $netlist \n] {
-            if {[regexp -nocase "^(X${device}_\\S+)\\s" $line -> name]} {
-                lappend terms "@m.xdut.[string tolower $name].m$model\[$quantity\]"
-            }
-        }
-        if {$terms eq {}} {
-            return -code error "adasize: no unit of $device in the netlist"
-        }
-        return "([join $terms { + }])"
     }
 
     # MiM capacitance in farads: 2 fF/um2 over sides each grown by 0.15 um
@@ -147,54 +88,6 @@ namespace eval ::cmultBench {
         return $copy
     }
 
-    # Jobs through the project's runner. A failed batch is kept as its
-    # message for every job, so each test that reads it fails with it.
-    proc runBatch {jobs} {
-        variable runs
-        variable workers
-        variable results
-        set list {}
-        dict for {name deck} $jobs {
-            lappend list [list $name $deck [file join $runs $name]]
-        }
-        if {[catch {::adasize::ngspice::run_many $list $workers} outputs]} {
-            foreach name [dict keys $jobs] {
-                dict set results $name [dict create failure $outputs]
-            }
-            return
-        }
-        dict for {name text} $outputs {
-            dict set results $name [dict create output $text]
-        }
-    }
-
-    # One job on its own, with a failure kept as its message
-    proc runAlone {name deck} {
-        variable runs
-        variable results
-        if {[catch {::adasize::ngspice::run $deck [file join $runs $name]} output]} {
-            dict set results $name [dict create failure $output]
-        } else {
-            dict set results $name [dict create output $output]
-        }
-    }
-
-    proc output {name} {
-        variable results
-        if {![dict exists $results $name]} {
-            return -code error "adasize: no run $name"
-        }
-        set result [dict get $results $name]
-        if {[dict exists $result failure]} {
-            return -code error [dict get $result failure]
-        }
-        return [dict get $result output]
-    }
-
-    proc figure {name key} {
-        ::adasize::ngspice::figure [output $name] $key
-    }
-
     proc replaceLine {bench pattern line} {
         set count [regsub -all -line -- "$pattern.*\$" $bench [string map {\\ \\\\ & \\&} $line] deck]
         if {$count != 1} {
@@ -207,8 +100,7 @@ namespace eval ::cmultBench {
     # under 55 degrees or no margin at all. The bench reports a loop without
     # a crossing as an error, so that message counts as no margin.
     proc loopFails {name} {
-        variable results
-        set result [dict get $results $name]
+        set result [dict get $benchkit::results $name]
         if {[dict exists $result failure]} {
             if {[string match {*no unity crossing*} [dict get $result failure]]} {
                 return 1
@@ -221,14 +113,9 @@ namespace eval ::cmultBench {
         }
         expr {[dict get $figures unity_crossings] > 1 || [dict get $figures phase_margin_deg] < 55}
     }
-
-    proc near {value reference fraction} {
-        expr {abs($value - $reference) <= $fraction * abs($reference)}
-    }
 }
 
-file delete -force $::cmultBench::runs
-file mkdir $::cmultBench::runs
+benchkit::start [file join $benchkit::root build run cmult_bench.[pid]]
 
 # ----------------------------------------------------------------------------
 # Helper input checks
@@ -259,28 +146,28 @@ test cmult-0.4 {a missing source line is refused} -body {
 } -returnCodes error -result {adasize: bench has 0 lines matching ^itn\s}
 
 test cmult-0.5 {the R1 verdict on stored loop results} -body {
-    set saved $cmultBench::results
-    dict set cmultBench::results single [dict create output \
+    set saved $benchkit::results
+    dict set benchkit::results single [dict create output \
         "unity_crossings = 1\nphase_margin_deg = 60"]
-    dict set cmultBench::results double [dict create output \
+    dict set benchkit::results double [dict create output \
         "unity_crossings = 3\nphase_margin_deg = 60"]
-    dict set cmultBench::results narrow [dict create output \
+    dict set benchkit::results narrow [dict create output \
         "unity_crossings = 1\nphase_margin_deg = 40"]
-    dict set cmultBench::results none [dict create failure \
+    dict set benchkit::results none [dict create failure \
         "adasize: ngspice run in /x failed: output: error: the loop gain has no unity crossing below 100 MHz"]
     set verdicts {}
     foreach name {single double narrow none} {
         lappend verdicts [cmultBench::loopFails $name]
     }
-    set cmultBench::results $saved
+    set benchkit::results $saved
     set verdicts
 } -result {0 1 1 1}
 
 test cmult-0.6 {a loop run that failed for another reason is an error} -body {
-    dict set cmultBench::results broken [dict create failure "adasize: singular matrix"]
+    dict set benchkit::results broken [dict create failure "adasize: singular matrix"]
     cmultBench::loopFails broken
 } -cleanup {
-    dict unset cmultBench::results broken
+    dict unset benchkit::results broken
 } -returnCodes error -result {adasize: singular matrix}
 
 # ----------------------------------------------------------------------------
@@ -288,30 +175,30 @@ test cmult-0.6 {a loop run that failed for another reason is an error} -body {
 # ----------------------------------------------------------------------------
 
 namespace eval ::cmultBench {
-    variable cellText [readFile $cell]
-    variable multiplierText [readFile $multiplier]
-    variable pair [unitSum $multiplierText MK1 sky130_fd_pr__nfet_01v8 gm]
-    variable diode [unitSum $multiplierText MK7 sky130_fd_pr__pfet_01v8 gm]
-    variable diodeOutput [unitSum $multiplierText MK7 sky130_fd_pr__pfet_01v8 gds]
-    variable tail [unitSum $cellText M7 sky130_fd_pr__nfet_01v8 id]
+    variable cellText [benchkit::readFile $cell]
+    variable multiplierText [benchkit::readFile $multiplier]
+    variable pair [benchkit::unitSum $multiplierText MK1 sky130_fd_pr__nfet_01v8 gm]
+    variable diode [benchkit::unitSum $multiplierText MK7 sky130_fd_pr__pfet_01v8 gm]
+    variable diodeOutput [benchkit::unitSum $multiplierText MK7 sky130_fd_pr__pfet_01v8 gds]
+    variable tail [benchkit::unitSum $cellText M7 sky130_fd_pr__nfet_01v8 id]
 
     # The runs include copies of the netlists, so a resize during the run
     # cannot split the figures from the device values read above.
-    variable multiplierCopy [file join $runs cap_multiplier.spice]
-    variable cellCopy [file join $runs cmult_ota.spice]
-    writeFile $multiplierCopy $multiplierText
-    writeFile $cellCopy $cellText
+    variable multiplierCopy [file join $benchkit::runs cap_multiplier.spice]
+    variable cellCopy [file join $benchkit::runs cmult_ota.spice]
+    benchkit::writeFile $multiplierCopy $multiplierText
+    benchkit::writeFile $cellCopy $cellText
     variable blockFiles [list $multiplierCopy $cellCopy]
 
     # K at 1 kHz printed
-    variable kfactorDeck [insertAfter [swapDeck [bench kfactor] [list $multiplierCopy]] \
+    variable kfactorDeck [insertAfter [benchkit::cornerDeck [bench kfactor] tt_27 [list $multiplierCopy]] \
         {^meas ac k_nominal\s} {{let k_1khz = k_nominal} {print k_1khz}}]
 
     # Output resistance at twice itune
     variable kfactorDouble [replaceLine $kfactorDeck {^itn\s} {itn    vdd    itune  {2*itune}}]
 
     # Operating points at the nominal and twice itune
-    variable kfactorOp [withControl [swapDeck [bench kfactor] [list $multiplierCopy]] [list \
+    variable kfactorOp [withControl [benchkit::cornerDeck [bench kfactor] tt_27 [list $multiplierCopy]] [list \
         {set num_threads=1} \
         op \
         "let gm_pair = $pair" \
@@ -325,12 +212,12 @@ namespace eval ::cmultBench {
         "let gm_pair_double = $pair" \
         {print gm_pair_double}]]
 
-    variable supplyOp [insertAfter [swapDeck [bench supply] $blockFiles] \
+    variable supplyOp [insertAfter [benchkit::cornerDeck [bench supply] tt_27 $blockFiles] \
         {^print idd_ua} [list "let tail_ua = 1e6*$tail" {print tail_ua}]]
 
     # Copy of the block without the direct Miller capacitor
-    variable plantedCell [file join $runs cmult_ota_no_cm.spice]
-    writeFile $plantedCell [withoutDevice $cellText CM]
+    variable plantedCell [file join $benchkit::runs cmult_ota_no_cm.spice]
+    benchkit::writeFile $plantedCell [withoutDevice $cellText CM]
 
     # A 10 mV step, inputs and output near 0.9 V throughout
     variable smallStep {vstep  vin    0      pwl(0 {vref+0.005} 1u {vref+0.005} 1.001u {vref-0.005} 26u {vref-0.005} 26.001u {vref+0.005})}
@@ -344,23 +231,23 @@ namespace eval ::cmultBench {
     }
 }
 
-cmultBench::runBatch [dict create \
-    step          [cmultBench::swapDeck [cmultBench::bench step] $cmultBench::blockFiles] \
+benchkit::runBatch [dict create \
+    step          [benchkit::cornerDeck [cmultBench::bench step] tt_27 $cmultBench::blockFiles] \
     kfactor       $cmultBench::kfactorDeck \
     kfactorDouble $cmultBench::kfactorDouble \
     kfactorOp     $cmultBench::kfactorOp \
     supplyOp      $cmultBench::supplyOp \
-    loop          [cmultBench::swapDeck [cmultBench::bench loop] $cmultBench::blockFiles] \
-    stepRipple    [cmultBench::insertAfter [cmultBench::swapDeck [cmultBench::bench step] $cmultBench::blockFiles] \
+    loop          [benchkit::cornerDeck [cmultBench::bench loop] tt_27 $cmultBench::blockFiles] \
+    stepRipple    [cmultBench::insertAfter [benchkit::cornerDeck [cmultBench::bench step] tt_27 $cmultBench::blockFiles] \
                       {^tran\s} $cmultBench::rippleLines] \
-    stepNoCm      [cmultBench::insertAfter [cmultBench::swapDeck [cmultBench::bench step] \
+    stepNoCm      [cmultBench::insertAfter [benchkit::cornerDeck [cmultBench::bench step] tt_27 \
                       [list $cmultBench::multiplierCopy $cmultBench::plantedCell]] {^tran\s} $cmultBench::rippleLines] \
-    stepSmall     [cmultBench::insertAfter [cmultBench::replaceLine [cmultBench::swapDeck [cmultBench::bench step] \
+    stepSmall     [cmultBench::insertAfter [cmultBench::replaceLine [benchkit::cornerDeck [cmultBench::bench step] tt_27 \
                       $cmultBench::blockFiles] {^vstep\s} $cmultBench::smallStep] {^tran\s} $cmultBench::rippleLines]]
 
 # The planted copy runs on its own, because a loop without a unity crossing
 # is reported as a failed run and would stop the batch.
-cmultBench::runAlone loopNoCm [cmultBench::swapDeck [cmultBench::bench loop] \
+benchkit::runAlone loopNoCm [benchkit::cornerDeck [cmultBench::bench loop] tt_27 \
     [list $cmultBench::multiplierCopy $cmultBench::plantedCell]]
 
 # ----------------------------------------------------------------------------
@@ -380,12 +267,12 @@ cmultBench::runAlone loopNoCm [cmultBench::swapDeck [cmultBench::bench loop] \
 # The bench reads about 8 % above the hand value, so 10 % is allowed.
 
 test cmult-1.1 {K at 1 kHz within 10 % of gm1/(gm7 + gds7) under the load division} -body {
-    set rout [expr {1e6 * [cmultBench::figure kfactor rout_mohm]}]
+    set rout [expr {1e6 * [benchkit::figure kfactor rout_mohm]}]
     set load [cmultBench::benchParam [cmultBench::bench kfactor] rx]
-    set hand [expr {[cmultBench::figure kfactorOp gm_pair]
-        / ([cmultBench::figure kfactorOp gm_diode] + [cmultBench::figure kfactorOp gds_diode])
+    set hand [expr {[benchkit::figure kfactorOp gm_pair]
+        / ([benchkit::figure kfactorOp gm_diode] + [benchkit::figure kfactorOp gds_diode])
         * $rout / ($rout + $load)}]
-    cmultBench::near [cmultBench::figure kfactor k_1khz] $hand 0.10
+    benchkit::near [benchkit::figure kfactor k_1khz] $hand 0.10
 } -result 1
 
 # ----------------------------------------------------------------------------
@@ -396,17 +283,17 @@ test cmult-1.1 {K at 1 kHz within 10 % of gm1/(gm7 + gds7) under the load divisi
 # load division (0.844) accounts for the gap to within 1 %.
 
 test cmult-2.1 {k_tune_ratio within 25 % of the gm1 ratio} -body {
-    set ratio [expr {[cmultBench::figure kfactorOp gm_pair_double] / [cmultBench::figure kfactorOp gm_pair]}]
-    cmultBench::near [cmultBench::figure kfactor k_tune_ratio] $ratio 0.25
+    set ratio [expr {[benchkit::figure kfactorOp gm_pair_double] / [benchkit::figure kfactorOp gm_pair]}]
+    benchkit::near [benchkit::figure kfactor k_tune_ratio] $ratio 0.25
 } -result 1
 
 test cmult-2.2 {k_tune_ratio within 3 % of the gm1 ratio times the change in load division} -body {
     set load [cmultBench::benchParam [cmultBench::bench kfactor] rx]
-    set nominal [expr {1e6 * [cmultBench::figure kfactor rout_mohm]}]
-    set double [expr {1e6 * [cmultBench::figure kfactorDouble rout_mohm]}]
-    set ratio [expr {[cmultBench::figure kfactorOp gm_pair_double] / [cmultBench::figure kfactorOp gm_pair]
+    set nominal [expr {1e6 * [benchkit::figure kfactor rout_mohm]}]
+    set double [expr {1e6 * [benchkit::figure kfactorDouble rout_mohm]}]
+    set ratio [expr {[benchkit::figure kfactorOp gm_pair_double] / [benchkit::figure kfactorOp gm_pair]
         * ($double / ($double + $load)) / ($nominal / ($nominal + $load))}]
-    cmultBench::near [cmultBench::figure kfactor k_tune_ratio] $ratio 0.03
+    benchkit::near [benchkit::figure kfactor k_tune_ratio] $ratio 0.03
 } -result 1
 
 # ----------------------------------------------------------------------------
@@ -426,7 +313,7 @@ test cmult-2.2 {k_tune_ratio within 3 % of the gm1 ratio times the change in loa
 proc cmultBench::slewLimits {} {
     variable cellText
     variable multiplierText
-    set current [expr {1e-6 * [figure supplyOp tail_ua]}]
+    set current [expr {1e-6 * [benchkit::figure supplyOp tail_ua]}]
     set tune [benchParam [bench step] itune]
     set direct [mimCapacitance $cellText CM]
     set parallel [mimCapacitance $multiplierText CP]
@@ -435,12 +322,12 @@ proc cmultBench::slewLimits {} {
 
 test cmult-3.1 {rising slew within 35 % of (I_1 - I_tune)/C_m} -body {
     lassign [cmultBench::slewLimits] starved coded
-    cmultBench::near [cmultBench::figure step slew_rise_v_per_us] $starved 0.35
+    benchkit::near [benchkit::figure step slew_rise_v_per_us] $starved 0.35
 } -result 1
 
 test cmult-3.2 {rising slew is below the coded rule I_1/(C_m + C_p)} -body {
     lassign [cmultBench::slewLimits] starved coded
-    expr {[cmultBench::figure step slew_rise_v_per_us] < $coded}
+    expr {[benchkit::figure step slew_rise_v_per_us] < $coded}
 } -result 1
 
 # ----------------------------------------------------------------------------
@@ -448,8 +335,8 @@ test cmult-3.2 {rising slew is below the coded rule I_1/(C_m + C_p)} -body {
 # ----------------------------------------------------------------------------
 
 test cmult-4.1 {the unchanged block passes the loop bench} -body {
-    list [expr {[cmultBench::figure loop unity_crossings] == 1}] \
-        [expr {[cmultBench::figure loop phase_margin_deg] >= 55}]
+    list [expr {[benchkit::figure loop unity_crossings] == 1}] \
+        [expr {[benchkit::figure loop phase_margin_deg] >= 55}]
 } -result {1 1}
 
 # R1 expects the block to lose its margin without C_m. At tt_27 the copy
@@ -465,11 +352,11 @@ test cmult-4.2 {the block without C_m fails the loop bench} -constraints knownBu
 # tt_27 the copy swings about 0.4 V between 15 and 25 us, the block with C_m
 # about 40 mV (the relaxation listed under the settling row).
 test cmult-4.3 {the block without C_m rings in the step bench} -body {
-    expr {[cmultBench::figure stepNoCm ripple_mv] > 200}
+    expr {[benchkit::figure stepNoCm ripple_mv] > 200}
 } -result 1
 
 test cmult-4.4 {the block with C_m swings far less than the copy without it} -body {
-    expr {[cmultBench::figure stepRipple ripple_mv] < 100}
+    expr {[benchkit::figure stepRipple ripple_mv] < 100}
 } -result 1
 
 # ----------------------------------------------------------------------------
@@ -482,16 +369,12 @@ test cmult-4.4 {the block with C_m swings far less than the copy without it} -bo
 # is kept and listed as a miss.
 
 test cmult-5.1 {a 10 mV step leaves no lasting swing} -constraints knownBug -body {
-    expr {[cmultBench::figure stepSmall ripple_mv] < 2}
+    expr {[benchkit::figure stepSmall ripple_mv] < 2}
 } -result 1
 
 # ----------------------------------------------------------------------------
 # Cleanup
 # ----------------------------------------------------------------------------
-# Run folders are kept when a test failed.
 
-if {$::tcltest::numTests(Failed) == 0} {
-    file delete -force $::cmultBench::runs
-}
-
+benchkit::finish
 cleanupTests

@@ -5,76 +5,13 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
-package require adasize
+source [file join [file dirname [file normalize [info script]]] benchkit.tcl]
 
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
 
 namespace eval ::offsetBench {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable runs [file join $root build run offset_bench.[pid]]
-    variable ports {vinp vinn vout ibias vdd vss}
-    variable workers 3
-    variable results [dict create]
-
-    proc readFile {path} {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        return $text
-    }
-
-    proc writeFile {path text} {
-        file mkdir [file dirname $path]
-        set channel [open $path w]
-        puts -nonewline $channel $text
-        close $channel
-    }
-
-    proc spiceNumber {number} {
-        format %.6g $number
-    }
-
-    # Decks as adasize writes them from the templates and the spec
-    proc benchDeck {name} {
-        variable root
-        variable runs
-        set out [file join $runs generated]
-        if {![file isdirectory [file join $out benches miller_ota]]} {
-            ::adasize::flow::benches [file join $root specs miller_ota.tcl] $out
-        }
-        return [readFile [file join $out benches miller_ota $name.sp]]
-    }
-
-    # The bench with its one .lib line swapped for the text MODELS and its
-    # one .include line for the text CELL. Either may be empty.
-    proc swapDeck {bench models cell} {
-        set deck {}
-        set libs 0
-        set includes 0
-        foreach line [split $bench \n] {
-            if {[regexp {^\.lib\s} $line]} {
-                if {$models ne ""} {
-                    lappend deck $models
-                }
-                incr libs
-            } elseif {[regexp {^\.include\s} $line]} {
-                if {$cell ne ""} {
-                    lappend deck $cell
-                }
-                incr includes
-            } else {
-                lappend deck $line
-            }
-        }
-        if {$libs != 1 || $includes != 1} {
-            return -code error "adasize: bench needs one .lib and one .include line, found $libs and $includes"
-        }
-        return [join $deck \n]
-    }
-
     # Copy of a bench without its print line of FIGURE
     proc withoutPrint {bench figure} {
         set count [regsub -all -line "^print $figure\\s*\$\\n" $bench {} deck]
@@ -87,61 +24,28 @@ namespace eval ::offsetBench {
     # Offset stand-in: a gain of 1e6 with OFFSET in series with vinp. In
     # unity feedback vout - vinp = OFFSET - 0.9 uV.
     proc offsetCell {offset} {
-        variable ports
-        return [join [list \
-            ".subckt miller_ota $ports" \
-            "rbias  ibias   vss    1meg" \
-            "voff   shifted vinp   dc [spiceNumber $offset]" \
-            "eout   vout    vss    shifted vinn 1e6" \
-            ".ends miller_ota"] \n]
+        benchkit::standInCell [list \
+            "voff   shifted vinp   dc [benchkit::spiceNumber $offset]" \
+            "eout   vout    vss    shifted vinn 1e6"]
     }
 
     # Supply stand-in: the ripple GAIN (vdd - 1.8) is added to the input
     # difference of a gain of 1e6, so the closed-loop supply gain is GAIN.
     # With a CORNER frequency the ripple passes a first-order high-pass.
     proc supplyCell {gain {corner ""}} {
-        variable ports
-        set lines [list \
-            ".subckt miller_ota $ports" \
-            "rbias  ibias   vss    1meg" \
-            "esup   rail    vss    vdd vss [spiceNumber $gain]"]
+        set lines [list "esup   rail    vss    vdd vss [benchkit::spiceNumber $gain]"]
         if {$corner eq ""} {
-            lappend lines "vrail  rail    ripple dc [spiceNumber [expr {1.8 * $gain}]]"
+            lappend lines "vrail  rail    ripple dc [benchkit::spiceNumber [expr {1.8 * $gain}]]"
         } else {
             set resistance [expr {1.0 / (2 * acos(-1) * $corner * 1e-6)}]
             lappend lines \
                 "chigh  rail    ripple 1u" \
-                "rhigh  ripple  vss    [spiceNumber $resistance]"
+                "rhigh  ripple  vss    [benchkit::spiceNumber $resistance]"
         }
         lappend lines \
             "ediff  error   ripple vinp vinn 1" \
-            "eout   vout    vss    error vss 1e6" \
-            ".ends miller_ota"
-        return [join $lines \n]
-    }
-
-    # One section of the kit's model library, with its includes made
-    # absolute. The section is inlined because ngspice takes about 6 s to
-    # read sky130.lib.spice through .lib and under 1 s for the section alone.
-    proc kitSection {name} {
-        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-            return -code error "adasize: PDK_ROOT is not set"
-        }
-        set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-        set lines {}
-        set inside 0
-        foreach line [split [readFile [file join $folder sky130.lib.spice]] \n] {
-            if {[regexp -nocase "^\\.lib\\s+$name\\s*\$" $line]} {
-                set inside 1
-            } elseif {[regexp -nocase "^\\.endl\\s+$name\\s*\$" $line]} {
-                return $lines
-            } elseif {$inside && [regexp {^\.include\s+(\S+)} $line -> path]} {
-                lappend lines ".include [file join $folder $path]"
-            } elseif {$inside && [regexp {^\.param\s} $line]} {
-                lappend lines $line
-            }
-        }
-        return -code error "adasize: no section $name in the kit's model library"
+            "eout   vout    vss    error vss 1e6"
+        benchkit::standInCell $lines
     }
 
     # Gate area in um2, unit count and model of one device of the netlist
@@ -172,77 +76,9 @@ namespace eval ::offsetBench {
         lassign [lindex $sizes 0] model width length
         return [dict create area $area units $units model $model w $width l $length]
     }
-
-    # Sum of the transconductances of every unit of a device, as an ngspice
-    # expression
-    proc gmSum {netlist device model} {
-        set terms {}
-        foreach line [split $netlist \n] {
-            if {[regexp -nocase "^(X${device}_\\S+)\\s" $line -> name]} {
-                lappend terms "@m.xdut.[string tolower $name].m$model\[gm\]"
-            }
-        }
-        return [join $terms { + }]
-    }
-
-    # Jobs through the project's runner. A failed batch is kept as its
-    # message for every job, so each test that reads it fails with it.
-    proc runBatch {jobs} {
-        variable runs
-        variable workers
-        variable results
-        set list {}
-        dict for {name deck} $jobs {
-            lappend list [list $name $deck [file join $runs $name]]
-        }
-        if {[catch {::adasize::ngspice::run_many $list $workers} outputs]} {
-            foreach name [dict keys $jobs] {
-                dict set results $name [dict create failure $outputs]
-            }
-            return
-        }
-        dict for {name text} $outputs {
-            dict set results $name [dict create output $text]
-        }
-    }
-
-    proc output {name} {
-        variable results
-        if {![dict exists $results $name]} {
-            return -code error "adasize: no run $name"
-        }
-        set result [dict get $results $name]
-        if {[dict exists $result failure]} {
-            return -code error [dict get $result failure]
-        }
-        return [dict get $result output]
-    }
-
-    proc figure {name key} {
-        ::adasize::ngspice::figure [output $name] $key
-    }
-
-    proc within {value reference tolerance} {
-        expr {abs($value - $reference) <= $tolerance}
-    }
-
-    proc near {value reference fraction} {
-        expr {abs($value - $reference) <= $fraction * abs($reference)}
-    }
-
-    proc sampleSigma {values} {
-        set count [llength $values]
-        set mean [expr {[::tcl::mathop::+ {*}$values] / double($count)}]
-        set sum 0.0
-        foreach value $values {
-            set sum [expr {$sum + ($value - $mean) ** 2}]
-        }
-        return [expr {sqrt($sum / ($count - 1))}]
-    }
 }
 
-file delete -force $::offsetBench::runs
-file mkdir $::offsetBench::runs
+benchkit::start [file join $benchkit::root build run offset_bench.[pid]]
 
 # ----------------------------------------------------------------------------
 # Generated decks
@@ -251,23 +87,23 @@ file mkdir $::offsetBench::runs
 test offset-1.1 {the committed offset and psrr decks are the generated ones} -body {
     set same {}
     foreach name {offset psrr} {
-        set committed [offsetBench::readFile [file join $offsetBench::root benches miller_ota $name.sp]]
-        lappend same [expr {$committed eq [offsetBench::benchDeck $name]}]
+        set committed [benchkit::readFile [file join $benchkit::root benches miller_ota $name.sp]]
+        lappend same [expr {$committed eq [benchkit::benchDeck $name]}]
     }
     set same
 } -result {1 1}
 
 test offset-1.2 {the decks keep their titles} -body {
-    list [lindex [split [offsetBench::benchDeck offset] \n] 0] \
-        [lindex [split [offsetBench::benchDeck psrr] \n] 0]
+    list [lindex [split [benchkit::benchDeck offset] \n] 0] \
+        [lindex [split [benchkit::benchDeck psrr] \n] 0]
 } -result {{miller_ota input offset in unity feedback} {miller_ota supply rejection in unity feedback}}
 
 test offset-1.3 {removing a print line that is not there is refused} -body {
-    offsetBench::withoutPrint [offsetBench::withoutPrint [offsetBench::benchDeck offset] vos_mv] vos_mv
+    offsetBench::withoutPrint [offsetBench::withoutPrint [benchkit::benchDeck offset] vos_mv] vos_mv
 } -returnCodes error -result {adasize: bench has 0 print lines of vos_mv}
 
 test offset-1.4 {the kit's tt_mm section turns mismatch on} -body {
-    lsearch -inline -regexp [offsetBench::kitSection tt_mm] {MC_MM_SWITCH}
+    lsearch -inline -regexp [benchkit::kitSection tt_mm] {MC_MM_SWITCH}
 } -result {.param MC_MM_SWITCH=1}
 
 # ----------------------------------------------------------------------------
@@ -277,45 +113,45 @@ test offset-1.4 {the kit's tt_mm section turns mismatch on} -body {
 # passes a gain of 0.01 through a high-pass at 10 Hz, so the bench must read
 # 43.01 dB at 10 Hz (60.04 dB at 1 Hz, 40.04 dB at 100 Hz).
 
-offsetBench::runBatch [dict create \
-    offset_plus3      [offsetBench::swapDeck [offsetBench::benchDeck offset] {} [offsetBench::offsetCell 3e-3]] \
-    offset_minus2     [offsetBench::swapDeck [offsetBench::benchDeck offset] {} [offsetBench::offsetCell -2e-3]] \
-    offset_no_print   [offsetBench::swapDeck [offsetBench::withoutPrint [offsetBench::benchDeck offset] vos_mv] {} [offsetBench::offsetCell 3e-3]] \
-    psrr_unity        [offsetBench::swapDeck [offsetBench::benchDeck psrr] {} [offsetBench::supplyCell 1]] \
-    psrr_60db         [offsetBench::swapDeck [offsetBench::benchDeck psrr] {} [offsetBench::supplyCell 1e-3]] \
-    psrr_high_pass    [offsetBench::swapDeck [offsetBench::benchDeck psrr] {} [offsetBench::supplyCell 0.01 10]] \
-    psrr_no_print     [offsetBench::swapDeck [offsetBench::withoutPrint [offsetBench::benchDeck psrr] psrr_db] {} [offsetBench::supplyCell 1]]]
+benchkit::runBatch [dict create \
+    offset_plus3      [benchkit::swapDeck [benchkit::benchDeck offset] {} [offsetBench::offsetCell 3e-3]] \
+    offset_minus2     [benchkit::swapDeck [benchkit::benchDeck offset] {} [offsetBench::offsetCell -2e-3]] \
+    offset_no_print   [benchkit::swapDeck [offsetBench::withoutPrint [benchkit::benchDeck offset] vos_mv] {} [offsetBench::offsetCell 3e-3]] \
+    psrr_unity        [benchkit::swapDeck [benchkit::benchDeck psrr] {} [offsetBench::supplyCell 1]] \
+    psrr_60db         [benchkit::swapDeck [benchkit::benchDeck psrr] {} [offsetBench::supplyCell 1e-3]] \
+    psrr_high_pass    [benchkit::swapDeck [benchkit::benchDeck psrr] {} [offsetBench::supplyCell 0.01 10]] \
+    psrr_no_print     [benchkit::swapDeck [offsetBench::withoutPrint [benchkit::benchDeck psrr] psrr_db] {} [offsetBench::supplyCell 1]]] 3
 
 test offset-2.1 {a +3 mV offset reads +3 mV within 0.05 mV} -body {
-    offsetBench::within [offsetBench::figure offset_plus3 vos_mv] 3.0 0.05
+    benchkit::within [benchkit::figure offset_plus3 vos_mv] 3.0 0.05
 } -result 1
 
 test offset-2.2 {a -2 mV offset reads -2 mV within 0.05 mV} -body {
-    offsetBench::within [offsetBench::figure offset_minus2 vos_mv] -2.0 0.05
+    benchkit::within [benchkit::figure offset_minus2 vos_mv] -2.0 0.05
 } -result 1
 
 test offset-2.3 {unity supply gain reads 0 dB within 0.5 dB} -body {
-    offsetBench::within [offsetBench::figure psrr_unity psrr_db] 0.0 0.5
+    benchkit::within [benchkit::figure psrr_unity psrr_db] 0.0 0.5
 } -result 1
 
 test offset-2.4 {a supply gain of 1e-3 reads 60 dB within 0.5 dB} -body {
-    offsetBench::within [offsetBench::figure psrr_60db psrr_db] 60.0 0.5
+    benchkit::within [benchkit::figure psrr_60db psrr_db] 60.0 0.5
 } -result 1
 
 test offset-2.5 {more rejection gives a larger psrr_db} -body {
-    expr {[offsetBench::figure psrr_60db psrr_db] > [offsetBench::figure psrr_unity psrr_db] + 50}
+    expr {[benchkit::figure psrr_60db psrr_db] > [benchkit::figure psrr_unity psrr_db] + 50}
 } -result 1
 
 test offset-2.6 {the figure is read at 10 Hz} -body {
-    offsetBench::within [offsetBench::figure psrr_high_pass psrr_db] 43.01 0.5
+    benchkit::within [benchkit::figure psrr_high_pass psrr_db] 43.01 0.5
 } -result 1
 
 test offset-2.7 {an offset deck that prints no vos_mv fails in the figure reader} -body {
-    offsetBench::figure offset_no_print vos_mv
+    benchkit::figure offset_no_print vos_mv
 } -returnCodes error -result {adasize: figure 'vos_mv' missing from the ngspice output}
 
 test offset-2.8 {a psrr deck that prints no psrr_db fails in the figure reader} -body {
-    offsetBench::figure psrr_no_print psrr_db
+    benchkit::figure psrr_no_print psrr_db
 } -returnCodes error -result {adasize: figure 'psrr_db' missing from the ngspice output}
 
 # ----------------------------------------------------------------------------
@@ -365,17 +201,13 @@ test offset-2.8 {a psrr deck that prints no psrr_db fails in the figure reader} 
 
 namespace eval ::offsetBench {
     variable seeds 40
-    variable netlistCopy [file join $runs miller_ota.spice]
-    variable netlist [readFile [file join $root netlists miller_ota.spice]]
-    writeFile $netlistCopy $netlist
+    variable netlistCopy [file join $benchkit::runs miller_ota.spice]
+    variable netlist [benchkit::readFile [file join $benchkit::root netlists miller_ota.spice]]
+    benchkit::writeFile $netlistCopy $netlist
 
     proc kitDeck {section {seed ""}} {
         variable netlistCopy
-        set models [kitSection $section]
-        if {$seed ne ""} {
-            lappend models ".option seed=$seed"
-        }
-        swapDeck [benchDeck offset] [join $models \n] ".include $netlistCopy"
+        benchkit::kitDeck [benchkit::benchDeck offset] $section [list $netlistCopy] $seed
     }
 
     # Pelgrom estimate in mV from the netlist and the operating point
@@ -410,8 +242,8 @@ proc offsetBench::handCheckJobs {} {
     # nominal operating point with the transconductance sums
     set operatingPoint [join [list \
         "op" \
-        "let gm_input = [gmSum $netlist M1 sky130_fd_pr__nfet_01v8]" \
-        "let gm_load = [gmSum $netlist M3 sky130_fd_pr__pfet_01v8]" \
+        "let gm_input = [benchkit::unitSum $netlist M1 sky130_fd_pr__nfet_01v8 gm]" \
+        "let gm_load = [benchkit::unitSum $netlist M3 sky130_fd_pr__pfet_01v8 gm]" \
         "print gm_input" \
         "print gm_load"] \n]
     set jobs [dict create nominal [regsub -line {^op$} [kitDeck tt] $operatingPoint]]
@@ -422,14 +254,14 @@ proc offsetBench::handCheckJobs {} {
     }
     dict set jobs seed_1_again [kitDeck tt_mm 1]
     set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    dict set jobs seed_1_lib [swapDeck [benchDeck offset] \
+    dict set jobs seed_1_lib [benchkit::swapDeck [benchkit::benchDeck offset] \
         ".lib $library tt_mm\n.option seed=1" ".include $netlistCopy"]
     return $jobs
 }
 
-if {[catch {offsetBench::runBatch [offsetBench::handCheckJobs]} message]} {
+if {[catch {benchkit::runBatch [offsetBench::handCheckJobs] 3} message]} {
     foreach name {nominal seed_1 seed_1_again seed_1_lib} {
-        dict set offsetBench::results $name [dict create failure $message]
+        dict set benchkit::results $name [dict create failure $message]
     }
 }
 
@@ -437,19 +269,19 @@ proc offsetBench::samples {} {
     variable seeds
     set values {}
     for {set seed 1} {$seed <= $seeds} {incr seed} {
-        lappend values [figure seed_$seed vos_mv]
+        lappend values [benchkit::figure seed_$seed vos_mv]
     }
     return $values
 }
 
 test offset-3.1 {the transconductance sums are read from the operating point} -body {
-    set gmInput [offsetBench::figure nominal gm_input]
-    set gmLoad [offsetBench::figure nominal gm_load]
+    set gmInput [benchkit::figure nominal gm_input]
+    set gmLoad [benchkit::figure nominal gm_load]
     list [expr {$gmInput > 1e-6 && $gmInput < 1e-4}] [expr {$gmLoad > 1e-6 && $gmLoad < 1e-4}]
 } -result {1 1}
 
 test offset-3.2 {the same seed gives the same sample} -body {
-    expr {[offsetBench::figure seed_1 vos_mv] == [offsetBench::figure seed_1_again vos_mv]}
+    expr {[benchkit::figure seed_1 vos_mv] == [benchkit::figure seed_1_again vos_mv]}
 } -result 1
 
 test offset-3.3 {forty seeds give forty different samples} -body {
@@ -457,22 +289,18 @@ test offset-3.3 {forty seeds give forty different samples} -body {
 } -result 40
 
 test offset-3.4 {the inlined tt_mm section draws as the .lib line does} -body {
-    offsetBench::within [offsetBench::figure seed_1 vos_mv] [offsetBench::figure seed_1_lib vos_mv] 1e-6
+    benchkit::within [benchkit::figure seed_1 vos_mv] [benchkit::figure seed_1_lib vos_mv] 1e-6
 } -result 1
 
 test offset-3.5 {offset sigma of 40 samples within 30 % of the Pelgrom estimate} -body {
-    set estimate [offsetBench::pelgrom [offsetBench::figure nominal gm_input] \
-        [offsetBench::figure nominal gm_load]]
-    offsetBench::near [offsetBench::sampleSigma [offsetBench::samples]] $estimate 0.30
+    set estimate [offsetBench::pelgrom [benchkit::figure nominal gm_input] \
+        [benchkit::figure nominal gm_load]]
+    benchkit::near [benchkit::sampleSigma [offsetBench::samples]] $estimate 0.30
 } -result 1
 
 # ----------------------------------------------------------------------------
 # Cleanup
 # ----------------------------------------------------------------------------
-# Run folders are kept when a test failed.
 
-if {$::tcltest::numTests(Failed) == 0} {
-    file delete -force $::offsetBench::runs
-}
-
+benchkit::finish
 cleanupTests

@@ -5,10 +5,9 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
-package require adasize
+source [file join [file dirname [file normalize [info script]]] benchkit.tcl]
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+set root $benchkit::root
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -125,13 +124,6 @@ namespace eval ::stepBench {
         return [expr {[::adasize::util::number $value] * 1e12}]
     }
 
-    proc readFile {path} {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        return $text
-    }
-
     # One transient of the step bench at tt 27 C on a scaled copy.
     proc runScaled {root factor} {
         if {![info exists ::env(PDK_ROOT)]} {
@@ -140,27 +132,22 @@ namespace eval ::stepBench {
         if {[auto_execok ngspice] eq ""} {
             return -code error "adasize: ngspice not found"
         }
-        set bench [readFile [file join $root benches miller_ota step.sp]]
-        set netlist [scaledNetlist [readFile [file join $root netlists miller_ota.spice]] $factor]
+        set bench [benchkit::readFile [file join $root benches miller_ota step.sp]]
+        set netlist [scaledNetlist [benchkit::readFile [file join $root netlists miller_ota.spice]] $factor]
 
         set run [file join $root build run step_bench.[pid].$factor]
         file delete -force $run
         file mkdir $run
-        set channel [open [file join $run miller_ota.spice] w]
-        puts $channel $netlist
-        close $channel
-        set channel [open [file join $run step.sp] w]
-        puts $channel [standaloneDeck $bench miller_ota.spice $netlist $::env(PDK_ROOT)]
-        close $channel
+        benchkit::writeFile [file join $run miller_ota.spice] "$netlist\n"
+        benchkit::writeFile [file join $run step.sp] \
+            "[standaloneDeck $bench miller_ota.spice $netlist $::env(PDK_ROOT)]\n"
 
         set ::env(OMP_NUM_THREADS) 1
         set here [pwd]
         cd $run
         set failed [catch {exec ngspice -b step.sp 2>@1} log]
         cd $here
-        set channel [open [file join $run run.log] w]
-        puts $channel $log
-        close $channel
+        benchkit::writeFile [file join $run run.log] "$log\n"
         if {$failed || [regexp -line {^Error} $log]} {
             return -code error "adasize: ngspice failed in $run"
         }
@@ -179,10 +166,6 @@ namespace eval ::stepBench {
             set valid [expr {$sink_ua > (1.0 + $cload_pf / $cc_pf) * $tail_ua}]
         }
         return [list $first $second $valid]
-    }
-
-    proc within {value reference tolerance} {
-        expr {abs($value - $reference) <= $tolerance * abs($reference)}
     }
 }
 
@@ -249,11 +232,11 @@ test step-2.1 {tripled copy meets the validity condition of the classic model} -
 } -result 1
 
 test step-2.2 {rising slew is I1/Cc within 15 %} -body {
-    stepBench::within $rise $firstLimit 0.15
+    benchkit::near $rise $firstLimit 0.15
 } -result 1
 
 test step-2.3 {rising slew is not I2/(CL + Cc)} -body {
-    stepBench::within $rise $secondLimit 0.15
+    benchkit::near $rise $secondLimit 0.15
 } -result 0
 
 # The plan compares the falling edge with I2/(CL + Cc) in this regime. The
@@ -261,11 +244,11 @@ test step-2.3 {rising slew is not I2/(CL + Cc)} -body {
 # stage feeds with at most I1, so the edge stays near I1/Cc (about a third
 # of I2/(CL + Cc) here). The case is kept and listed as a miss.
 test step-2.4 {falling slew is I2/(CL + Cc) within 15 %} -constraints knownBug -body {
-    stepBench::within $fall $secondLimit 0.15
+    benchkit::near $fall $secondLimit 0.15
 } -result 1
 
 test step-2.5 {falling slew is held near I1/Cc by the first stage} -body {
-    list [stepBench::within $fall $firstLimit 0.15] [expr {$fall < 0.5 * $secondLimit}]
+    list [benchkit::near $fall $firstLimit 0.15] [expr {$fall < 0.5 * $secondLimit}]
 } -result {1 1}
 
 # ----------------------------------------------------------------------------
@@ -282,17 +265,17 @@ test step-3.1 {halved copy breaks the validity condition} -body {
 } -result 0
 
 test step-3.2 {rising slew is still I1/Cc within 15 %} -body {
-    stepBench::within $rise $firstLimit 0.15
+    benchkit::near $rise $firstLimit 0.15
 } -result 1
 
 # M4 in triode and the feedback resistors take a little from I2, so the edge
 # runs about 12 % under I2/(CL + Cc) at tt_27.
 test step-3.3 {falling slew is I2/(CL + Cc) within 15 %} -body {
-    stepBench::within $fall $secondLimit 0.15
+    benchkit::near $fall $secondLimit 0.15
 } -result 1
 
 test step-3.5 {falling slew is not I1/Cc} -body {
-    stepBench::within $fall $firstLimit 0.15
+    benchkit::near $fall $firstLimit 0.15
 } -result 0
 
 test step-3.4 {falling edge is the slower one} -body {

@@ -14,7 +14,7 @@ cap_multiplier multiplication factor under the node-X load
 .param iref=5e-07
 .param itune=5e-07
 .param vx=0.73
-.param rx=1.23e+07
+.param rx=1.51e+07
 .param cx=1.4e-13
 .csparam itwice={2*itune}
 .csparam rload={rx}

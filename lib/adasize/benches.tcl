@@ -5,14 +5,14 @@
 namespace eval ::adasize::benches {
     variable decks {
         miller_ota  {loop step supply offset psrr}
-        cmult_ota   {loop step supply kfactor}
+        cmult_ota   {loop step supply kfactor {offset offset_multiplier} psrr startup}
     }
     variable templates [file join [file dirname [file normalize [info script]]] benches]
 }
 
 # The templates are decks of miller_ota at the central spec. Each .param
 # line of the spec's values is rewritten, and the cell name is replaced.
-proc ::adasize::benches::render {template block spec source {extra {}}} {
+proc ::adasize::benches::render {template block spec source {extra {}} {bench ""}} {
     if {![file readable $template]} {
         return -code error "adasize: bench template $template is missing"
     }
@@ -33,18 +33,21 @@ proc ::adasize::benches::render {template block spec source {extra {}}} {
     set seen {}
     set lines {}
     set name [file rootname [file tail $template]]
+    if {$bench eq ""} {
+        set bench $name
+    }
     foreach line [split $text \n] {
         if {[regexp {^\.param\s+(\w+)\s*=} $line -> key] && [dict exists $values $key]} {
             set line ".param $key=[dict get $values $key]"
             dict set seen $key 1
         }
         if {[regexp {^\*\s+\S+\.sp\s} $line]} {
-            set line [format "* %-20s generated %s bench of %s" $block/$name.sp $name $block]
+            set line [format "* %-20s generated %s bench of %s" $block/$bench.sp $bench $block]
         }
         regsub -all {\mmiller_ota\M} $line $block line
 
         # a block with a tuning port gets its source and the port
-        if {$tuned && [regexp {^xdut\s} $line]} {
+        if {$tuned && [regexp {^xdut\s} $line] && ![regexp {\situne\s} $line]} {
             regsub {\sibias\s} $line { ibias itune } line
         }
         lappend lines $line
@@ -52,8 +55,8 @@ proc ::adasize::benches::render {template block spec source {extra {}}} {
             lappend lines ".param itune=[dict get $values itune]"
             dict set seen itune 1
         }
-        if {$tuned && [regexp {^iref\s+vdd\s+ibias\s} $line] && ![regexp {itune} $text]} {
-            lappend lines "itune  vdd    itune  {itune}"
+        if {$tuned && [regexp {^iref\s+vdd\s+ibias\s+(.*)$} $line -> value] && ![regexp {itune} $text]} {
+            lappend lines "itune  vdd    itune  [string map {\{iref\} \{itune\}} $value]"
         }
     }
     foreach key [dict keys $values] {
@@ -81,12 +84,23 @@ proc ::adasize::benches::write {spec source out {sizes {}}} {
         return -code error "adasize: block $block has no benches yet"
     }
     set rendered {}
-    foreach name [dict get $decks $block] {
-        set extra {}
-        if {$name eq "kfactor"} {
-            set extra [load $sizes]
+    foreach entry [dict get $decks $block] {
+        lassign $entry name template
+        if {$template eq ""} {
+            set template $name
         }
-        dict set rendered $name [render [file join $templates $name.sp] $block $spec $source $extra]
+        set extra {}
+        switch -- $name {
+            kfactor {
+                set extra [load $sizes]
+            }
+            offset {
+                if {$template ne $name} {
+                    set extra [transconductance $sizes]
+                }
+            }
+        }
+        dict set rendered $name [render [file join $templates $template.sp] $block $spec $source $extra $name]
     }
     dict for {name text} $rendered {
         ::adasize::util::write_atomic [file join $out $block $name.sp] $text
@@ -108,4 +122,14 @@ proc ::adasize::benches::load {sizes} {
         dict set result $key [::adasize::util::format_number [format $digits $value]]
     }
     return $result
+}
+
+# The input pair's transconductance at the typical corner, which turns the
+# multiplier's current at node X into an input offset.
+proc ::adasize::benches::transconductance {sizes} {
+    if {![dict exists $sizes design corners tt_27 gm1]} {
+        return -code error "adasize: the offset bench of cmult_ota needs g_m1 at tt_27 from the sizes"
+    }
+    set value [dict get $sizes design corners tt_27 gm1]
+    return [dict create gm1 [::adasize::util::format_number [format %.3g $value]]]
 }

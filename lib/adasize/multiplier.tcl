@@ -14,13 +14,13 @@ namespace eval ::adasize::multiplier {
         MK9    {nfet 1.26 1   1}
         MK10   {pfet 0.42 4   1}
         MK11   {nfet 1.26 0.5 1}
-        MK7    {pfet 0.42 0.5 1}
+        MK7    {pfet 2    1   1}
         MK5R   {nfet 0.42 8   1}
         MK6R   {nfet 0.42 1   1}
         MK9R   {nfet 1.26 1   1}
         MK10R  {pfet 0.42 4   1}
         MK11R  {nfet 1.26 0.5 1}
-        MK7R   {pfet 0.42 0.5 1}
+        MK7R   {pfet 2    1   1}
         MK1    {nfet 3    0.5 1}
         MK2    {nfet 3    0.5 1}
         MK8    {nfet 1.68 2   4}

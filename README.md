@@ -2,7 +2,7 @@
 
 adasize is a Tcl sizing tool for small-area compensated amplifiers on SKY130. It reads a specification as a Tcl dict, sizes a block from gm/ID and intrinsic-gain tables that it builds from ngspice DC sweeps, and writes the sized SPICE subcircuit, the Magic Tcl that draws the block and the LEF that Magic writes. The benches are plain ngspice decks, and every binding figure is measured on the extracted layout at nine corners by `signoff`.
 
-The first block is the reference two-stage Miller OTA `miller_ota` (NMOS input pair, PMOS mirror, PMOS common-source output, C_c on cap_mim_m3_1 with a res_xhigh_po nulling resistor). Its datasheet, `doc/miller_ota_datasheet.rst`, compares every predicted figure with ngspice on the schematic at nine corners and gives the worst case after extraction. The central block `cmult_ota` is the same OTA compensated by a direct MiM capacitor C_m with its nulling resistor in parallel with `cap_multiplier`, a cascoded Gm-based capacitance multiplier with a 60 fF C_p. It is built and signed off on the schematic at nine corners (loop, step, supply and kfactor benches), and its layout follows. The ramp integrator of a 10-bit single-slope ADC follows after it. What is not built yet, and every prediction that misses its measurement by more than 25 %, stands in `signoff/pending`.
+The first block is the reference two-stage Miller OTA `miller_ota` (NMOS input pair, PMOS mirror, PMOS common-source output, C_c on cap_mim_m3_1 with a res_xhigh_po nulling resistor). Its datasheet, `doc/miller_ota_datasheet.rst`, compares every predicted figure with ngspice on the schematic at nine corners and gives the worst case after extraction. The central block `cmult_ota` is the same OTA compensated by a direct MiM capacitor C_m with its nulling resistor in parallel with `cap_multiplier`, a cascoded Gm-based capacitance multiplier with a 60 fF C_p. It is built on the schematic and signed off there at nine corners (loop, step, supply, kfactor, psrr and startup benches) and on mismatch samples (offset, kfactor and loop benches), and its layout follows. The ramp integrator of a 10-bit single-slope ADC follows after it. What is not built yet, and every prediction that misses its measurement by more than 25 %, stands in `signoff/pending`.
 
 ## 1. Set-up
 
