@@ -298,12 +298,13 @@ of the second review are listed below.
      - blocks ``g_level_mismatch`` and the offset rows
      - MK7 and MK7R are W 2/L 1 um, which holds the skew to 15.0 mV and
        costs K about a fifth, which the sizing wins back with 21 sense
-       units. The multiplier's share is still 4.96 mV of sigma. Growing
-       each group four times in area on 40 samples (``build/explore/mm``)
-       showed the rest spread over MK5 against MK5R (a sense-current error
-       of some 7 % a sigma in weak inversion, not the 1 % of the plan, which
-       reaches X as K dI_S), the fold's sources MK12 and MK14 with their
-       bias MKT1 to MKT5, and MK7.
+       units. The multiplier's share is still 4.96 mV of sigma. It is spread
+       over MK5 against MK5R (a sense-current error of some 7 % a sigma in
+       weak inversion, not the 1 % of the plan, which reaches X as K dI_S),
+       the fold's sources MK12 and MK14 with their bias MKT1 to MKT5, MK7
+       and the pair. With every group grown four times in area, 40 samples
+       still give 2.57 mV (``build/explore/mm``), and MK7 and the pair sit
+       on G, where area lowers f_K (T1).
      - The rows ``g_level_mismatch`` (met on the schematic),
        ``multiplier_offset`` and ``offset_sigma`` (stretch, missed:
        ``adasize:stretch:cmult_ota:multiplier_offset`` and

@@ -141,6 +141,11 @@ test benches-3.6 {the offset deck without g_m1 at the typical corner fails} -bod
     ::adasize::benches::transconductance [dict create design [dict create corners [dict create ss_27 {gm1 1e-5}]]]
 } -returnCodes error -result {adasize: the offset bench of cmult_ota needs g_m1 at tt_27 from the sizes}
 
+test benches-3.8 {a g_m1 that is not a positive number fails} -body {
+    list [catch {::adasize::benches::transconductance {design {corners {tt_27 {gm1 twelve}}}}} first] $first \
+        [catch {::adasize::benches::transconductance {design {corners {tt_27 {gm1 -1e-5}}}}} second] $second
+} -result {1 {adasize: g_m1 at tt_27 in the sizes is not a positive number: twelve} 1 {adasize: g_m1 at tt_27 in the sizes is not a positive number: -1e-5}}
+
 test benches-3.7 {the tuning source ramps as the reference source does} -body {
     set text [::adasize::benches::render [file join $templates startup.sp] cmult_ota $tuned specs/cmult_ota.tcl]
     regexp -all -inline -line {^i(?:ref|tune)\s.*$} $text

@@ -550,6 +550,9 @@ test cmult-mismatch-6.1 {psrr_db at 10 Hz is A/A_dd of the broken loop within 0.
 # tau is the larger of the bias network's (C/g of node nb, which carries
 # the sense bias, and of node G, from the operating point) and the loop's
 # 1/(2 pi f_u) from the loop bench. The bias network's is the smaller one.
+# With a phase margin near 100 degrees the loop settles somewhat faster than
+# 1/(2 pi f_u) (4.2 us against 5.8 us at the last run), hence 30 %, which
+# still catches a factor of 2 either way.
 
 namespace eval ::cmultMismatch {
     variable stableSide 47.3

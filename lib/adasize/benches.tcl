@@ -131,5 +131,8 @@ proc ::adasize::benches::transconductance {sizes} {
         return -code error "adasize: the offset bench of cmult_ota needs g_m1 at tt_27 from the sizes"
     }
     set value [dict get $sizes design corners tt_27 gm1]
+    if {![string is double -strict $value] || $value <= 0} {
+        return -code error "adasize: g_m1 at tt_27 in the sizes is not a positive number: $value"
+    }
     return [dict create gm1 [::adasize::util::format_number [format %.3g $value]]]
 }
