@@ -10,9 +10,10 @@ plan review, the cases C1 to C5 of a second reading with the findings S1 and
 S2 of the reference block's first landing and S3 and S4 of the central
 block's, and T1 to T5 of the review of the revised plan. Each row gives the
 failing case, its severity, the fix that the revised plan carries or the
-reason for none, and the test or run that covers it. Where the part is not built yet, the row names its entries in
-``signoff/pending`` and the project row of the plan, section 9, that will
-hold it, and the fix column gives the rule that the part must follow.
+reason for none, and the test or run that covers it. Where the part is
+not built yet, the row names its entries in ``signoff/pending`` and the
+project row of the plan, section 9, that will hold it, and the fix column
+gives the rule that the part must follow.
 
 2. Plan review
 ==============
@@ -48,6 +49,8 @@ The findings of the plan review are listed in the table below.
        bench still reads one crossing with 107 to 117 degrees, so the case
        as written stands as the listed miss ``adasize:miss:cmult-4.2``. Also
        ``tests/loop_bench.test`` on stand-ins with three unity crossings.
+       The rule for C_m is too weak by about C_m/C_X (S3,
+       ``adasize:rule:local_loop``).
    * - R2
      - A branch-current error dI at node G moves G by dI K/g_mK and puts
        K dI into node X. A 1 % error gives 14 to 18 mV of input offset and
@@ -271,19 +274,29 @@ of the second review are listed below.
        for its tail and MK8. The margins are reported, not yet raised, and
        the crossing at 1.62 V has not been run (``adasize:crossings``).
    * - S3
-     - The central block rings at 1.2 to 1.4 MHz (2.6 MHz at ss -40 C), so the output keeps swinging by about
-       50 mV after a 10 mV step. The loop bench breaks only the outer loop
-       at ``vinn`` and reads one crossing with 104 to 111 degrees.
+     - The central block rings at 1.2 to 1.4 MHz (2.6 MHz at ss -40 C),
+       so the output keeps swinging by about 50 mV after a 10 mV step. The
+       loop bench breaks only the outer loop at ``vinn`` and reads one
+       crossing with 106 to 114 degrees.
      - blocks the specification (settling)
-     - None yet. The oscillation grows from a 0.1 mV disturbance, and the
-       multiplier alone with a stiff source on ``top`` settles, so it is the
-       local loop through M5, C_p, S, G and the pair. Its mid-band gain is
-       about C_p K/C_m (7.5), and it holds two poles near 1 MHz, f_K and
-       the sense node S, whose impedance 1/(g_m6 (1 + T_S)) at 2 nA is
-       comparable with C_p's there. The local-loop rule of the plan assumes
-       a flat G_f above f_K and misses both. C_m must reach about 8 pF
-       (63 um a side) before ss -40 C stops ringing, and the slews then
-       fall to 0.10 to 0.46 V/us even with four times the tail current.
+     - None within the plan. The oscillation grows from a 0.1 mV disturbance,
+       and the multiplier alone with a stiff source on ``top`` settles, so it
+       is the local loop through M5, C_p, S, G and the pair. Above f_K the
+       multiplier is the flat transconductance G_f, and the loop crosses near
+       G_f/(2 pi C_m) with the second stage's output pole g_m5/(2 pi C_L) and
+       the sense node S (whose impedance at 2 nA is comparable with C_p's near
+       1 to 2 MHz) below it. The local-loop rule of the plan, C_m >= 1.5
+       sqrt(G_f C_L C_X/g_m5), takes that pole as g_m5 C_m/(C_L C_X) and so
+       allows a G_f some C_m/C_X (about 7) times too large. The sized block has
+       G_f C_L/(g_m5 C_m) of 2.5 to 2.7 at tt 27, ss -40 and ff 125 C. Adding
+       40 fF at G and at GR (a ratio of about 0.4) stops the ringing and 20 fF
+       (about 0.7) does not, but f_K then falls to about the UGF, and the loop
+       bench crosses at 1.5 to 2.1 MHz with 12 to 16 degrees. Holding f_K at
+       three times the UGF as well needs about C_m >= 6 (g_m1/g_m5) C_L, some 5
+       pF, which is more than a plain Miller capacitor for this load, and C_m
+       of 8 pF (63 um a side) is what ss -40 C needs in the runs, where the
+       slews fall to 0.10 to 0.46 V/us. So the multiplier in the Miller
+       position cannot save compensation area at this load and these currents.
        The variants tried are listed in the pending row.
      - ``tests/cmult_bench.test`` cmult-5.1 (listed miss
        ``adasize:miss:cmult-5.1``), the rows ``settling`` and ``startup``

@@ -52,15 +52,18 @@ The predictions come from the gm/ID tables and the equations of `lib/adasize/equ
 
 `make test` runs the tcltest suites in `tests/` (`tclsh tests/all.tcl`), rebuilds every netlist, bench and layout into `build/`, runs `signoff run` whole on each signed-off configuration, and rebuilds each datasheet into `build/doc/`. The datasheet check fails on an unlisted or a met miss, and when the rebuilt datasheet differs from the committed one. `.ci/run` installs what is missing, calls `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`.
 
-The run times below were taken on 2026-12-25 on a clean clone, with an empty HOME, each command held to two cores of an 8-core machine by `taskset -c 0,1`. The first two rows were timed before the central block was added, the last three in one `.ci/run` of commit c3064b5.
+The run times below were taken on 2026-12-25 on a clean clone, with an empty HOME, each command held to two cores of an 8-core machine by `taskset -c 0,1`. The first two rows were timed before the central block was added, the next three in one `.ci/run` of commit c3064b5, and the last three in one `.ci/run` of commit 56d4b38, which added the offset, psrr and startup benches and the mismatch rows of `cmult_ota`.
 
-| Command | Time |
-|---|---|
-| `signoff run signoff/miller_ota.toml` alone | 3 min 20 s |
-| `.ci/run` before the central block | 9 min 42 s |
-| spec check of `signoff/miller_ota.toml` within `.ci/run` | 3 min 11 s |
-| spec and fault checks of `signoff/cmult_ota.toml` within `.ci/run` | 4 min 50 s |
-| `.ci/run` | 22 min 18 s |
+| Command | Commit | Time |
+|---|---|---|
+| `signoff run signoff/miller_ota.toml` alone | before the central block | 3 min 20 s |
+| `.ci/run` | before the central block | 9 min 42 s |
+| spec check of `signoff/miller_ota.toml` within `.ci/run` | c3064b5 | 3 min 11 s |
+| spec and fault checks of `signoff/cmult_ota.toml` within `.ci/run` | c3064b5 | 4 min 50 s |
+| `.ci/run` | c3064b5 | 22 min 18 s |
+| spec check of `signoff/miller_ota.toml` within `.ci/run` | 56d4b38 | 2 min 44 s |
+| spec and fault checks of `signoff/cmult_ota.toml` within `.ci/run` | 56d4b38 | 6 min 6 s |
+| `.ci/run` | 56d4b38 | 22 min 14 s |
 
 `cmult_ota` ends with `SIGNOFF OPEN`: it has no layout yet, so every row is held to the schematic, and the rows that wait for the layout or are missed on the schematic stand in `signoff/pending`.
 
