@@ -26,7 +26,7 @@ XMK6   g      a      s    vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
 XMK9   a      s      vss  vss sky130_fd_pr__nfet_01v8 w=1.26 l=1 nf=1
 XMK10  a      isense vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
 XMK11  s      s      a    vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 nf=1
-XMK7   g      g      vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
+XMK7   g      g      vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1
 
 * replica branch for the gate of MK2
 XMK5R  sr     nb     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
@@ -34,7 +34,7 @@ XMK6R  gr     ar     sr   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
 XMK9R  ar     sr     vss  vss sky130_fd_pr__nfet_01v8 w=1.26 l=1 nf=1
 XMK10R ar     isense vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
 XMK11R sr     sr     ar   vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 nf=1
-XMK7R  gr     gr     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
+XMK7R  gr     gr     vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1
 
 * sensing capacitor
 XCP    top    s           sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
