@@ -145,6 +145,15 @@ proc ::benchkit::kitDeck {bench section files {seed ""}} {
     swapDeck $bench [join $models \n] [includes $files]
 }
 
+# Copy of a bench without its print line of FIGURE
+proc ::benchkit::withoutPrint {bench figure} {
+    set count [regsub -all -line "^print $figure\\s*\$\\n" $bench {} deck]
+    if {$count != 1} {
+        return -code error "adasize: bench has $count print lines of $figure"
+    }
+    return $deck
+}
+
 # Subcircuit in place of miller_ota, its bias input loaded by 1 MOhm
 proc ::benchkit::standInCell {lines} {
     join [list \
@@ -164,13 +173,13 @@ proc ::benchkit::standInDeck {bench cell} {
     return $deck
 }
 
-# Operating-point QUANTITY of every unit of a device, summed, as an ngspice
-# expression
-proc ::benchkit::unitSum {netlist device model quantity} {
+# Operating-point QUANTITY of every unit of a device in instance PATH,
+# summed, as an ngspice expression
+proc ::benchkit::unitSum {netlist device model quantity {path xdut}} {
     set terms {}
     foreach line [split $netlist \n] {
         if {[regexp -nocase "^(X${device}_\\S+)\\s" $line -> name]} {
-            lappend terms "@m.xdut.[string tolower $name].m$model\[$quantity\]"
+            lappend terms "@m.$path.[string tolower $name].m$model\[$quantity\]"
         }
     }
     if {$terms eq {}} {
@@ -254,13 +263,18 @@ proc ::benchkit::execute {name deck} {
     return $log
 }
 
-# A generated miller_ota bench on a stand-in cell. A failed run is kept as
-# its message. Only capitalised error lines fail the run, because those are
-# the ones ngspice writes ("error: ..." and "note: ..." are the bench's own).
+# A generated miller_ota bench on a stand-in cell
 proc ::benchkit::measure {bench name cell} {
+    measureDeck $name [standInDeck [benchDeck $bench] $cell]
+}
+
+# A stand-in run of DECK. A failed run is kept as its message. Only
+# capitalised error lines fail the run, because those are the ones ngspice
+# writes ("error: ..." and "note: ..." are the bench's own).
+proc ::benchkit::measureDeck {name deck} {
     variable results
     if {[catch {
-        set log [execute $name [standInDeck [benchDeck $bench] $cell]]
+        set log [execute $name $deck]
         set lines [split $log \n]
         set faults [lsearch -all -inline -regexp $lines {^\s*(\*+\s*)?(Error|ERROR|Fatal|FATAL)}]
         foreach phrase $::adasize::ngspice::error_phrases {

@@ -65,14 +65,6 @@ namespace eval ::cmultMismatch {
         return $deck
     }
 
-    proc withoutPrint {bench figure} {
-        set count [regsub -all -line "^print $figure\\s*\$\\n" $bench {} deck]
-        if {$count != 1} {
-            return -code error "adasize: bench has $count print lines of $figure"
-        }
-        return $deck
-    }
-
     # Stand-in cells of the offset bench. The OTA has an input offset, holds
     # node x at XLEVEL and carries G and GR in its xmul; the free multiplier
     # puts CURRENT into out and loads it with LOAD ohms.
@@ -147,27 +139,9 @@ namespace eval ::cmultMismatch {
         expr {0.5 * ($low + $high)}
     }
 
-    # Stand-in deck of a generated bench; the figures are read as the
-    # benchkit's stand-in runs read them
-    proc standIn {name benchText cells} {
-        benchkit::execute $name [swapCells $benchText {} $cells]
-    }
-
+    # Stand-in run of a committed bench, read as benchkit's stand-in runs
     proc measure {name benchText cells} {
-        set deck [swapCells $benchText {} $cells]
-        if {[catch {
-            set log [benchkit::execute $name $deck]
-            set lines [split $log \n]
-            set faults [lsearch -all -inline -regexp $lines {^\s*(\*+\s*)?(Error|ERROR|Fatal|FATAL)}]
-            if {$faults ne {}} {
-                error "adasize: ngspice reported errors in run $name: [join $faults { | }]"
-            }
-            set remarks [lsearch -all -inline -regexp $lines {^(error|note): }]
-            dict create figures [::adasize::ngspice::figures $log] remarks $remarks
-        } result]} {
-            set result [dict create failure $result]
-        }
-        dict set benchkit::results $name $result
+        benchkit::measureDeck $name [swapCells $benchText {} $cells]
     }
 
     # The kit's section with the committed cells, and a seed where given
@@ -197,19 +171,6 @@ namespace eval ::cmultMismatch {
             return -code error "adasize: no unit of $device in the netlist"
         }
         return "(([join $sum { + }])/([join $weights { + }]))"
-    }
-
-    proc unitSum {netlist path device model quantity} {
-        set terms {}
-        foreach line [split $netlist \n] {
-            if {[regexp -nocase "^(X${device}_\\S+)\\s" $line -> name]} {
-                lappend terms "@m.$path.[string tolower $name].m$model\[$quantity\]"
-            }
-        }
-        if {$terms eq {}} {
-            return -code error "adasize: no unit of $device in the netlist"
-        }
-        return "([join $terms { + }])"
     }
 
     proc units {netlist device} {
@@ -259,7 +220,7 @@ namespace eval ::cmultMismatch {
     measure offset_minus   $offsetBench [offsetCells -2e-3 0.7 1.095 1.100 -24.4e-9]
     measure offset_level   $offsetBench [offsetCells 0 0.7 1.1 1.1 0 1e6]
     measure offset_small   $offsetBench [offsetCells 0 0.7 1.1 1.1 1e-15]
-    measure offset_noprint [withoutPrint $offsetBench ix_offset_mv] [offsetCells 0 0.7 1.1 1.1 24.4e-9]
+    measure offset_noprint [benchkit::withoutPrint $offsetBench ix_offset_mv] [offsetCells 0 0.7 1.1 1.1 24.4e-9]
 }
 
 test cmult-mismatch-2.1 {vos_mv reads +3 mV and -2 mV within 0.05 mV} -body {
@@ -378,10 +339,10 @@ namespace eval ::cmultMismatch {
         variable pfet
         variable nfet
         set probes [list \
-            "let sense_current = [unitSum $netlist xmul MK5 $nfet id]" \
-            "let gm_a = [unitSum $netlist xmul MK1 $nfet gm]" \
-            "let gm_b = [unitSum $netlist xmul MK2 $nfet gm]" \
-            "let gm_diode = [unitSum $netlist xmul MK7 $pfet gm] + [unitSum $netlist xmul MK7 $pfet gds]" \
+            "let sense_current = [benchkit::unitSum $netlist MK5 $nfet id xmul]" \
+            "let gm_a = [benchkit::unitSum $netlist MK1 $nfet gm xmul]" \
+            "let gm_b = [benchkit::unitSum $netlist MK2 $nfet gm xmul]" \
+            "let gm_diode = [benchkit::unitSum $netlist MK7 $pfet gm xmul] + [benchkit::unitSum $netlist MK7 $pfet gds xmul]" \
             "print sense_current" "print gm_a" "print gm_b" "print gm_diode"]
         afterPrint [kitDeck $offsetBench tt] ix_offset_mv $probes
     }
@@ -448,9 +409,9 @@ namespace eval ::cmultMismatch {
             "let vth_m2 = [weighted $coreNetlist xdut M2 $nfet vth]" \
             "let vth_m3 = abs([weighted $coreNetlist xdut M3 $pfet vth])" \
             "let vth_m4 = abs([weighted $coreNetlist xdut M4 $pfet vth])" \
-            "let gm_m1 = [unitSum $coreNetlist xdut M1 $nfet gm]" \
-            "let gm_m3 = [unitSum $coreNetlist xdut M3 $pfet gm]" \
-            "let current_x = [unitSum $netlist xdut.xmul MK13 $pfet id] - [unitSum $netlist xdut.xmul MK14 $nfet id]" \
+            "let gm_m1 = [benchkit::unitSum $coreNetlist M1 $nfet gm xdut]" \
+            "let gm_m3 = [benchkit::unitSum $coreNetlist M3 $pfet gm xdut]" \
+            "let current_x = [benchkit::unitSum $netlist MK13 $pfet id xdut.xmul] - [benchkit::unitSum $netlist MK14 $nfet id xdut.xmul]" \
             "print vth_m1" "print vth_m2" "print vth_m3" "print vth_m4" \
             "print gm_m1" "print gm_m3" "print current_x"
     }
@@ -575,10 +536,10 @@ namespace eval ::cmultMismatch {
         variable pfet
         variable nfet
         list \
-            "let c_nb = [unitSum $netlist xdut.xmul MKB3 $nfet cgg] + [unitSum $netlist xdut.xmul MK5 $nfet cgg] + [unitSum $netlist xdut.xmul MK5R $nfet cgg]" \
-            "let g_nb = [unitSum $netlist xdut.xmul MKB3 $nfet gm] + [unitSum $netlist xdut.xmul MKB3 $nfet gds]" \
-            "let c_g = [unitSum $netlist xdut.xmul MK7 $pfet cgg] + [unitSum $netlist xdut.xmul MK1 $nfet cgg]" \
-            "let g_g = [unitSum $netlist xdut.xmul MK7 $pfet gm] + [unitSum $netlist xdut.xmul MK7 $pfet gds]" \
+            "let c_nb = [benchkit::unitSum $netlist MKB3 $nfet cgg xdut.xmul] + [benchkit::unitSum $netlist MK5 $nfet cgg xdut.xmul] + [benchkit::unitSum $netlist MK5R $nfet cgg xdut.xmul]" \
+            "let g_nb = [benchkit::unitSum $netlist MKB3 $nfet gm xdut.xmul] + [benchkit::unitSum $netlist MKB3 $nfet gds xdut.xmul]" \
+            "let c_g = [benchkit::unitSum $netlist MK7 $pfet cgg xdut.xmul] + [benchkit::unitSum $netlist MK1 $nfet cgg xdut.xmul]" \
+            "let g_g = [benchkit::unitSum $netlist MK7 $pfet gm xdut.xmul] + [benchkit::unitSum $netlist MK7 $pfet gds xdut.xmul]" \
             "let tau_nb = c_nb/g_nb" "let tau_g = c_g/g_g" "print tau_nb" "print tau_g"
     }
 

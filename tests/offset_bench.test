@@ -13,14 +13,6 @@ source [file join [file dirname [file normalize [info script]]] benchkit.tcl]
 
 namespace eval ::offsetBench {
     # Copy of a bench without its print line of FIGURE
-    proc withoutPrint {bench figure} {
-        set count [regsub -all -line "^print $figure\\s*\$\\n" $bench {} deck]
-        if {$count != 1} {
-            return -code error "adasize: bench has $count print lines of $figure"
-        }
-        return $deck
-    }
-
     # Offset stand-in: a gain of 1e6 with OFFSET in series with vinp. In
     # unity feedback vout - vinp = OFFSET - 0.9 uV.
     proc offsetCell {offset} {
@@ -99,7 +91,7 @@ test offset-1.2 {the decks keep their titles} -body {
 } -result {{miller_ota input offset in unity feedback} {miller_ota supply rejection in unity feedback}}
 
 test offset-1.3 {removing a print line that is not there is refused} -body {
-    offsetBench::withoutPrint [offsetBench::withoutPrint [benchkit::benchDeck offset] vos_mv] vos_mv
+    benchkit::withoutPrint [benchkit::withoutPrint [benchkit::benchDeck offset] vos_mv] vos_mv
 } -returnCodes error -result {adasize: bench has 0 print lines of vos_mv}
 
 test offset-1.4 {the kit's tt_mm section turns mismatch on} -body {
@@ -116,11 +108,11 @@ test offset-1.4 {the kit's tt_mm section turns mismatch on} -body {
 benchkit::runBatch [dict create \
     offset_plus3      [benchkit::swapDeck [benchkit::benchDeck offset] {} [offsetBench::offsetCell 3e-3]] \
     offset_minus2     [benchkit::swapDeck [benchkit::benchDeck offset] {} [offsetBench::offsetCell -2e-3]] \
-    offset_no_print   [benchkit::swapDeck [offsetBench::withoutPrint [benchkit::benchDeck offset] vos_mv] {} [offsetBench::offsetCell 3e-3]] \
+    offset_no_print   [benchkit::swapDeck [benchkit::withoutPrint [benchkit::benchDeck offset] vos_mv] {} [offsetBench::offsetCell 3e-3]] \
     psrr_unity        [benchkit::swapDeck [benchkit::benchDeck psrr] {} [offsetBench::supplyCell 1]] \
     psrr_60db         [benchkit::swapDeck [benchkit::benchDeck psrr] {} [offsetBench::supplyCell 1e-3]] \
     psrr_high_pass    [benchkit::swapDeck [benchkit::benchDeck psrr] {} [offsetBench::supplyCell 0.01 10]] \
-    psrr_no_print     [benchkit::swapDeck [offsetBench::withoutPrint [benchkit::benchDeck psrr] psrr_db] {} [offsetBench::supplyCell 1]]] 3
+    psrr_no_print     [benchkit::swapDeck [benchkit::withoutPrint [benchkit::benchDeck psrr] psrr_db] {} [offsetBench::supplyCell 1]]] 3
 
 test offset-2.1 {a +3 mV offset reads +3 mV within 0.05 mV} -body {
     benchkit::within [benchkit::figure offset_plus3 vos_mv] 3.0 0.05
