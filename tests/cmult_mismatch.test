@@ -280,6 +280,13 @@ namespace eval ::cmultMismatch {
     lagRun startup_inside $lagInside
     lagRun startup_outside $lagOutside
     lagRun startup_never 60e-6
+
+    # supply that stops at 80 % of its level
+    set count [regsub -line {^vsup\s.*$} $startupBench \
+        "vsup   vdd    0      dc {vdd} pwl(0 0 {ramp} {0.8*vdd})" lowSupply]
+    if {$count == 1} {
+        measure startup_low $lowSupply [lagCell [expr {1e-6 / (10e-12 + $lagLoad)}] 10e-12]
+    }
 }
 
 test cmult-mismatch-3.1 {a 1 us lag reads its hand value within 0.05 us} -body {
@@ -304,6 +311,10 @@ test cmult-mismatch-3.4 {1.1 mV left at 200 us prints no figure and says why} -b
 test cmult-mismatch-3.5 {an output far off at the end prints no figure} -body {
     benchkit::figure startup_never startup_us
 } -returnCodes error -result {adasize: run startup_never printed no startup_us}
+
+test cmult-mismatch-3.6 {a supply that never reaches 90 % prints no figure and says why} -body {
+    list [catch {benchkit::figure startup_low startup_us}] [benchkit::remarks startup_low]
+} -result {1 {{error: the supply never reached 90 % of its level}}}
 
 # ----------------------------------------------------------------------------
 # Planted 1 % error in one sense branch (review finding R2, case C1)

@@ -54,14 +54,18 @@ let settled = abs(vout[last] - vsettled) le 1m
 
 * An output still off at the end of the run prints no figure, so the row
 * finds none instead of passing.
-if settled and (k90 lt npoints)
-  let startup_us = 0
-  if koutside gt k90
-    let startup_us = 1e6*(time[koutside] - time[k90])
-  end
-  print startup_us
+if k90 ge npoints
+  echo "error: the supply never reached 90 % of its level"
 else
-  echo "error: the output did not settle within 1 mV of its operating point"
+  if settled
+    let startup_us = 0
+    if koutside gt k90
+      let startup_us = 1e6*(time[koutside] - time[k90])
+    end
+    print startup_us
+  else
+    echo "error: the output did not settle within 1 mV of its operating point"
+  end
 end
 .endc
 
