@@ -10,8 +10,11 @@
 * voltage above S, and conducts once MK6 is cut off and MK9 has pulled A
 * down, which holds S when C_p pushes more than the sense current into it.
 *
-* Note that the loop of MK9 and MK6, with C_p on S, rings at 1.2 to 1.4 MHz
-* inside the OTA and is not damped yet, so the block does not settle.
+* On that edge MK6 carries nothing, and G would float up towards the supply
+* and leave the pair steered for microseconds after the edge. MK17 with its
+* load MK18 inverts A, so MK15 connects a second sense sink MK16 to G while
+* A is low and MK7 keeps its own current. The replica branch carries eight
+* sense units, so that the pair's common source cannot kick GR.
 
 .subckt cap_multiplier top out itune isense vdd vss
 
@@ -28,6 +31,12 @@ XMK10  a      isense vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
 XMK11  s      s      a    vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 nf=1
 XMK7   g      g      vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1
 
+* catch of G while MK6 is cut off
+XMK17  b      a      vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
+XMK18  b      isense vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
+XMK15  g      b      h    vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
+XMK16  h      nb     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+
 * replica branch for the gate of MK2
 XMK5R  sr     nb     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMK6R  gr     ar     sr   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
@@ -35,9 +44,13 @@ XMK9R  ar     sr     vss  vss sky130_fd_pr__nfet_01v8 w=1.26 l=1 nf=1
 XMK10R ar     isense vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
 XMK11R sr     sr     ar   vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 nf=1
 XMK7R  gr     gr     vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1
+XMK17R br     ar     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
+XMK18R br     isense vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
+XMK15R gr     br     hr   vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
+XMK16R hr     nb     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 
 * sensing capacitor
-XCP    top    s           sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+XCP    top    s           sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * pair and tail
 XMK1   d1     g      t    vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1

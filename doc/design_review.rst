@@ -8,12 +8,14 @@ adasize design review
 This file holds the findings of the reviews of the plan: R1 to R9 of the
 plan review, the cases C1 to C5 of a second reading with the findings S1 and
 S2 of the reference block's first landing and S3 and S4 of the central
-block's, and T1 to T5 of the review of the revised plan. Each row gives the
-failing case, its severity, the fix that the revised plan carries or the
-reason for none, and the test or run that covers it. Where the part is
-not built yet, the row names its entries in ``signoff/pending`` and the
-project row of the plan, section 9, that will hold it, and the fix column
-gives the rule that the part must follow.
+block's, T1 to T5 of the review of the revised plan, and U1 to U5 of the
+review of the S3 revision. Each row gives the failing case, its severity,
+the fix that the revised plan carries or the reason for none, and the test
+or run that covers it. Where the part is not built yet, the row names its
+entries in ``signoff/pending`` and the project row of the plan, section 9,
+that will hold it, and the fix column gives the rule that the part must
+follow. A row that is still missed names its entry in ``signoff/pending``
+and its best figure.
 
 2. Plan review
 ==============
@@ -37,20 +39,24 @@ The findings of the plan review are listed in the table below.
        only the first crossing passes it.
      - blocks the specification
      - Hybrid compensation: a direct Miller capacitor C_m with its nulling
-       resistor carries the wideband part, sized by
-       C_m >= 1.5 sqrt(G_f C_L C_X / g_m5). The loop bench reports the least
+       resistor carries the wideband part. The loop bench reports the least
        phase margin over every unity crossing up to 100 MHz, the gain
-       margin and the crossing count.
+       margin and the crossing count. The plan's local-loop rule
+       C_m >= 1.5 sqrt(G_f C_L C_X / g_m5) proved too weak (S3) and is
+       removed from the equations and the sizing, which now grows C_m for
+       the closed-loop peak.
      - The loop bench (``phase_margin_deg`` is the least margin over
        all crossings, ``unity_crossings``), run by ``signoff run
        signoff/miller_ota.toml`` and ``signoff/cmult_ota.toml`` at nine
-       corners, and the planted case of ``tests/cmult_bench.test``. The
-       copy without C_m rings in the step bench (cmult-4.3), but the loop
-       bench still reads one crossing with 107 to 117 degrees, so the case
-       as written stands as the listed miss ``adasize:miss:cmult-4.2``. Also
+       corners, and the rows ``closed_loop_peaking`` of both blocks and
+       ``closed_loop_peaking_itune_max`` (S3). The copy without C_m rings in
+       the step bench, with a ripple of 445 mV at tt 27 C (cmult-4.3 of
+       ``tests/cmult_bench.test``), and peaks by 9.97 dB at 4.17 MHz in the
+       closed loop (cmult-4.5). The loop bench still reads one crossing, at
+       3.45 MHz, and a margin of 328.5 degrees there, a phase that wrapped
+       past the bench's correction of +180 degrees, so cmult-4.2 stays the
+       listed miss ``adasize:miss:cmult-4.2``. Also
        ``tests/loop_bench.test`` on stand-ins with three unity crossings.
-       The rule for C_m is too weak by about C_m/C_X (S3,
-       ``adasize:rule:local_loop``).
    * - R2
      - A branch-current error dI at node G moves G by dI K/g_mK and puts
        K dI into node X. A 1 % error gives 14 to 18 mV of input offset and
@@ -149,9 +155,10 @@ The cases C1 to C5 of a second reading were found without simulation on the
 first version of the plan, which held node G with a low-pass, a
 pseudo-resistor and a clamp, and each held for that version. Their failing
 cases describe it. The fixes are those of the revised plan, section 7.3, and
-all five concern parts that are not built yet. The first landing of the
-reference block added S1 and S2, found on the built reference. The findings
-of the second review are listed below.
+all five concerned parts that were not built then. The first landing of the
+reference block added S1 and S2, found on the built reference, and the
+first landing of the central block added S3 and S4, found on its schematic.
+The findings of the second review are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -174,9 +181,10 @@ of the second review are listed below.
        replica branch (MK5R to MK9R) sets MK2's gate. The error left at X is
        K dI_S, so I_S is about 2.5 nA. The kfactor, loop and offset benches
        must run on mismatch samples.
-     - The rows ``k_loaded_mismatch`` (10 samples, 110.9 to 150),
-       ``phase_margin_mismatch`` (10 samples, 107.3 to 110.3 degrees) and
-       ``g_level_mismatch`` (40 samples, at most 15.0 mV) on the schematic.
+     - The rows ``k_loaded_mismatch`` (10 samples, least 103.45),
+       ``phase_margin_mismatch`` (10 samples, least 62.98 degrees) and
+       ``g_level_mismatch`` (40 samples, at most 11.57 mV) on the schematic
+       at tt 27 C (S4).
        With MK7 and MK7R at W 0.42/L 0.5 um the skew reached 44 mV, so both
        are now W 2/L 1 um (S4).
    * - C2
@@ -232,11 +240,11 @@ of the second review are listed below.
        supply and both bias currents from zero at every corner and prints
        ``startup_us``.
      - The startup bench and the row ``startup`` at nine corners. The
-       central block's output never settles within 1 mV, because of S3
-       (``cmult_ota:spec:startup/schematic``). A copy with C_m of 4.5 pF
-       starts in 4.2 us at tt -40 C, and ``tests/cmult_mismatch.test``
-       cmult-mismatch-7.x compares that with the slowest time constants of
-       the bias network (0.37 us) and of the loop (1.46 us).
+       signoff run reads 2.3 to 7.0 us on the schematic, worst 7.0 us at
+       ss_m40, against at most 100 us, so the row is met.
+       cmult-mismatch-7.1 to 7.3 of ``tests/cmult_mismatch.test`` compare
+       the start-up of a copy with C_m of 4.5 pF at tt -40 C with the
+       slowest time constants of the bias network and of the loop.
    * - S1
      - The plan compared the falling slew with I_2/(C_L + C_c) where the
        classic model holds. With I_2 tripled the falling edge stays near
@@ -274,34 +282,45 @@ of the second review are listed below.
        for its tail and MK8. The margins are reported, not yet raised, and
        the crossing at 1.62 V has not been run (``adasize:crossings``).
    * - S3
-     - The central block rings at 1.2 to 1.4 MHz (2.6 MHz at ss -40 C),
-       so the output keeps swinging by about 50 mV after a 10 mV step. The
-       loop bench breaks only the outer loop at ``vinn`` and reads one
-       crossing with 106 to 114 degrees.
+     - As first landed (C_p 5.3 um, K 130 to 150, C_m 1.05 pF) the central
+       block rings at 1.2 to 1.4 MHz (2.6 MHz at ss -40 C), so the output
+       keeps swinging by about 50 mV after a 10 mV step, and neither
+       settling nor start-up reads a figure. The loop bench breaks only the
+       outer loop at ``vinn`` and reads one crossing with 106 to 114
+       degrees.
      - blocks the specification (settling)
-     - None within the plan. The oscillation grows from a 0.1 mV disturbance,
-       and the multiplier alone with a stiff source on ``top`` settles, so it
-       is the local loop through M5, C_p, S, G and the pair. Above f_K the
-       multiplier is the flat transconductance G_f, and the loop crosses near
-       G_f/(2 pi C_m) with the second stage's output pole g_m5/(2 pi C_L) and
-       the sense node S (whose impedance at 2 nA is comparable with C_p's near
-       1 to 2 MHz) below it. The local-loop rule of the plan, C_m >= 1.5
-       sqrt(G_f C_L C_X/g_m5), takes that pole as g_m5 C_m/(C_L C_X) and so
-       allows a G_f some C_m/C_X (about 7) times too large. The sized block has
-       G_f C_L/(g_m5 C_m) of 2.5 to 2.7 at tt 27, ss -40 and ff 125 C. Adding
-       40 fF at G and at GR (a ratio of about 0.4) stops the ringing and 20 fF
-       (about 0.7) does not, but f_K then falls to about the UGF, and the loop
-       bench crosses at 1.5 to 2.1 MHz with 12 to 16 degrees. Holding f_K at
-       three times the UGF as well needs about C_m >= 6 (g_m1/g_m5) C_L, some 5
-       pF, which is more than a plain Miller capacitor for this load, and C_m
-       of 8 pF (63 um a side) is what ss -40 C needs in the runs, where the
-       slews fall to 0.10 to 0.46 V/us. So the multiplier in the Miller
-       position cannot save compensation area at this load and these currents.
-       The variants tried are listed in the pending row.
-     - ``tests/cmult_bench.test`` cmult-5.1 (listed miss
-       ``adasize:miss:cmult-5.1``), the rows ``settling`` and ``startup``
-       on the schematic (``cmult_ota:spec:settling/schematic``,
-       ``cmult_ota:spec:startup/schematic``).
+     - The multiplier puts C_eq dv_out/dt into node X but draws only
+       C_p dv_out/dt from ``vout``, and C_m returns the move of X to
+       ``vout``. The second stage therefore has a right-half-plane pole
+       when C_m (C_eq - C_L - C_p) > C_X (C_L + C_m + C_p), and the finite
+       bandwidth of the multiplier turns it into the oscillation. C_eq is
+       held to at most 0.4 C_L at the greatest in-band K at ``itune_max``,
+       with C_p at high passives. C_m is grown until the closed-loop peak
+       is at most 1 dB at every corner at both ends of the tuning range,
+       and the sizing aims at 0.8 dB to leave room. The transient rows hold
+       the stability, because the linear benches are solved about an
+       operating point that a ringing block never holds.
+     - The equation ``feedback_bound`` and equations-12.1 to 12.5 of
+       ``tests/equations.test``. ``tests/feedback_bound.test`` finds the
+       sign change with ngspice on a copy of the block at tt 27 C, with the
+       side of C_p swept. An earlier run, on the cells before the catch of
+       U1 (K 173, C_X 140 fF, C_m 22.88 um), found sides of 2.5 to 3.5 um
+       decaying and 4 to 6 um swinging, a boundary of 30.3 fF against
+       33.5 fF from the equation (ratio 0.90). On the present cells (K 165.7,
+       C_m 1.215 pF) the boundary lies between 2.5 and 3 um, 16.7 fF
+       measured against 34.5 fF predicted (ratio 0.48), and the 3 um copy
+       keeps swinging by about 11 mV near 2 MHz. The equation therefore
+       overestimates the critical C_eq by about a factor of 2 on these
+       cells, and feedback-1.1 (knownBug) is the listed miss
+       ``adasize:miss:feedback-1.1``. The sizing's ``feedback_check`` gives
+       C_eq of 1.93 pF (0.386 C_L) with C_p 11.2 fF at high passives and
+       k_max 170.7 at 0.55 uA, against about 0.56 C_L where the 10 mV step
+       stopped decaying. The signoff
+       run reads ``closed_loop_peaking`` at most 0.30 dB and
+       ``closed_loop_peaking_itune_max`` 0.40 dB, both at ff_125, and
+       ``startup`` at most 7.0 us at ss_m40 against 100 us. ``settling`` is
+       given under U1. cmult-5.1 of ``tests/cmult_bench.test`` checks that
+       a 10 mV step leaves no lasting swing.
    * - S4
      - With MK7 and MK7R at W 0.42/L 0.5 um, the offset bench of the
        central block read G up to 44 mV from MK2's gate over 40 samples and
@@ -309,18 +328,23 @@ of the second review are listed below.
        threshold spread of two 0.21 um2 devices is about 18 mV, and it
        reaches the input times g_mK/g_m1 (about 0.6).
      - blocks ``g_level_mismatch`` and the offset rows
-     - MK7 and MK7R are W 2/L 1 um, which holds the skew to 15.0 mV and
-       costs K about a fifth, which the sizing wins back with 21 sense
-       units. The multiplier's share is still 4.96 mV of sigma. It is spread
+     - MK7 and MK7R are W 2/L 1 um, which holds the skew to 11.57 mV and
+       costs K about a fifth, which the sizing wins back with 20 sense
+       units for K of 105 at ``itune_min`` (0.45 uA). The multiplier's
+       share is still 5.46 mV of sigma. It is spread
        over MK5 against MK5R (a sense-current error of some 7 % a sigma in
        weak inversion, not the 1 % of the plan, which reaches X as K dI_S),
        the fold's sources MK12 and MK14 with their bias MKT1 to MKT5, MK7
        and the pair. With every group grown four times in area, 40 samples
        still give 2.57 mV (``build/explore/mm``), and MK7 and the pair sit
        on G, where area lowers f_K (T1).
-     - The rows ``g_level_mismatch`` (met on the schematic),
-       ``multiplier_offset`` and ``offset_sigma`` (stretch, missed:
-       ``adasize:stretch:cmult_ota:multiplier_offset`` and
+     - The signoff run on the schematic at tt 27 C reads
+       ``g_level_mismatch`` at most 11.57 mV against 20 mV,
+       ``phase_margin_mismatch`` at least 62.98 degrees (sample 3) and the
+       stretch row ``k_loaded_mismatch`` at least 103.45. The stretch rows
+       ``multiplier_offset`` (5.46 mV of sigma against 2 mV) and
+       ``offset_sigma`` (7.40 mV against 3 mV) are missed
+       (``adasize:stretch:cmult_ota:multiplier_offset`` and
        ``adasize:stretch:cmult_ota:offset_sigma``).
 
 4. Review of the revision
@@ -357,10 +381,13 @@ yet. The findings of this review are listed below.
        kept well above C_G, because the threshold mismatch at G reaches the
        input multiplied by g_mK/g_m1 >= 3 C_G/C_p.
      - The sizing of ``cmult_ota`` runs the multiplier's AC at every corner
-       and grows the sense units until K under load reaches 115
-       (``tests/multiplier.test``), and the row ``k_loaded``. The stretch
-       row ``multiplier_offset`` reads 4.96 mV of sigma over 40 samples,
-       against 2 mV (``adasize:stretch:cmult_ota:multiplier_offset``).
+       and grows the sense units until K under load reaches its target of
+       105 at ``itune_min`` (0.45 uA), which takes 20 units, and it stops
+       when f_K falls under its least of 200 kHz at any corner. Its AC runs
+       read f_K of 807 kHz at ff_125 to 938 kHz (``tests/multiplier.test``,
+       and the row ``k_loaded``). The stretch row ``multiplier_offset``
+       reads 5.46 mV of sigma over 40 samples, against 2 mV
+       (``adasize:stretch:cmult_ota:multiplier_offset``).
    * - T2
      - With an NMOS MK7, G sits at 0.39 to 0.59 V over five corners, so the
        source node of an NMOS pair sits at -24 to +29 mV and MK8 cannot
@@ -385,12 +412,20 @@ yet. The findings of this review are listed below.
      - The tail current on the slewing edge is taken from an operating
        point with ``vinp`` at 0.9 V and ``vinn`` at 0.4 V at every corner,
        and (I_1 on that edge - I_tune)/C_m must reach 0.6 V/us. The first
-       cut moves to I_1 of 1.3 uA and I_tune of 0.45 uA.
-     - The sizing takes the tail current from that operating point, with
-       node X held at its level, and grows the tail until the starved slew
-       reaches 0.6 V/us at every corner. The slew rows of
-       ``signoff/cmult_ota.toml`` on the schematic and
-       ``tests/cmult_bench.test``. Not built yet: ``adasize:study:slew``.
+       cut moves to I_1 of 1.3 uA and I_tune of 0.45 uA. That starved rule
+       no longer describes the rising edge, because the catch of G (MK15 to
+       MK18, U1) keeps the pair balanced on that edge, so the pair takes
+       nothing from node X. The sizing therefore checks the slew with the
+       step bench at ``itune_max`` at every corner, against at least 1.1
+       times the row of the specification.
+     - The worst rising slew is 0.723 V/us at ss_m40 at ``itune_max``. At
+       tt 27 C the rising slew is 0.993 V/us, against 1.102 V/us from the
+       coded rule I_1/(C_m + C_p) and 0.699 V/us from the starved rule.
+       cmult-3.3 of ``tests/cmult_bench.test`` holds it to the coded rule,
+       and cmult-3.1, which expects the starved value, stays the listed
+       miss ``adasize:miss:cmult-3.1``. The slew rows of
+       ``signoff/cmult_ota.toml`` on the schematic. Not built yet:
+       ``adasize:study:slew``.
    * - T4
      - A 1 V fall draws 24 nA out of S against 5 nA of sense current. S
        drops from 0.89 to 0.42 V, G collapses to 0.25 V, and the pair sinks
@@ -405,11 +440,16 @@ yet. The findings of this review are listed below.
        100 mV. G then recovers at I_S/C_G, well under 1 us.
      - In the drawn multiplier MK7 is a PMOS diode, so S sits low and the
        edge that cuts MK6 off is the rising one. The catch device MK11 runs
-       from S to MK6's gate node and sinks S once MK9 has pulled that node
-       down. The row ``settling`` is missed on the schematic at all nine
-       corners (``cmult_ota:spec:settling/schematic``, which gives the
-       cause and the variants tried). Not built yet:
-       ``adasize:bench:ramp``.
+       from S to node A, MK6's gate node, and sinks S once MK9 has pulled A
+       down. On the same edge MK15 to MK18 catch G (U1). The row
+       ``settling`` is missed on the schematic at 3 of 9 corners, the ss
+       corners, worst 5.30 us at ss_125 at the nominal tuning current and
+       5.53 us at ss_m40 at ``itune_max``
+       (``cmult_ota:spec:settling/schematic`` and
+       ``cmult_ota:spec:settling_itune_max/schematic``). The stretch row
+       ``recovery_dip`` reads 7.3 to 101.5 mV, worst at ff_27, with 3 of 9
+       corners over 50 mV (``adasize:stretch:cmult_ota:recovery_dip``). Not
+       built yet: ``adasize:bench:ramp``.
    * - T5
      - After auto-zero the sampled node moves with the ramp less the input,
        so for an input of 1.4 to 1.45 V it starts at -0.05 to -0.1 V. At
@@ -423,3 +463,190 @@ yet. The findings of this review are listed below.
      - Not built yet: ``adasize:comparator``,
        ``adasize:case:c3_comparator_range``. To be held by the project row
        ``comparator_spread`` (at most 0.5 LSB, 0.49 mV).
+
+5. Review of the S3 revision
+============================
+
+The revision that followed S3 was read once more against the specification,
+with ngspice runs on copies of the landed cells in which only C_p, C_m and
+the tuning current were changed and each corner took its own passives. The
+figures of the signoff run are those of ``signoff run signoff/cmult_ota.toml``
+on the schematic, and those of the sizing come from ``adasize size
+specs/cmult_ota.tcl``. The findings of this review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - U1
+     - With C_p at 2.5 um the least C_m that keeps the peak under 1 dB is a
+       25 um square, and the 1 V step then settles in 7.6 us at tt 27 C and
+       9.2 us at ss -40 C. The output closes its last 82 mV with a time
+       constant of about 1.15 us, which node G shows too, and a larger C_m
+       is slower still.
+     - blocks the ``settling`` row
+     - Settling is a design rule with C_p, I_1 and I_S as its knobs, and
+       the sizing runs the step bench at ``itune_max`` at every corner. It
+       stops on a settling miss unless the miss is listed as
+       ``cmult_ota:spec:settling/schematic`` in ``signoff/pending``. The
+       row is not met. The tail that is left belongs to the falling edge,
+       where C_p draws C_p SR (about 7 nA) out of G against a sense current
+       I_S of about 1.6 nA. G droops by n U_T ln(1 + C_p SR/I_S), 70 to
+       80 mV, and returns with the slow pole of the multiplier. K is close
+       to I_tune/(2 I_S), so with K of at least 100 at ``itune_min`` the
+       sense current cannot grow without more tuning current, which costs
+       slew and supply current. The attempts are given in section 5.1.
+     - ``settling`` reads 5.30 us at ss_125 at the nominal tuning current
+       (3 of 9 corners over 5 us) and ``settling_itune_max`` 5.53 us at
+       ss_m40 in the signoff run, listed as
+       ``cmult_ota:spec:settling/schematic`` and
+       ``cmult_ota:spec:settling_itune_max/schematic``. The sizing reads
+       5.66 us at ss_125 at ``itune_max`` and returns it as a miss.
+       multiplier-1.6 and multiplier-6.1 to 7.3 of
+       ``tests/multiplier.test``.
+   * - U2
+     - With the passives of each corner the 22.88 um C_m is 0.94 pF at ff
+       and 1.19 pF at ss. With C_p at 2.5 um it peaks by 1.09 dB at
+       ff 27 C and 1.85 dB at ff 125 C. A 25 um C_m passes, but it is
+       1.42 pF at ss, where I_1 of 1.3 uA with 0.45 uA of tuning current
+       gives a rising slew of 0.497 V/us at ss -40 C.
+     - blocks the specification
+     - C_m is sized for the peak at ff with low passives, and the slew is
+       checked at ss with high passives. The sizing runs the loop bench at
+       every corner at ``itune_min`` and ``itune_max`` and grows C_m in
+       0.5 um steps, which ends at 24.5 um. The tail stays at 1.5 uA. The
+       rising edge is no longer starved by I_tune, because the catch of U1
+       holds G.
+     - The sizing reads a peak of 0.40 dB at ff_125 at ``itune_max``, and
+       the signoff run reads ``closed_loop_peaking_itune_max`` 0.40 dB at
+       ff_125, ``slew_rise_itune_max`` 0.723 V/us and
+       ``slew_fall_itune_max`` 0.642 V/us at ss_m40, and ``slew_rise``
+       0.73 V/us at ss_m40 at the nominal tuning current.
+   * - U3
+     - With C_p 2.5 um and C_m 25 um, K at 1 kHz at ss rises from 130 at
+       0.5 uA to 199 at 1.0 uA, and C_eq from 0.44 to 0.67 C_L. The rising
+       slew at ss -40 C falls from 0.62 to 0.21 V/us and the peak reaches
+       1.74 dB at ff 125 C, yet no bench ran at twice the tuning current
+       apart from ``k_tuning``.
+     - blocks the slew rows over the tuning range
+     - The specification of ``cmult_ota`` gives ``itune_min`` (0.45 uA)
+       and ``itune_max`` (0.55 uA) beside ``itune`` (0.5 uA), and the
+       reader refuses them out of order. The range is narrow because the
+       S3 bound with C_p at the least MiM side allows k_max of about 177,
+       while ``k_loaded`` needs at least 100 at ``itune_min`` over
+       temperature. ``k_loaded`` is read at ``itune_min``, and slew, peak
+       and settling at ``itune_max``. ``k_tuning`` stays the ratio of K at
+       twice the nominal to K at the nominal, since it shows that C_p is
+       tunable.
+     - The sizing reads K at ``itune_min`` of 106 at ss_125 to 124 at
+       ff_m40 and runs every ``itune_max`` check at all nine corners. The
+       signoff run reads ``k_loaded`` at least 109.9 at ss_125 and
+       ``k_tuning`` at least 1.526 at ff_m40 against 1.5, and runs the
+       rows ending in ``_itune_max`` at ss_m40 and ff_125.
+       spec-itune-min-above and spec-itune-max-below of
+       ``tests/spec.test``.
+   * - U4
+     - K rises within the band (130 at 1 kHz, 153 at 100 kHz and 156 at
+       200 kHz at tt 27 C), and the kfactor bench printed only its least
+       value. At ss C_eq is 0.44 C_L at 1 kHz but 0.51 C_L at 100 kHz. The
+       damping is worst at ff 125 C, so the corner of highest K is not the
+       one that binds.
+     - degrades a figure
+     - The kfactor bench prints ``k_max``, the greatest K from 10 Hz to
+       100 kHz at ``itune_max``. The rule takes the greatest C_p over the
+       corners (high passives at ss) against the greatest ``k_max``, and
+       the peaking rows at every corner find the corner that binds. Note
+       that the extracted coupling from ``vout`` to S and G is not in the
+       rule yet, because the layout is not drawn. Each femtofarad of it
+       adds 0.13 to 0.16 pF to C_eq, and the layout must add it.
+     - ``feedback_check`` in the sizing (C_p 11.2 fF at ss, k_max 170.7 at
+       ff_m40), multiplier-5.1 to 5.3 of ``tests/multiplier.test`` and
+       cmult-6.1 to 6.8 of ``tests/cmult_bench.test``. The coupling waits
+       for the layout (``adasize:cmult_ota``).
+   * - U5
+     - With C_p replaced by 1 Ohm on the schematic and C_m at 25 um, the
+       phase margin rises to 80.6 to 85.9 degrees at all nine corners (63
+       to 122 intact). The DC gain falls to 45.8 to 47.6 dB and the supply
+       current rises to 12.7 to 15.4 uA.
+     - minor
+     - The design is not changed to make the phase margin catch the fault.
+       The fault keeps its ``lvs`` entry and takes ``spec:dc_gain`` as its
+       second catch, and an entry on ``spec:phase_margin`` stays as a
+       listed miss with these figures. The fault entries come with the
+       layout, so none changed here.
+     - Not built yet: ``adasize:fault:cp_shorted``.
+
+5.1 Settling attempts
+---------------------
+
+The attempts of U1 are listed in the table below. Each is a run of the step
+bench on copies of the cells with C_m at 25 um, and gives the worst edge
+settling to 1 mV. Each variant names the changes it carries. The runs were
+made in ``build/explore``, which is not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 9 34
+
+   * - Variant
+     - tt 27 C (us)
+     - ss -40 C (us)
+     - ff 125 C (us)
+     - ss 125 C (us)
+     - Remark
+   * - C_p 2.5 um, as found in U1
+     - 7.61
+     - 9.21
+     - 6.58
+     -
+     -
+   * - C_p 2.0 um (the least MiM side)
+     - 6.53
+     - 7.86
+     - 5.67
+     -
+     -
+   * - C_p 2.0 um, catch of G on the rising edge (MK15 to MK18)
+     - 5.22
+     - 5.96
+     - 3.49
+     - 6.13
+     - An inverter on node A switches a second sense sink onto G while MK6
+       is cut off. The rising edge settles in 3.2 to 3.5 us, and the
+       falling edge, where G droops by about 74 mV, sets the figure.
+   * - C_p 2.0 um, a PMOS catch driven by A instead
+     - 5.24
+     - 7.74
+     - 4.41
+     -
+     - Its body effect keeps it off at ss -40 C.
+   * - C_p 2.0 um, catch, replica branch at eight sense units
+     - 4.38
+     - 5.49
+     - 3.61
+     - 5.60
+     - The common source of the pair no longer kicks GR.
+   * - C_p 2.0 um, catch, replica, I_1 at 4 tail units (2 uA)
+     - 4.49
+     - 3.08
+     - 4.62
+     - 5.14
+     - Recovery dips of 105 to 297 mV, and a 1.7 dB peak at ff 125 C at
+       0.55 uA, so C_m would have to grow.
+   * - C_p 2.0 um, I_S and I_tune 1.3 times, no catch
+     - 6.38
+     - 7.69
+     -
+     -
+     - The rising slew falls to 0.50 V/us at ss -40 C.
+   * - C_p 2.0 um, catch, replica, MK7 at W 1 um
+     - 4.22
+     - 5.37
+     -
+     - 5.57
+     -

@@ -42,20 +42,48 @@ XMKB3_17 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMKB3_18 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMKB3_19 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMKB3_20 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
-XMKB3_21 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMK5_1   s nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMK6_1   g a s vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
 XMK9_1   a s vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=1 nf=1
 XMK10_1  a isense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
 XMK11_1  s s a vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 nf=1
 XMK7_1   g g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1
+XMK17_1  b a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
+XMK18_1  b isense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
+XMK15_1  g b h vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
+XMK16_1  h nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMK5R_1  sr nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+XMK5R_2  sr nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+XMK5R_3  sr nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+XMK5R_4  sr nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+XMK5R_5  sr nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+XMK5R_6  sr nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+XMK5R_7  sr nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+XMK5R_8  sr nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMK6R_1  gr ar sr vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
+XMK6R_2  gr ar sr vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
+XMK6R_3  gr ar sr vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
+XMK6R_4  gr ar sr vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
+XMK6R_5  gr ar sr vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
+XMK6R_6  gr ar sr vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
+XMK6R_7  gr ar sr vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
+XMK6R_8  gr ar sr vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
 XMK9R_1  ar sr vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=1 nf=1
 XMK10R_1 ar isense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
 XMK11R_1 sr sr ar vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 nf=1
 XMK7R_1  gr gr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1
-XCP_1    top s sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+XMK7R_2  gr gr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1
+XMK7R_3  gr gr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1
+XMK7R_4  gr gr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1
+XMK7R_5  gr gr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1
+XMK7R_6  gr gr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1
+XMK7R_7  gr gr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1
+XMK7R_8  gr gr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1
+XMK17R_1 br ar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
+XMK18R_1 br isense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
+XMK15R_1 gr br hr vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
+XMK16R_1 hr nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+XCP_1    top s sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XMK1_1   d1 g t vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1
 XMK2_1   f gr t vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1
 XMK8_1   t itune vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=2 nf=1

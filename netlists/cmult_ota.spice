@@ -45,6 +45,6 @@ XM5_8    vout x vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=2 nf=2
 XM5_9    vout x vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=2 nf=2
 XM5_10   vout x vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=2 nf=2
 XRZ_1    x nc vss sky130_fd_pr__res_xhigh_po_0p35 l=4.095
-XCM_1    nc vout sky130_fd_pr__cap_mim_m3_1 w=22.88 l=22.88
+XCM_1    nc vout sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 XMUL     vout x itune isense vdd vss cap_multiplier
 .ends cmult_ota

@@ -181,5 +181,49 @@ test benches-2.4 {the written sizes file reads back to the same devices} -body {
     set same
 } -result 1
 
+# ----------------------------------------------------------------------------
+# Second instance and tuning range
+# ----------------------------------------------------------------------------
+
+set ranged [dict merge $tuned {itune_min 3e-07 itune_max 8e-07}]
+set unranged [dict remove $tuned itune_min itune_max]
+
+test benches-4.1 {the loop deck of miller_ota has a buffer without a tuning port} -body {
+    set text [::adasize::benches::render [file join $templates loop.sp] miller_ota $spec specs/miller_ota.tcl]
+    list [regexp -all -inline -line {^(?:iref2|vinp2|cl2|xbuf)\s.*$} $text] [regexp {itune} $text]
+} -result {{{iref2  vdd    ibias2 {iref}} {vinp2  vinp2  0      dc {vref} ac 1} {cl2    vout2  0      {cload}} {xbuf vinp2 vout2 vout2 ibias2 vdd vss miller_ota}} 0}
+
+test benches-4.2 {the buffer of the tuned block gets its own tuning source and port} -body {
+    set text [::adasize::benches::render [file join $templates loop.sp] cmult_ota $ranged specs/cmult_ota.tcl]
+    regexp -all -inline -line {^(?:itune\w*\s|x).*$} $text
+} -result {{itune  vdd    itune  {itune}} {xdut vinp vinn vout ibias itune vdd vss cmult_ota} {itune2 vdd    itune2 {itune}} {xbuf vinp2 vout2 vout2 ibias2 itune2 vdd vss cmult_ota}}
+
+test benches-4.3 {the kfactor deck takes the tuning range of the spec} -body {
+    set text [::adasize::benches::render [file join $templates kfactor.sp] cmult_ota $ranged specs/cmult_ota.tcl \
+        [::adasize::benches::load $tuned_sizes]]
+    regexp -all -inline -line {^\.param itune\w*=\S+$} $text
+} -result {{.param itune=5e-07} {.param itune_min=3e-07} {.param itune_max=8e-07}}
+
+test benches-4.4 {a tuned spec without itune_min or itune_max fails} -body {
+    set messages {}
+    foreach key {itune_min itune_max} {
+        catch {::adasize::benches::render [file join $templates kfactor.sp] cmult_ota [dict remove $ranged $key] \
+            specs/cmult_ota.tcl [::adasize::benches::load $tuned_sizes]} message
+        lappend messages $message
+    }
+    set messages
+} -result {{adasize: the kfactor bench of cmult_ota needs the spec key itune_min} {adasize: the kfactor bench of cmult_ota needs the spec key itune_max}}
+
+test benches-4.5 {a tuned spec without its range writes no deck} -body {
+    set out [file join $scratch unranged]
+    set code [catch {::adasize::benches::write $unranged specs/cmult_ota.tcl $out $tuned_sizes} message]
+    list $code $message [file exists $out]
+} -result {1 {adasize: the kfactor bench of cmult_ota needs the spec key itune_min} 0}
+
+test benches-4.6 {a tuned spec without its range still renders the loop deck} -body {
+    set text [::adasize::benches::render [file join $templates loop.sp] cmult_ota $unranged specs/cmult_ota.tcl]
+    regexp -line {^xbuf .* itune2 .*$} $text
+} -result 1
+
 file delete -force -- $scratch
 cleanupTests

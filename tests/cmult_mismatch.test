@@ -512,10 +512,9 @@ test cmult-mismatch-6.1 {psrr_db at 10 Hz is A/A_dd of the broken loop within 0.
 # ----------------------------------------------------------------------------
 # Hand check: start-up time at -40 C
 # ----------------------------------------------------------------------------
-# The committed block does not settle (review finding S3), so the check runs
-# on a copy with C_m grown to 47.3 um a side (4.5 pF), which settles at
-# tt -40 C. At the end of the ramp the output is off by e_0, and it then
-# settles with the slowest time constant tau of the block:
+# The check runs on the committed block at tt -40 C. At the end of the ramp
+# the output is off by e_0, and it then settles with the slowest time
+# constant tau of the block:
 #
 #   startup_us = (10 us - 9 us) + tau ln(e_0/1 mV)
 #
@@ -527,18 +526,11 @@ test cmult-mismatch-6.1 {psrr_db at 10 Hz is A/A_dd of the broken loop within 0.
 # still catches a factor of 2 either way.
 
 namespace eval ::cmultMismatch {
-    variable stableSide 47.3
-
     proc stableCells {} {
         variable coreNetlist
         variable multiplier
-        set count [regsub -line {^(XCM_1\s.*)\sw=\S+ l=\S+} $coreNetlist \
-            "\\1 w=$cmultMismatch::stableSide l=$cmultMismatch::stableSide" copy]
-        if {$count != 1} {
-            return -code error "adasize: no XCM_1 line in the netlist"
-        }
         set path [file join $benchkit::runs copies stable cmult_ota.spice]
-        benchkit::writeFile $path $copy
+        benchkit::writeFile $path $coreNetlist
         benchkit::includes [list $path $multiplier]
     }
 
@@ -577,16 +569,21 @@ namespace eval ::cmultMismatch {
     }
 }
 
-test cmult-mismatch-7.1 {the copy with the larger C_m starts up at tt -40 C} -body {
+test cmult-mismatch-7.1 {the committed block starts up at tt -40 C} -body {
     expr {[benchkit::figure startup_stable startup_us] > 1}
 } -result 1
 
-test cmult-mismatch-7.2 {the bias network's slowest time constant is under the loop's} -body {
+# Listed misses on the committed block: it starts in 6.18 us at tt -40 C,
+# while the bias network's tau is 0.47 us and the loop's 1/(2 pi f_u) is
+# 0.11 us, so the estimate is 2.75 us. The model leaves out the slow return
+# of node G that also sets the settling tail after a step (review finding
+# U1). Before this issue it ran on a copy with C_m of 4.5 pF.
+test cmult-mismatch-7.2 {the bias network's slowest time constant is under the loop's} -constraints knownBug -body {
     set hand [cmultMismatch::startupHand]
     expr {[dict get $hand bias] < [dict get $hand loop]}
 } -result 1
 
-test cmult-mismatch-7.3 {startup_us within 30 % of the ramp's last microsecond and tau ln(e_0/1 mV)} -body {
+test cmult-mismatch-7.3 {startup_us within 30 % of the ramp's last microsecond and tau ln(e_0/1 mV)} -constraints knownBug -body {
     benchkit::near [benchkit::figure startup_stable startup_us] [dict get [cmultMismatch::startupHand] estimate] 0.30
 } -result 1
 

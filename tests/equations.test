@@ -257,16 +257,6 @@ test equations-9.1 {f_K of 59 nS on 10 fF is 939 kHz} -body {
     format %.4g [::adasize::equations::multiplier_bandwidth 59e-9 10e-15]
 } -result 9.39e+05
 
-test equations-9.2 {C_m of the local loop: 1.5 sqrt(30 uS 5 pF 0.2 pF / 60 uS) = 1.061 pF} -body {
-    format %.4g [::adasize::equations::local_loop_cm 30e-6 5e-12 0.2e-12 60e-6]
-} -result 1.061e-12
-
-test equations-9.3 {a larger g_m5 needs a smaller C_m, in either order of comparison} -body {
-    set small [::adasize::equations::local_loop_cm 30e-6 5e-12 0.2e-12 120e-6]
-    set large [::adasize::equations::local_loop_cm 30e-6 5e-12 0.2e-12 60e-6]
-    list [expr {$small < $large}] [expr {$large > $small}] [format %.4f [expr {$large / $small}]]
-} -result {1 1 1.4142}
-
 test equations-9.4 {1 % of 2.5 nA with K of 100 puts 2.5 nA into X, 0.25 mV at 10 uS} -body {
     format %.4g [::adasize::equations::multiplier_offset 100 25e-12 60e-9 0 5.7e-6 0 10e-6]
 } -result 0.00025
@@ -278,7 +268,120 @@ test equations-9.5 {threshold offsets of MK7 and the pair add with their own gai
 
 test equations-9.6 {a zero or garbled input fails} -body {
     list [catch {::adasize::equations::multiplier_bandwidth 0 10e-15} one] $one \
-         [catch {::adasize::equations::local_loop_cm 30e-6 abc 0.2e-12 60e-6} two] $two
-} -result {1 {adasize: equation input gm7 must be positive, not 0.0} 1 {adasize: equation input cl is not a number: 'abc'}}
+         [catch {::adasize::equations::multiplier_bandwidth 59e-9 abc} two] $two
+} -result {1 {adasize: equation input gm7 must be positive, not 0.0} 1 {adasize: equation input cg is not a number: 'abc'}}
+
+
+# ----------------------------------------------------------------------------
+# Capacitive feedback through the multiplier
+# ----------------------------------------------------------------------------
+# Hand calculation with C_X 0.2 pF, C_L 5 pF, C_m 1 pF and C_p 20 fF:
+#   C_X (C_L + C_m + C_p)            = 0.2p * 6.02p             = 1.204e-24
+#   C_m (C_L + C_p - C_eq) at 2 pF   = 1p * 3.02p               = 3.02e-24
+#   coefficient at 2 pF              = 1.204e-24 + 3.02e-24     = 4.224e-24
+#   critical C_eq                    = 1.204e-24 / 1p + 5.02p   = 6.224 pF
+#   coefficient at 6.2 pF            = 1.204e-24 - 1p * 1.18p   = +0.024e-24
+#   coefficient at 6.25 pF           = 1.204e-24 - 1p * 1.23p   = -0.026e-24
+
+test equations-10.1 {feedback coefficient at C_eq 2 pF against the hand value} -body {
+    close_to [::adasize::equations::feedback_coefficient 0.2e-12 5e-12 1e-12 20e-15 2e-12] 4.224e-24 1e-9
+} -result 1
+
+test equations-10.2 {critical C_eq against the hand value} -body {
+    close_to [::adasize::equations::feedback_critical_ceq 0.2e-12 5e-12 1e-12 20e-15] 6.224e-12 1e-9
+} -result 1
+
+test equations-10.3 {the coefficient at 6.2 and 6.25 pF against the hand values} -body {
+    list [close_to [::adasize::equations::feedback_coefficient 0.2e-12 5e-12 1e-12 20e-15 6.2e-12] 0.024e-24 1e-6] \
+         [close_to [::adasize::equations::feedback_coefficient 0.2e-12 5e-12 1e-12 20e-15 6.25e-12] -0.026e-24 1e-6]
+} -result {1 1}
+
+test equations-10.4 {the coefficient changes sign at the critical C_eq} -body {
+    set critical [::adasize::equations::feedback_critical_ceq 0.2e-12 5e-12 1e-12 20e-15]
+    set signs {}
+    foreach factor {0.999 1.001} {
+        set value [::adasize::equations::feedback_coefficient 0.2e-12 5e-12 1e-12 20e-15 \
+            [expr {$critical * $factor}]]
+        lappend signs [expr {$value > 0.0 ? "+" : "-"}]
+    }
+    set signs
+} -result {+ -}
+
+test equations-10.5 {a zero or garbled capacitor fails with its name} -body {
+    list [catch {::adasize::equations::feedback_coefficient 0 5e-12 1e-12 20e-15 2e-12} one] $one \
+         [catch {::adasize::equations::feedback_critical_ceq 0.2e-12 5e-12 1p 20e-15} two] $two
+} -result {1 {adasize: equation input cx must be positive, not 0.0} 1 {adasize: equation input cm is not a number: '1p'}}
+
+# ----------------------------------------------------------------------------
+# Greatest K
+# ----------------------------------------------------------------------------
+
+test equations-11.1 {the greatest K is picked in either order} -body {
+    list [::adasize::equations::k_greatest {130 156}] \
+         [::adasize::equations::k_greatest {156 130}] \
+         [::adasize::equations::k_greatest {130 156 153}] \
+         [::adasize::equations::k_greatest 142]
+} -result {156.0 156.0 156.0 142.0}
+
+test equations-11.2 {an empty list of K fails} -body {
+    ::adasize::equations::k_greatest {}
+} -returnCodes error -result {adasize: equation input kvalues holds no K value}
+
+test equations-11.3 {a missing K entry fails with its place} -body {
+    ::adasize::equations::k_greatest {130 {} 153}
+} -returnCodes error -result {adasize: equation input k(2) is missing}
+
+foreach {name value message} {
+    letters   abc   {is not a number: 'abc'}
+    exponent  1e    {is not a number: '1e'}
+    negative  -3    {must be positive, not -3.0}
+    zero      0     {must be positive, not 0.0}
+    nan       NaN   {is not a number: 'NaN'}
+    infinite  Inf   {is not a number: 'Inf'}
+} {
+    test equations-11.4-$name "a K of '$value' fails" -body {
+        ::adasize::equations::k_greatest [list 130 $value]
+    } -returnCodes error -result "adasize: equation input k(2) $message"
+}
+
+test equations-11.5 {a K list that is not a list fails} -body {
+    ::adasize::equations::k_greatest "130 \{156"
+} -returnCodes error -result "adasize: equation input kvalues is not a list: '130 \{156'"
+
+# ----------------------------------------------------------------------------
+# Bound on C_eq
+# ----------------------------------------------------------------------------
+# 0.4 C_L with C_L 5 pF is 2 pF, and k_max 156 puts the C_p at the bound
+# at 2 pF / 157 = 12.739 fF.
+
+test equations-12.1 {C_eq just inside 0.4 C_L is accepted} -body {
+    set cp [expr {2e-12 / 157.0 * (1 - 1e-6)}]
+    set result [::adasize::equations::feedback_bound $cp {130 156 153} 5e-12]
+    list [close_to [dict get $result ceq] 2e-12 1e-5] [dict get $result k_max] \
+         [close_to [dict get $result ratio] 0.4 1e-5] [expr {[dict get $result ratio] <= 0.4}]
+} -result {1 156.0 1 1}
+
+test equations-12.2 {C_eq just past 0.4 C_L is refused and the row named} -body {
+    set cp [expr {2e-12 / 157.0 * (1 + 1e-6)}]
+    ::adasize::equations::feedback_bound $cp {130 156 153} 5e-12
+} -returnCodes error -result {adasize: row capacitive feedback through the multiplier: C_p (1 + k_max) is 2e-12 F with C_p 1.274e-14 F and k_max 156, over 0.4 C_L = 2e-12 F}
+
+test equations-12.3 {the bound takes the greatest K, not the first} -body {
+    set cp [expr {2e-12 / 157.0 * (1 + 1e-6)}]
+    list [catch {::adasize::equations::feedback_bound $cp {156 130} 5e-12}] \
+         [catch {::adasize::equations::feedback_bound $cp {130 156} 5e-12}] \
+         [catch {::adasize::equations::feedback_bound $cp {130 153} 5e-12}]
+} -result {1 1 0}
+
+test equations-12.4 {another ratio moves the bound} -body {
+    set cp [expr {2e-12 / 157.0 * (1 + 1e-6)}]
+    dict get [::adasize::equations::feedback_bound $cp 156 5e-12 0.5] k_max
+} -result 156.0
+
+test equations-12.5 {a garbled K or a zero load fails before the bound} -body {
+    list [catch {::adasize::equations::feedback_bound 12e-15 {130 abc} 5e-12} one] $one \
+         [catch {::adasize::equations::feedback_bound 12e-15 {130 156} 0} two] $two \
+         [catch {::adasize::equations::feedback_bound 12e-15 {} 5e-12} three] $three
+} -result {1 {adasize: equation input k(2) is not a number: 'abc'} 1 {adasize: equation input cl must be positive, not 0.0} 1 {adasize: equation input kvalues holds no K value}}
 
 cleanupTests

@@ -15,12 +15,13 @@ namespace eval ::loopBench {
     # Stand-in of miller_ota built from linear stages. Each stage is a
     # transconductance of 1 mS times its gain into a 1 kOhm network:
     #   pole  GAIN FREQUENCY         R parallel C
+    #   track GAIN FREQUENCY         pole driven by the stage before less vinn
     #   peak  FREQUENCY HEIGHT Q     R in series with a parallel RLC tank
     #   notch FREQUENCY DEPTH Q      R parallel to a series RLC
     # A unit buffer drives vout, so the load and the probe do not move a pole.
-    proc linearCell {stages} {
+    # INPUT is the pair that drives the first stage.
+    proc linearCell {stages {input {vinp vinn}}} {
         set lines {}
-        set input {vinp vinn}
         set index 0
         foreach stage $stages {
             incr index
@@ -31,8 +32,11 @@ namespace eval ::loopBench {
             }
             set kind [lindex $stage 0]
             switch -- $kind {
-                pole {
+                pole - track {
                     lassign $rest gain frequency
+                    if {$kind eq "track"} {
+                        set input "[lindex $input 0] vinn"
+                    }
                     lappend lines \
                         "g$index  vss $node $input [benchkit::spiceNumber [expr {$gain * 1e-3}]]" \
                         "r$index  $node vss 1k" \
@@ -134,7 +138,7 @@ test loop-2.3 {phase margin of the two-pole loop within 1 degree} -body {
 
 test loop-2.4 {one crossing, and a note for the missing -180 degree point} -body {
     list [format %g [benchkit::figure two_pole unity_crossings]] [benchkit::remarks two_pole]
-} -result {1 {{note: no -180 degree crossing below 100 MHz, the loss at 100 MHz is printed as a floor}}}
+} -result {1 {{note: no closed-loop peak above the 10 Hz gain, peak_hz is not printed} {note: no -180 degree crossing below 100 MHz, the loss at 100 MHz is printed as a floor}}}
 
 # ----------------------------------------------------------------------------
 # Three unity crossings
@@ -269,12 +273,12 @@ benchkit::measure loop over_unity [loopBench::linearCell {
 
 test loop-5.1 {loop under 0 dB prints no UGF and no phase margin} -body {
     lsort [dict keys [benchkit::figures below_unity]]
-} -result {dc_gain_db gain_margin_floor_db unity_crossings}
+} -result {dc_gain_db gain_margin_floor_db peaking_db unity_crossings}
 
 test loop-5.2 {loop under 0 dB reports no crossing and an error line} -body {
     list [format %g [benchkit::figure below_unity unity_crossings]] \
         [benchkit::remarks below_unity]
-} -result {0 {{error: the loop gain has no unity crossing below 100 MHz} {note: no -180 degree crossing below 100 MHz, the loss at 100 MHz is printed as a floor}}}
+} -result {0 {{note: no closed-loop peak above the 10 Hz gain, peak_hz is not printed} {error: the loop gain has no unity crossing below 100 MHz} {note: no -180 degree crossing below 100 MHz, the loss at 100 MHz is printed as a floor}}}
 
 test loop-5.3 {loop under 0 dB reads its DC gain} -body {
     benchkit::within [benchkit::figure below_unity dc_gain_db] -0.175 0.05
@@ -288,8 +292,8 @@ test loop-5.4 {loop just over 0 dB crosses once} -body {
 
 test loop-5.5 {loop over 0 dB to the end of the sweep prints no UGF and no phase margin} -body {
     list [lsort [dict keys [benchkit::figures over_unity]]] \
-        [lindex [benchkit::remarks over_unity] 0]
-} -result {{dc_gain_db gain_margin_floor_db unity_crossings} {error: the loop gain has no unity crossing below 100 MHz}}
+        [lsearch -all -inline [benchkit::remarks over_unity] error:*]
+} -result {{dc_gain_db gain_margin_floor_db peaking_db unity_crossings} {{error: the loop gain has no unity crossing below 100 MHz}}}
 
 # ----------------------------------------------------------------------------
 # Supply bench
@@ -316,7 +320,7 @@ benchkit::measure loop short_of_180 [loopBench::linearCell {
 
 test loop-7.1 {phase short of -180 degrees prints the floor and no gain margin} -body {
     lsort [dict keys [benchkit::figures short_of_180]]
-} -result {dc_gain_db gain_margin_floor_db phase_margin_deg ugf_hz unity_crossings}
+} -result {dc_gain_db gain_margin_floor_db peak_hz peaking_db phase_margin_deg ugf_hz unity_crossings}
 
 test loop-7.2 {floor is the loss at 100 MHz within 0.001 dB} -body {
     benchkit::within [benchkit::figure short_of_180 gain_margin_floor_db] 80.0004 0.001
@@ -324,7 +328,93 @@ test loop-7.2 {floor is the loss at 100 MHz within 0.001 dB} -body {
 
 test loop-7.3 {phase through -180 degrees prints the gain margin and no floor} -body {
     lsort [dict keys [benchkit::figures three_pole]]
-} -result {dc_gain_db gain_margin_db phase_margin_deg ugf_hz unity_crossings}
+} -result {dc_gain_db gain_margin_db peak_hz peaking_db phase_margin_deg ugf_hz unity_crossings}
+
+# ----------------------------------------------------------------------------
+# Closed-loop peak
+# ----------------------------------------------------------------------------
+# Two poles in unity feedback give exactly a second-order response with
+# fn = sqrt(f1 f2 (A0 + 1)) and zeta = (f1 + f2)/(2 fn). For zeta under
+# 0.707 it peaks by 1/(2 zeta sqrt(1 - zeta^2)) at fn sqrt(1 - 2 zeta^2).
+# With A0 = 1000 and f1 = 100 Hz:
+#
+#   f2          fn           zeta     peak       peak frequency
+#   40 kHz      63.28 kHz    0.3169   4.422 dB   56.57 kHz
+#   107.2 kHz   103.59 kHz   0.5179   1.051 dB   70.53 kHz
+#   111.3 kHz   105.55 kHz   0.5277   0.949 dB   70.26 kHz
+#
+# A single pole in unity feedback falls off without a peak.
+
+benchkit::measure loop damped [loopBench::linearCell {
+    {pole 1000 100}
+    {pole 1    40k}
+}]
+
+benchkit::measure loop over_one_db [loopBench::linearCell {
+    {pole 1000 100}
+    {pole 1    107.2k}
+}]
+
+benchkit::measure loop under_one_db [loopBench::linearCell {
+    {pole 1000 100}
+    {pole 1    111.3k}
+}]
+
+benchkit::measure loop flat [loopBench::linearCell {
+    {pole 1000 100}
+}]
+
+# Two tanks of Q = 4 ahead of a loop of A0 = 10^4 with its pole at 1 kHz,
+# so vout follows the tanks to well past 100 kHz. Each tank peaks at its
+# own height, 3 (9.542 dB) or 2 (6.021 dB), to within 0.001 dB.
+
+benchkit::measure loop low_peak_greater [loopBench::linearCell {
+    {peak  1k    3 4}
+    {peak  100k  2 4}
+    {track 10000 1k}
+} {vinp vss}]
+
+benchkit::measure loop high_peak_greater [loopBench::linearCell {
+    {peak  1k    2 4}
+    {peak  100k  3 4}
+    {track 10000 1k}
+} {vinp vss}]
+
+test loop-8.1 {peak of the damped loop within 0.2 dB of the second-order value} -body {
+    benchkit::within [benchkit::figure damped peaking_db] 4.422 0.2
+} -result 1
+
+test loop-8.2 {peak frequency within 5 % of fn sqrt(1 - 2 zeta^2)} -body {
+    benchkit::near [benchkit::figure damped peak_hz] 56.57e3 0.05
+} -result 1
+
+test loop-8.3 {a loop without a peak prints 0 and no peak frequency} -body {
+    list [format %g [benchkit::figure flat peaking_db]] \
+        [dict exists [benchkit::figures flat] peak_hz] \
+        [lsearch -inline [benchkit::remarks flat] {note: no closed-loop peak*}]
+} -result {0 0 {note: no closed-loop peak above the 10 Hz gain, peak_hz is not printed}}
+
+test loop-8.4 {the greater peak is taken when it comes first} -body {
+    list [benchkit::within [benchkit::figure low_peak_greater peaking_db] 9.542 0.2] \
+        [benchkit::near [benchkit::figure low_peak_greater peak_hz] 1e3 0.05]
+} -result {1 1}
+
+test loop-8.5 {the greater peak is taken when it comes last} -body {
+    list [benchkit::within [benchkit::figure high_peak_greater peaking_db] 9.542 0.2] \
+        [benchkit::near [benchkit::figure high_peak_greater peak_hz] 100e3 0.05]
+} -result {1 1}
+
+test loop-8.6 {a peak of 1.051 dB reads over 1 dB} -body {
+    set peak [benchkit::figure over_one_db peaking_db]
+    list [expr {$peak > 1}] [benchkit::within $peak 1.051 0.02] \
+        [benchkit::near [benchkit::figure over_one_db peak_hz] 70.53e3 0.05]
+} -result {1 1 1}
+
+test loop-8.7 {a peak of 0.949 dB reads under 1 dB} -body {
+    set peak [benchkit::figure under_one_db peaking_db]
+    list [expr {$peak < 1}] [benchkit::within $peak 0.949 0.02] \
+        [benchkit::near [benchkit::figure under_one_db peak_hz] 70.26e3 0.05]
+} -result {1 1 1}
 
 # ----------------------------------------------------------------------------
 # Cleanup

@@ -24,15 +24,18 @@ proc committed {name} {
 # ----------------------------------------------------------------------------
 # Sizing of the central spec
 # ----------------------------------------------------------------------------
+# The sizing takes several minutes of ngspice runs, so these cases read the
+# committed sizes that it wrote, and the rebuild in make test compares the
+# netlists of a fresh sizing with the committed ones.
 
-set sized [::adasize::multiplier::cmult_ota $spec]
+set sized [::adasize::flow::read_sizes [file join $root tests cases cmult_ota_sizes.dict]]
 
-test multiplier-1.1 {one spec gives the committed netlists byte for byte} -body {
+test multiplier-1.1 {the committed sizes render the committed netlists byte for byte} -body {
     lassign [render_cells $sized] main sub
     list [expr {$main eq [committed cmult_ota]}] [expr {$sub eq [committed cap_multiplier]}]
 } -result {1 1}
 
-test multiplier-1.2 {K under the node-X load reaches its target at every corner} -body {
+test multiplier-1.2 {K under the node-X load at itune_min reaches its target at every corner} -body {
     set short {}
     dict for {corner figure} [dict get $sized design corners] {
         if {[dict get $figure k_min] < [dict get $::adasize::multiplier::rules k_target]} {
@@ -60,7 +63,7 @@ test multiplier-1.3 {each least margin names a corner of the spec} -body {
 test multiplier-1.5 {f_K of the AC run agrees with g_m7/(2 pi C_G) at the operating point} -constraints knownBug -body {
     set far {}
     dict for {corner figure} [dict get $sized design corners] {
-        set ratio [expr {[dict get $figure f_k] / [dict get $figure f_k_op]}]
+        set ratio [expr {double([dict get $figure f_k]) / [dict get $figure f_k_op]}]
         if {$ratio < 0.75 || $ratio > 1.33} {
             lappend far $corner [format %.2f $ratio]
         }
@@ -68,32 +71,118 @@ test multiplier-1.5 {f_K of the AC run agrees with g_m7/(2 pi C_G) at the operat
     set far
 } -result {}
 
-test multiplier-1.4 {the direct capacitor meets the local-loop rule it was grown to} -body {
-    set last [lindex [dict get $sized design rounds] end]
-    expr {[dict get $last cm] >= [dict get $last cm_local]}
+test multiplier-1.4 {C_eq at the greatest K stays within 0.4 C_L, and the peak within its target} -body {
+    set design [dict get $sized design]
+    list [expr {[dict get $design feedback ratio] <= 0.4}] \
+         [expr {[lindex [dict get $design peak] 0] <= [dict get $::adasize::multiplier::rules peak_target]}]
+} -result {1 1}
+
+test multiplier-1.6 {a settling miss of the sizes is listed in signoff/pending} -body {
+    set notes [::adasize::flow::listed_misses cmult_ota $sized [file join $root signoff pending]]
+    expr {[llength $notes] == [dict size [dict get $sized design misses]]}
 } -result 1
 
 # ----------------------------------------------------------------------------
 # Bandwidth rule
 # ----------------------------------------------------------------------------
 
-test multiplier-3.1 {f_K just over three times the UGF passes} -body {
-    ::adasize::multiplier::bandwidth_short {tt_27 {f_k 300.001e3 ugf 100e3}} 3.0
+test multiplier-3.1 {f_K just over 200 kHz passes} -body {
+    ::adasize::multiplier::bandwidth_short {tt_27 {f_k 200.001e3}} 200e3
 } -result {}
 
-test multiplier-3.2 {f_K just under three times the UGF names the corner} -body {
-    ::adasize::multiplier::bandwidth_short {tt_27 {f_k 299.999e3 ugf 100e3}} 3.0
+test multiplier-3.2 {f_K just under 200 kHz names the corner} -body {
+    ::adasize::multiplier::bandwidth_short {tt_27 {f_k 199.999e3}} 200e3
 } -result tt_27
 
 test multiplier-3.3 {the short corner is found in either order} -body {
-    list [::adasize::multiplier::bandwidth_short {ss_m40 {f_k 1e6 ugf 100e3} ff_125 {f_k 250e3 ugf 100e3}} 3.0] \
-         [::adasize::multiplier::bandwidth_short {ff_125 {f_k 250e3 ugf 100e3} ss_m40 {f_k 1e6 ugf 100e3}} 3.0]
+    list [::adasize::multiplier::bandwidth_short {ss_m40 {f_k 1e6} ff_125 {f_k 150e3}} 200e3] \
+         [::adasize::multiplier::bandwidth_short {ff_125 {f_k 150e3} ss_m40 {f_k 1e6}} 200e3]
 } -result {ff_125 ff_125}
 
 test multiplier-3.4 {a missing or garbled figure fails} -body {
-    list [catch {::adasize::multiplier::bandwidth_short {tt_27 {ugf 100e3}} 3.0} one] $one \
-         [catch {::adasize::multiplier::bandwidth_short {tt_27 {f_k abc ugf 100e3}} 3.0} two] $two
+    list [catch {::adasize::multiplier::bandwidth_short {tt_27 {ugf 100e3}} 200e3} one] $one \
+         [catch {::adasize::multiplier::bandwidth_short {tt_27 {f_k abc}} 200e3} two] $two
 } -result {1 {adasize: the checks of cmult_ota at tt_27 hold no f_k} 1 {adasize: the checks of cmult_ota at tt_27 hold no f_k}}
+
+# ----------------------------------------------------------------------------
+# Capacitive-feedback bound over the corners
+# ----------------------------------------------------------------------------
+
+test multiplier-5.1 {the greatest C_p and the greatest K are taken, in either order} -body {
+    set one [::adasize::multiplier::feedback_check {ss_27 {cp 11e-15 k_max 150} ff_27 {cp 8e-15 k_max 170}} 5e-12 0.4]
+    set two [::adasize::multiplier::feedback_check {ff_27 {cp 8e-15 k_max 170} ss_27 {cp 11e-15 k_max 150}} 5e-12 0.4]
+    list [format %.4g [dict get $one ceq]] [format %.4g [dict get $two ceq]]
+} -result {1.881e-12 1.881e-12}
+
+test multiplier-5.2 {C_p (1 + k_max) just past 0.4 C_L stops the sizing} -body {
+    ::adasize::multiplier::feedback_check {ss_27 {cp 11e-15 k_max 181}} 5e-12 0.4
+} -returnCodes error -match glob -result {adasize: row capacitive feedback through the multiplier: *}
+
+test multiplier-5.3 {a corner without k_max or C_p fails} -body {
+    list [catch {::adasize::multiplier::feedback_check {ss_27 {cp 11e-15}} 5e-12 0.4} one] $one \
+         [catch {::adasize::multiplier::feedback_check {ss_27 {k_max 100}} 5e-12 0.4} two] $two
+} -result {1 {adasize: the checks of cmult_ota at ss_27 hold no k_max} 1 {adasize: the checks of cmult_ota at ss_27 hold no cp}}
+
+# ----------------------------------------------------------------------------
+# Slew and settling of the step checks
+# ----------------------------------------------------------------------------
+
+test multiplier-6.1 {settling just past 5 us is a miss at its corner, in either order} -body {
+    set one [::adasize::multiplier::step_verdict {
+        tt_27  {slew_rise 0.9e6 slew_fall 0.8e6 settle 4.2e-6}
+        ss_125 {slew_rise 0.9e6 slew_fall 0.8e6 settle 5.001e-6}} 0.55e6 5e-6]
+    set two [::adasize::multiplier::step_verdict {
+        ss_125 {slew_rise 0.9e6 slew_fall 0.8e6 settle 5.001e-6}
+        tt_27  {slew_rise 0.9e6 slew_fall 0.8e6 settle 4.2e-6}} 0.55e6 5e-6]
+    list [lindex $one 2] [lindex $two 2]
+} -result {{settling {{5.001 us} ss_125}} {settling {{5.001 us} ss_125}}}
+
+test multiplier-6.2 {settling just under 5 us is no miss} -body {
+    lindex [::adasize::multiplier::step_verdict {tt_27 {slew_rise 0.9e6 slew_fall 0.8e6 settle 4.999e-6}} 0.55e6 5e-6] 2
+} -result {}
+
+test multiplier-6.3 {a slew just under its least stops the sizing and names the edge and corner} -body {
+    list [catch {::adasize::multiplier::step_verdict {
+            tt_27  {slew_rise 0.9e6 slew_fall 0.8e6 settle 4e-6}
+            ss_m40 {slew_rise 0.5499e6 slew_fall 0.8e6 settle 4e-6}} 0.55e6 5e-6} one] $one \
+         [catch {::adasize::multiplier::step_verdict {
+            ss_m40 {slew_rise 0.9e6 slew_fall 0.5499e6 settle 4e-6}
+            tt_27  {slew_rise 0.9e6 slew_fall 0.8e6 settle 4e-6}} 0.55e6 5e-6} two] $two
+} -result {1 {adasize: cmult_ota cannot meet spec row slew: slew_rise is 0.5499 V/us at ss_m40 at itune_max, under 0.55 V/us} 1 {adasize: cmult_ota cannot meet spec row slew: slew_fall is 0.5499 V/us at ss_m40 at itune_max, under 0.55 V/us}}
+
+test multiplier-6.4 {a missing or garbled step figure fails} -body {
+    list [catch {::adasize::multiplier::step_verdict {tt_27 {slew_rise 0.9e6 slew_fall 0.8e6}} 0.55e6 5e-6} one] $one \
+         [catch {::adasize::multiplier::step_verdict {tt_27 {slew_rise x slew_fall 0.8e6 settle 4e-6}} 0.55e6 5e-6} two] $two
+} -result {1 {adasize: the step checks of cmult_ota at tt_27 hold no settle} 1 {adasize: the step checks of cmult_ota at tt_27 hold no slew_rise}}
+
+# ----------------------------------------------------------------------------
+# Misses against the pending list
+# ----------------------------------------------------------------------------
+
+proc pendingCopy {text} {
+    global root
+    set path [file join $::adasize::multiplier::rundir pending]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+test multiplier-7.1 {a listed miss gives a note} -body {
+    set path [pendingCopy "# comment\ncmult_ota:spec:settling/schematic   5.66 us at ss_125\n"]
+    ::adasize::flow::listed_misses cmult_ota {design {misses {settling {{5.661 us} ss_125}}}} $path
+} -result {{adasize: cmult_ota misses row settling (5.661 us at ss_125), listed in signoff/pending as cmult_ota:spec:settling/schematic}}
+
+test multiplier-7.2 {an unlisted miss stops the sizing} -body {
+    set path [pendingCopy "cmult_ota:spec:startup/schematic   another row\n"]
+    ::adasize::flow::listed_misses cmult_ota {design {misses {settling {{5.661 us} ss_125}}}} $path
+} -returnCodes error -match glob -result {adasize: cmult_ota cannot meet row settling: 5.661 us at ss_125, and * does not list cmult_ota:spec:settling/schematic}
+
+test multiplier-7.3 {no miss needs no pending list, a miss needs one} -body {
+    list [::adasize::flow::listed_misses cmult_ota {design {misses {}}} /nonexistent/pending] \
+         [catch {::adasize::flow::listed_misses cmult_ota {design {misses {settling {{5.661 us} ss_125}}}} /nonexistent/pending} two] $two
+} -result {{} 1 {adasize: the pending list /nonexistent/pending is missing}}
 
 # ----------------------------------------------------------------------------
 # Tail margins of the reference
@@ -137,12 +226,13 @@ test multiplier-4.5 {the reference's tail margin from its sized netlist} -body {
 # Specs that cannot be met
 # ----------------------------------------------------------------------------
 
-test multiplier-2.1 {a spec without the tuning current fails} -body {
-    ::adasize::multiplier::cmult_ota [dict remove $spec itune]
-} -returnCodes error -result {adasize: cmult_ota needs the tuning current, spec key itune}
+test multiplier-2.1 {a spec without a tuning current fails and names the key} -body {
+    list [catch {::adasize::multiplier::cmult_ota [dict remove $spec itune]} one] $one \
+         [catch {::adasize::multiplier::cmult_ota [dict remove $spec itune_max]} two] $two
+} -result {1 {adasize: cmult_ota needs the tuning current, spec key itune} 1 {adasize: cmult_ota needs the tuning current, spec key itune_max}}
 
 test multiplier-2.2 {a tuning current far too small for K names the row} -body {
-    ::adasize::multiplier::cmult_ota [dict replace $spec itune 20e-9]
+    ::adasize::multiplier::cmult_ota [dict replace $spec itune 20e-9 itune_min 20e-9 itune_max 20e-9]
 } -returnCodes error -match glob -result {adasize: cmult_ota cannot meet spec row k: *}
 
 file delete -force $::adasize::multiplier::rundir

@@ -168,36 +168,93 @@ test spec-corner-subset "a subset keeps its order" -body {
 
 proc tuned_with {args} {
     global base
-    ::adasize::spec::check [dict replace $base block cmult_ota itune 0.5u {*}$args]
+    ::adasize::spec::check [dict replace $base block cmult_ota \
+        itune 0.5u itune_min 0.4u itune_max 0.6u {*}$args]
 }
 
-test spec-itune-central "cmult_ota takes the tuning current" -body {
-    expr {[dict get [tuned_with] itune] == 0.5e-6}
-} -result 1
+test spec-itune-central "cmult_ota takes the tuning current and its range" -body {
+    set result [tuned_with]
+    list [expr {[dict get $result itune] == 0.5e-6}] \
+         [expr {[dict get $result itune_min] == 0.4e-6}] \
+         [expr {[dict get $result itune_max] == 0.6e-6}]
+} -result {1 1 1}
 
-test spec-itune-missing "cmult_ota without itune is refused" -body {
-    ::adasize::spec::check [dict replace $base block cmult_ota]
-} -returnCodes error -result {adasize: spec key itune is missing}
+test spec-itune-keys "cmult_ota lists its own keys after the common ones" -body {
+    lrange [::adasize::spec::keys cmult_ota] end-3 end
+} -result {vref itune itune_min itune_max}
 
-test spec-itune-other-block "itune is unknown to miller_ota" -body {
-    ::adasize::spec::check [dict replace $base block miller_ota itune 0.5u]
-} -returnCodes error -result {adasize: unknown spec key itune}
+foreach key {itune itune_min itune_max} {
+    test spec-$key-missing "cmult_ota without $key is refused" -body {
+        ::adasize::spec::check [dict remove [dict replace $base block cmult_ota \
+            itune 0.5u itune_min 0.4u itune_max 0.6u] $key]
+    } -returnCodes error -result "adasize: spec key $key is missing"
 
-test spec-itune-low "itune at 10 nA is accepted" -body {
-    expr {[dict get [tuned_with itune 10n] itune] == 10e-9}
-} -result 1
+    test spec-$key-other-block "$key is unknown to miller_ota" -body {
+        ::adasize::spec::check [dict replace $base block miller_ota $key 0.5u]
+    } -returnCodes error -result "adasize: unknown spec key $key"
 
-test spec-itune-below "itune just under 10 nA is refused" -body {
-    tuned_with itune 9.99n
-} -returnCodes error -match glob -result {adasize: spec key itune: 9.99n is below*}
+    test spec-$key-garbled "a garbled $key names the key" -body {
+        tuned_with $key 0.5uu
+    } -returnCodes error -result "adasize: spec key $key: cannot read '0.5uu' as a number"
+}
 
-test spec-itune-above "itune just over 10 uA is refused" -body {
-    tuned_with itune 10.01u
-} -returnCodes error -match glob -result {adasize: spec key itune: 10.01u is above*}
+# Each key at an end of the range, with the other two moved so that the
+# order holds
+#   key       others                      value    verdict
+set tuneEnds {
+    itune     {itune_min 10n}             10n      accepted
+    itune     {itune_min 10n}             9.99n    below
+    itune     {itune_max 10u}             10u      accepted
+    itune     {itune_max 10u}             10.01u   above
+    itune_min {}                          10n      accepted
+    itune_min {}                          9.99n    below
+    itune_min {itune 10u itune_max 10u}   10u      accepted
+    itune_min {itune 10u itune_max 10u}   10.01u   above
+    itune_max {itune 10n itune_min 10n}   10n      accepted
+    itune_max {itune 10n itune_min 10n}   9.99n    below
+    itune_max {}                          10u      accepted
+    itune_max {}                          10.01u   above
+}
 
-test spec-itune-garbled "a garbled itune names the key" -body {
-    tuned_with itune 0.5uu
-} -returnCodes error -match glob -result {adasize: spec key itune: cannot read*}
+foreach {key others value verdict} $tuneEnds {
+    if {$verdict eq "accepted"} {
+        test spec-$key-end-$value "$key at $value is accepted" -body {
+            expr {[dict get [tuned_with {*}$others $key $value] $key] == [::adasize::util::number $value]}
+        } -result 1
+    } else {
+        test spec-$key-$verdict-$value "$key at $value is refused" -body {
+            tuned_with {*}$others $key $value
+        } -returnCodes error -result "adasize: spec key $key: $value is $verdict the accepted range 10n to 10u A"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Tuning range around the nominal
+# ----------------------------------------------------------------------------
+
+test spec-itune-min-above "a least tuning current just above the nominal is refused" -body {
+    tuned_with itune_min 0.501u
+} -returnCodes error -result {adasize: spec keys itune_min and itune: 0.501u is above 0.5u (the order is itune_min <= itune <= itune_max)}
+
+test spec-itune-max-below "a greatest tuning current just under the nominal is refused" -body {
+    tuned_with itune_max 0.499u
+} -returnCodes error -result {adasize: spec keys itune and itune_max: 0.5u is above 0.499u (the order is itune_min <= itune <= itune_max)}
+
+test spec-itune-range-equal "a range of one value is accepted" -body {
+    set result [tuned_with itune_min 0.5u itune_max 500n]
+    list [expr {[dict get $result itune_min] == 0.5e-6}] \
+         [expr {[dict get $result itune] == 0.5e-6}] \
+         [expr {[dict get $result itune_max] == 0.5e-6}]
+} -result {1 1 1}
+
+test spec-itune-range-order "the order is checked after each key's own range" -body {
+    tuned_with itune_min 0.7u itune_max 20u
+} -returnCodes error -match glob -result {adasize: spec key itune_max: 20u is above *}
+
+test spec-itune-range-file "a file with the range the wrong way round names the keys and the file" -body {
+    set text [dict replace $base itune 0.5u itune_min 0.6u itune_max 0.4u]
+    ::adasize::spec::read [write_case cmult_ota.tcl $text]
+} -returnCodes error -match glob -result {adasize: spec keys itune_min and itune: 0.6u is above 0.5u * (in */cmult_ota.tcl)}
 
 # ============================================================================
 # Files
@@ -209,6 +266,8 @@ foreach block {miller_ota cmult_ota} {
         set central $base
         if {$block eq "cmult_ota"} {
             dict set central itune 5e-7
+            dict set central itune_min 4.5e-7
+            dict set central itune_max 5.5e-7
         }
         list [dict get $result block] [expr {[dict remove $result block] eq $central}]
     } -result [list $block 1]

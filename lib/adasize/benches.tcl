@@ -26,16 +26,28 @@ proc ::adasize::benches::render {template block spec source {extra {}} {bench ""
         cload [::adasize::util::format_number [dict get $spec cload]] \
         iref  [::adasize::util::format_number [dict get $spec iref]]]
     set values [dict merge $values $extra]
-    set tuned [dict exists $spec itune]
-    if {$tuned} {
-        dict set values itune [::adasize::util::format_number [dict get $spec itune]]
-    }
-    set seen {}
-    set lines {}
     set name [file rootname [file tail $template]]
     if {$bench eq ""} {
         set bench $name
     }
+    set tuned [dict exists $spec itune]
+    if {$tuned} {
+        dict set values itune [::adasize::util::format_number [dict get $spec itune]]
+    }
+
+    # tuning range, where the template asks for it
+    foreach key {itune_min itune_max} {
+        if {![regexp -line "^\\.param\\s+$key\\s*=" $text]} {
+            continue
+        }
+        if {![dict exists $spec $key]} {
+            return -code error "adasize: the $bench bench of $block needs the spec key $key"
+        }
+        dict set values $key [::adasize::util::format_number [dict get $spec $key]]
+    }
+
+    set seen {}
+    set lines {}
     foreach line [split $text \n] {
         if {[regexp {^\.param\s+(\w+)\s*=} $line -> key] && [dict exists $values $key]} {
             set line ".param $key=[dict get $values $key]"
@@ -46,17 +58,21 @@ proc ::adasize::benches::render {template block spec source {extra {}} {bench ""
         }
         regsub -all {\mmiller_ota\M} $line $block line
 
-        # a block with a tuning port gets its source and the port
-        if {$tuned && [regexp {^xdut\s} $line] && ![regexp {\situne\s} $line]} {
-            regsub {\sibias\s} $line { ibias itune } line
+        # A block with a tuning port gets a tuning source beside each bias
+        # source, and each instance its port on the matching node (ibias2
+        # and itune2 for a second instance).
+        if {$tuned && [regexp {^x\w*\s} $line] && ![regexp {\situne\w*\s} $line]} {
+            regsub {\sibias(\w*)\s} $line { ibias\1 itune\1 } line
         }
         lappend lines $line
-        if {$tuned && ![regexp {\.param\s+itune} $text] && [regexp {^\.param\s+iref\s*=} $line]} {
+        if {$tuned && ![regexp {\.param\s+itune\s*=} $text] && [regexp {^\.param\s+iref\s*=} $line]} {
             lappend lines ".param itune=[dict get $values itune]"
             dict set seen itune 1
         }
-        if {$tuned && [regexp {^iref\s+vdd\s+ibias\s+(.*)$} $line -> value] && ![regexp {itune} $text]} {
-            lappend lines "itune  vdd    itune  [string map {\{iref\} \{itune\}} $value]"
+        if {$tuned && [regexp {^iref(\w*)\s+vdd\s+ibias(\w*)\s+(.*)$} $line -> suffix node value]
+                && ![regexp {itune} $text]} {
+            set value [string map {\{iref\} \{itune\}} $value]
+            lappend lines [format {%-6s %-6s %-6s %s} itune$suffix vdd itune$node $value]
         }
     }
     foreach key [dict keys $values] {

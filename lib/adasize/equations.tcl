@@ -94,15 +94,6 @@ proc ::adasize::equations::multiplier_bandwidth {gm7 cg} {
     return [expr {[Positive gm7 $gm7] / (2.0 * $pi * [Positive cg $cg])}]
 }
 
-# Above f_K the multiplier is the transconductance G_f = 2 pi f_K C_eq
-# from vout into node X, and the direct capacitor must satisfy
-# C_m >= margin sqrt(G_f C_L C_X / g_m5) with a margin of 1.5 (adasize
-# architecture, section 6, review finding R1)
-proc ::adasize::equations::local_loop_cm {gf cl cx gm5 {margin 1.5}} {
-    set product [expr {[Positive gf $gf] * [Positive cl $cl] * [Positive cx $cx] / [Positive gm5 $gm5]}]
-    return [expr {[Positive margin $margin] * sqrt($product)}]
-}
-
 # DC current at node X from the multiplier, dI_X = K (dI_S + g_m7 dV_T7)
 # + g_mK dV_TK, and the input offset it gives, dI_X/g_m1 (adasize
 # architecture, section 6, review findings R2 and C1)
@@ -111,6 +102,74 @@ proc ::adasize::equations::multiplier_offset {k dis gm7 dvt7 gmk dvtk gm1} {
     set dix [expr {$k * ([Value dis $dis] + [Positive gm7 $gm7] * [Value dvt7 $dvt7]) \
         + [Positive gmk $gmk] * [Value dvtk $dvtk]}]
     return [expr {$dix / [Positive gm1 $gm1]}]
+}
+
+# ----------------------------------------------------------------------------
+# Capacitive feedback through the multiplier
+# ----------------------------------------------------------------------------
+# The multiplier puts C_eq dv_out/dt into X but draws only C_p dv_out/dt
+# from vout, and C_m returns the move of X to vout. The nodal equations of
+# the second stage then give a right-half-plane pole once C_m (C_eq - C_L -
+# C_p) exceeds C_X (C_L + C_m + C_p) (adasize architecture, section 6,
+# review findings S3 and U4).
+
+# Coefficient of s, C_X (C_L + C_m + C_p) + C_m (C_L + C_p - C_eq). A
+# negative value is a right-half-plane pole.
+proc ::adasize::equations::feedback_coefficient {cx cl cm cp ceq} {
+    set cx [Positive cx $cx]
+    set cl [Positive cl $cl]
+    set cm [Positive cm $cm]
+    set cp [Positive cp $cp]
+    set ceq [Positive ceq $ceq]
+    return [expr {$cx * ($cl + $cm + $cp) + $cm * ($cl + $cp - $ceq)}]
+}
+
+# C_eq where the coefficient is zero, C_X (C_L + C_m + C_p)/C_m + C_L + C_p
+proc ::adasize::equations::feedback_critical_ceq {cx cl cm cp} {
+    set cx [Positive cx $cx]
+    set cl [Positive cl $cl]
+    set cm [Positive cm $cm]
+    set cp [Positive cp $cp]
+    return [expr {$cx * ($cl + $cm + $cp) / $cm + $cl + $cp}]
+}
+
+# Greatest of the K values read over the band and the tuning range
+proc ::adasize::equations::k_greatest {values} {
+    if {![string is list $values]} {
+        return -code error "adasize: equation input kvalues is not a list: '$values'"
+    }
+    if {[llength $values] == 0} {
+        return -code error "adasize: equation input kvalues holds no K value"
+    }
+    set greatest 0.0
+    set index 0
+    foreach value $values {
+        incr index
+        if {[string trim $value] eq ""} {
+            return -code error "adasize: equation input k($index) is missing"
+        }
+        set greatest [expr {max($greatest, [Positive k($index) $value])}]
+    }
+    return $greatest
+}
+
+# C_eq = C_p (1 + k_max) is held to at most ratio C_L, 0.4 by default,
+# with k_max the greatest K at itune_max over the band and C_p at high
+# passives plus the coupling from vout to S and G (adasize architecture,
+# section 6, review findings S3 and U4)
+proc ::adasize::equations::feedback_bound {cp kvalues cl {ratio 0.4}} {
+    set cp [Positive cp $cp]
+    set cl [Positive cl $cl]
+    set ratio [Positive ratio $ratio]
+    set kmax [k_greatest $kvalues]
+
+    set ceq [expr {$cp * (1.0 + $kmax)}]
+    if {$ceq > $ratio * $cl} {
+        return -code error [format "adasize: row capacitive feedback through the multiplier:\
+            C_p (1 + k_max) is %.4g F with C_p %.4g F and k_max %.4g, over %.4g C_L = %.4g F" \
+            $ceq $cp $kmax $ratio [expr {$ratio * $cl}]]
+    }
+    return [dict create ceq $ceq k_max $kmax ratio [expr {$ceq / $cl}]]
 }
 
 # ============================================================================

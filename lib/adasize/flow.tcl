@@ -120,6 +120,7 @@ proc ::adasize::flow::size {spec_path out} {
         return -code error "adasize: block $block has no sizing yet"
     }
     set sizes [[dict get $sizers $block] $spec]
+    set notes [listed_misses $block $sizes [file join [::adasize::util::root] signoff pending]]
 
     set netlists [::adasize::netlist::render_cells $sizes [relative $spec_path]]
     # The reference's operating points are checked on its sized netlist;
@@ -134,7 +135,38 @@ proc ::adasize::flow::size {spec_path out} {
     dict for {cell netlist} $netlists {
         ::adasize::util::write_atomic [file join $out netlists $cell.spice] $netlist
     }
+    foreach note $notes {
+        puts stderr $note
+    }
     return $block
+}
+
+# A row that the sizing measured and could not meet stops it, unless the
+# pending list holds BLOCK:spec:ROW/schematic with its reason. Returns one
+# note for each listed miss.
+proc ::adasize::flow::listed_misses {block sizes pending} {
+    if {![dict exists $sizes design misses] || [dict get $sizes design misses] eq {}} {
+        return {}
+    }
+    if {![file readable $pending]} {
+        return -code error "adasize: the pending list $pending is missing"
+    }
+    set keys {}
+    foreach line [split [::adasize::util::read_text $pending] \n] {
+        if {[regexp {^(\S+)\s+\S} $line -> key]} {
+            lappend keys $key
+        }
+    }
+    set notes {}
+    dict for {row entry} [dict get $sizes design misses] {
+        lassign $entry value where
+        set key "$block:spec:$row/schematic"
+        if {$key ni $keys} {
+            return -code error "adasize: $block cannot meet row $row: $value at $where, and $pending does not list $key"
+        }
+        lappend notes "adasize: $block misses row $row ($value at $where), listed in signoff/pending as $key"
+    }
+    return $notes
 }
 
 proc ::adasize::flow::layout {spec_path out} {

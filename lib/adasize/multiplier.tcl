@@ -15,12 +15,20 @@ namespace eval ::adasize::multiplier {
         MK10   {pfet 0.42 4   1}
         MK11   {nfet 1.26 0.5 1}
         MK7    {pfet 2    1   1}
-        MK5R   {nfet 0.42 8   1}
-        MK6R   {nfet 0.42 1   1}
+        MK17   {nfet 0.42 1   1}
+        MK18   {pfet 0.42 4   1}
+        MK15   {nfet 0.42 2   1}
+        MK16   {nfet 0.42 8   1}
+        MK5R   {nfet 0.42 8   8}
+        MK6R   {nfet 0.42 1   8}
         MK9R   {nfet 1.26 1   1}
         MK10R  {pfet 0.42 4   1}
         MK11R  {nfet 1.26 0.5 1}
-        MK7R   {pfet 2    1   1}
+        MK7R   {pfet 2    1   8}
+        MK17R  {nfet 0.42 1   1}
+        MK18R  {pfet 0.42 4   1}
+        MK15R  {nfet 0.42 2   1}
+        MK16R  {nfet 0.42 8   1}
         MK1    {nfet 3    0.5 1}
         MK2    {nfet 3    0.5 1}
         MK8    {nfet 1.68 2   4}
@@ -37,17 +45,26 @@ namespace eval ::adasize::multiplier {
         MKT4B  {pfet 0.42 8   1}
     }
 
-    # Design rules. k_target is the least K under the node-X load at any
-    # corner, above the K row of 100 so that mismatch has room. The sense
-    # current is I_isense/16 divided by the sense units, so K grows with them.
+    # Design rules. k_target is the least K under the node-X load at
+    # itune_min, above the K row of 100 so that the loaded figure has room.
+    # The sense current is I_isense/16 divided by the sense units, so K grows
+    # with them. C_p starts at the least MiM side, because a smaller C_p
+    # settles faster; the capacitive-feedback bound then only checks it.
+    # C_m grows in side steps until the closed-loop peak is under its target
+    # at every corner and both ends of the tuning range.
     variable rules {
-        cp_side          5.3
-        k_target         115
+        cp_side          2.0
+        k_target         105
         sense_units      12
         most_sense_units 24
-        fk_ratio         3.0
-        local_margin     1.5
-        starved_slew     0.6e6
+        fk_least         200e3
+        feedback_ratio   0.4
+        cm_side          22.0
+        cm_step          0.5
+        most_cm_side     40.0
+        peak_target      0.8
+        settle_limit     5e-6
+        slew_margin      1.1
         tail_units       3
         sink_units       10
         most_rounds      5
@@ -180,13 +197,15 @@ proc ::adasize::multiplier::Units {body prefix} {
 }
 
 # The multiplier alone, with out terminated in the node-X impedance of the
-# OTA at the same corner, at the nominal and twice the tuning current. As in
-# the kfactor bench, lhold keeps out at the OTA's node-X level at DC.
-proc ::adasize::multiplier::ac_deck {corner spec netlist load} {
+# OTA at the same corner, at the least, nominal, twice the nominal and the
+# greatest tuning current. As in the kfactor bench, lhold keeps out at the
+# OTA's node-X level at DC. A second MiM of C_p's size gives C_p with this
+# corner's passives.
+proc ::adasize::multiplier::ac_deck {corner spec netlist load cp_side} {
     set itune [dict get $spec itune]
     set lines [list "cap_multiplier K at $corner" [::adasize::ngspice::corner_models $corner] $netlist]
     lappend lines "vsup vdd 0 [::adasize::util::format_number [dict get $spec supply]]" "vgnd vss 0 0"
-    lappend lines "itn vdd itune [::adasize::util::format_number $itune]"
+    lappend lines "itn vdd itune [::adasize::util::format_number [dict get $spec itune_min]]"
     lappend lines "isn isense 0 [::adasize::util::format_number [dict get $spec iref]]"
     lappend lines "vtop top 0 dc [::adasize::util::format_number [dict get $spec vref]] ac 1"
     lappend lines "vmeas out load 0"
@@ -195,14 +214,30 @@ proc ::adasize::multiplier::ac_deck {corner spec netlist load} {
     lappend lines "cx load 0 [::adasize::util::format_number [dict get $load cx]]"
     lappend lines "lhold load xbias 1e9"
     lappend lines "xmul top out itune isense vdd vss cap_multiplier"
-    lappend lines ".control" "set num_threads=1" "ac dec 20 10 10meg"
+    lappend lines "vcp cpin 0 dc 0 ac 1" "xcp cpin 0 sky130_fd_pr__cap_mim_m3_1 w=$cp_side l=$cp_side"
+    lappend lines ".control" "set num_threads=1"
+    lappend lines "ac lin 1 1k 1k" {let cp = abs(i(vcp))/(2*pi*1k)} {echo "cp = $&cp"}
+    lappend lines "ac dec 20 10 10meg"
     lappend lines {let kmag = abs(i(vmeas)/(-i(vtop)))} {let freq = real(frequency)}
-    lappend lines {let band = freq le 100k} {let k_min = -vecmax(-kmag*band - 1e12*(1 - band))}
+    lappend lines {let band = (freq ge 10) and (freq le 100k)} {let k_min = -vecmax(-kmag*band - 1e12*(1 - band))}
     lappend lines {echo "k_min = $&k_min"}
-    lappend lines {meas ac k_low find kmag at=1k}
-    lappend lines {let edge = kmag[0]/sqrt(2)} {meas ac f_k when kmag=edge fall=1}
-    lappend lines "alter itn = [::adasize::util::format_number [expr {2.0 * $itune}]]" "ac dec 20 10 10meg"
-    lappend lines {let kdouble = abs(i(vmeas)/(-i(vtop)))} {meas ac k_double find kdouble at=1k}
+    foreach {label current} [list nominal $itune double [expr {2.0 * $itune}] greatest [dict get $spec itune_max]] {
+        lappend lines "alter itn = [::adasize::util::format_number $current]" "ac dec 20 10 10meg"
+        lappend lines {let kmag = abs(i(vmeas)/(-i(vtop)))}
+        switch -- $label {
+            nominal {
+                lappend lines {meas ac k_low find kmag at=1k} {let edge = kmag[0]/sqrt(2)}
+                lappend lines {meas ac f_k when kmag=edge fall=1}
+            }
+            double {
+                lappend lines {meas ac k_double find kmag at=1k}
+            }
+            greatest {
+                lappend lines {let freq = real(frequency)} {let band = (freq ge 10) and (freq le 100k)}
+                lappend lines {let k_max = vecmax(kmag*band)} {echo "k_max = $&k_max"}
+            }
+        }
+    }
     lappend lines ".endc" ".end" ""
     return [join $lines \n]
 }
@@ -211,102 +246,88 @@ proc ::adasize::multiplier::ac_deck {corner spec netlist load} {
 # Sizing
 # ----------------------------------------------------------------------------
 
+# The sizing runs in three stages. The operating points and the multiplier's
+# AC runs at every corner set the sense units until K under load reaches its
+# target at itune_min. The loop bench at both ends of the tuning range then
+# grows C_m until the closed-loop peak is under its target, and the step
+# bench at itune_max measures slew and settling. A short UGF adds a tail
+# unit and starts again.
 proc ::adasize::multiplier::cmult_ota {spec} {
     variable rules
     dict with rules {}
-    if {![dict exists $spec itune]} {
-        return -code error "adasize: cmult_ota needs the tuning current, spec key itune"
+    foreach key {itune itune_min itune_max} {
+        if {![dict exists $spec $key]} {
+            return -code error "adasize: cmult_ota needs the tuning current, spec key $key"
+        }
     }
-    set corners [dict get $spec corners]
     set cload [dict get $spec cload]
     set iref  [dict get $spec iref]
-    set itune [dict get $spec itune]
-    set cp [::adasize::sizing::mim_capacitance $cp_side $cp_side]
-
-    # First cut of C_m from the local-loop rule with the plan's figures,
-    # grown below from the measured G_f, C_X and g_m5
-    set cm [::adasize::equations::local_loop_cm 30e-6 $cload 0.2e-12 60e-6 $local_margin]
+    set rz_l [::adasize::sizing::xhigh_length 30e3]
     set sense $sense_units
     set history {}
     for {set round 1} {$round <= $most_rounds} {incr round} {
-        set cm_side [::adasize::sizing::mim_side $cm]
-        set cm [::adasize::sizing::mim_capacitance $cm_side $cm_side]
-        set rz_l [::adasize::sizing::xhigh_length 30e3]
         set sizes [Sizes $tail_units $sink_units $cm_side $rz_l $sense $cp_side]
         set checks [Check $spec $sizes]
 
-        # requirements from the measured figures
-        set needs {}
+        # K at itune_min under load
         lassign [::adasize::sizing::worst $checks k_min] k_least k_where
         if {$k_least < $k_target} {
-            lappend needs k
-        }
-        set local 0.0
-        dict for {corner figure} $checks {
-            set ceq [::adasize::equations::c_eq $cp [dict get $figure k_min]]
-            set gf [expr {2.0 * acos(-1) * [dict get $figure f_k] * $ceq}]
-            set need [::adasize::equations::local_loop_cm $gf $cload [dict get $figure cx] [dict get $figure gm5] $local_margin]
-            set local [expr {max($local, $need)}]
-        }
-        dict for {corner figure} $checks {
-            dict set checks $corner starved_slew [expr {([dict get $figure edge_current] - $itune) / $cm}]
-        }
-        lassign [::adasize::sizing::worst $checks starved_slew] slew_least slew_where
-
-        lassign [::adasize::sizing::worst $checks ugf] ugf_least ugf_where
-        if {$ugf_least < $ugf_margin * [dict get $spec ugf]} {
-            lappend needs ugf
-        }
-        lappend history [dict create round $round sense_units $sense tail_units $tail_units cm $cm \
-            k_min $k_least k_corner $k_where cm_local $local starved_slew $slew_least slew_corner $slew_where \
-            ugf $ugf_least ugf_corner $ugf_where]
-        if {$local > $cm} {
-            lappend needs local
-        }
-        # The loop and the multiplier's bandwidth are judged once K is met,
-        # because a short K shows first as a short phase margin.
-        if {"k" ni $needs} {
-            set short [bandwidth_short $checks $fk_ratio]
-            if {$short ne ""} {
-                set figure [dict get $checks $short]
-                return -code error [format "adasize: cmult_ota cannot meet the multiplier bandwidth rule: f_K is %.3g Hz at %s, under %.3g times the UGF of %.3g Hz" \
-                    [dict get $figure f_k] $short $fk_ratio [dict get $figure ugf]]
-            }
-        }
-        dict for {corner figure} $checks {
-            if {"k" in $needs} {
-                break
-            }
-            if {[dict get $figure crossings] != 1 || [dict get $figure pm] < [dict get $spec pm]} {
-                return -code error [format "adasize: cmult_ota cannot meet spec row pm: %s unity crossings and %.1f degrees at %s" \
-                    [dict get $figure crossings] [dict get $figure pm] $corner]
-            }
-        }
-        if {$slew_least < $starved_slew} {
-            return -code error [format "adasize: cmult_ota cannot meet spec row slew: the starved rising slew (I_1 on the edge - I_tune)/C_m is %.3g V/us at %s, under %.3g V/us" \
-                [expr {$slew_least * 1e-6}] $slew_where [expr {$starved_slew * 1e-6}]]
-        }
-        if {$needs eq {}} {
-            break
-        }
-        if {"k" in $needs} {
+            lappend history [dict create round $round sense_units $sense tail_units $tail_units \
+                cm_side $cm_side k_min $k_least k_corner $k_where]
             set sense [expr {int(ceil($sense * $k_target / $k_least))}]
             if {$sense > $most_sense_units} {
-                return -code error [format "adasize: cmult_ota cannot meet spec row k: K under load is %.1f at %s and the sense current cannot fall further" $k_least $k_where]
+                return -code error [format "adasize: cmult_ota cannot meet spec row k: K under load is %.1f at %s at itune_min and the sense current cannot fall further" $k_least $k_where]
+            }
+            continue
+        }
+
+        # capacitive feedback and bandwidth
+        set bound [feedback_check $checks $cload $feedback_ratio]
+        set short [bandwidth_short $checks $fk_least]
+        if {$short ne ""} {
+            return -code error [format "adasize: cmult_ota cannot meet the multiplier bandwidth rule: f_K is %.3g Hz at %s, under %.3g Hz" \
+                [dict get $checks $short f_k] $short $fk_least]
+        }
+
+        # C_m for the closed-loop peak
+        while 1 {
+            set sizes [Sizes $tail_units $sink_units $cm_side $rz_l $sense $cp_side]
+            set loops [Loops $spec $sizes]
+            lassign [::adasize::sizing::worst $loops peaking_db max] peak peak_where
+            if {$peak <= $peak_target} {
+                break
+            }
+            set cm_side [expr {$cm_side + $cm_step}]
+            if {$cm_side > $most_cm_side} {
+                return -code error [format "adasize: cmult_ota cannot meet row closed_loop_peaking: %.2f dB at %s with C_m at its greatest side of %.1f um" \
+                    $peak $peak_where $most_cm_side]
             }
         }
-        if {"local" in $needs} {
-            set cm [expr {$local * 1.02}]
+        dict for {where figure} $loops {
+            if {[dict get $figure crossings] != 1 || [dict get $figure pm] < [dict get $spec pm]} {
+                return -code error [format "adasize: cmult_ota cannot meet spec row pm: %s unity crossings and %.1f degrees at %s" \
+                    [dict get $figure crossings] [dict get $figure pm] $where]
+            }
         }
-        if {"ugf" in $needs} {
+        lassign [::adasize::sizing::worst $loops ugf] ugf_least ugf_where
+        lappend history [dict create round $round sense_units $sense tail_units $tail_units \
+            cm_side $cm_side k_min $k_least k_corner $k_where peak $peak peak_corner $peak_where \
+            ugf $ugf_least ugf_corner $ugf_where]
+        if {$ugf_least < $ugf_margin * [dict get $spec ugf]} {
             incr tail_units
             if {[expr {$iref * (1 + $tail_units + $sink_units)}] > [dict get $spec idd]} {
                 return -code error [format "adasize: cmult_ota cannot meet spec row ugf: %.3g Hz at %s and the tail cannot grow within idd" $ugf_least $ugf_where]
             }
+            continue
         }
+
+        # slew and settling at itune_max
+        set steps [Steps $spec $sizes]
+        lassign [step_verdict $steps [expr {$slew_margin * [dict get $spec slew]}] $settle_limit] settle settle_where misses
+        break
     }
-    if {$needs ne {}} {
-        return -code error "adasize: cmult_ota did not settle in $most_rounds rounds of checks ([join $needs {, }] still short)"
+    if {$round > $most_rounds} {
+        return -code error "adasize: cmult_ota did not settle in $most_rounds rounds of checks"
     }
 
     # least saturation margins and where they are
@@ -318,21 +339,78 @@ proc ::adasize::multiplier::cmult_ota {spec} {
         }
         dict set margins $label [list [format %.4f $value] $where]
     }
-    dict set sizes design [dict create itune $itune cp $cp cm $cm sense_units $sense tail_units $tail_units \
-        margins $margins rounds $history corners $checks]
+    set cm [::adasize::sizing::mim_capacitance $cm_side $cm_side]
+    dict for {corner figure} $loops {
+        lassign [split $corner /] name end
+        foreach key {ugf pm peaking_db} {
+            dict set checks $name ${key}_$end [dict get $figure $key]
+        }
+    }
+    dict for {corner figure} $steps {
+        dict for {key value} $figure {
+            dict set checks $corner ${key}_max $value
+        }
+    }
+    dict set sizes design [dict create \
+        itune [dict get $spec itune] itune_min [dict get $spec itune_min] itune_max [dict get $spec itune_max] \
+        cp [::adasize::sizing::mim_capacitance $cp_side $cp_side] cm $cm \
+        sense_units $sense tail_units $tail_units feedback $bound \
+        peak [list [format %.3f $peak] $peak_where] settle [list [format %.3f [expr {$settle * 1e6}]] $settle_where] \
+        misses $misses margins $margins rounds $history corners $checks]
     return $sizes
 }
 
-# The first corner, in the order of the checks, where the multiplier's
-# bandwidth f_K is under ratio times the loop's UGF; empty when none is.
-proc ::adasize::multiplier::bandwidth_short {checks ratio} {
-    dict for {corner figure} $checks {
-        foreach key {f_k ugf} {
+# Slew and settling of the step checks. A slew under its least stops the
+# sizing; settling past its limit is returned as a miss, with the slowest
+# settling and its corner.
+proc ::adasize::multiplier::step_verdict {steps slew_least settle_limit} {
+    dict for {corner figure} $steps {
+        foreach key {slew_rise slew_fall settle} {
             if {![dict exists $figure $key] || ![string is double -strict [dict get $figure $key]]} {
+                return -code error "adasize: the step checks of cmult_ota at $corner hold no $key"
+            }
+        }
+    }
+    foreach key {slew_rise slew_fall} {
+        lassign [::adasize::sizing::worst $steps $key] slew where
+        if {$slew < $slew_least} {
+            return -code error [format "adasize: cmult_ota cannot meet spec row slew: %s is %.4g V/us at %s at itune_max, under %.4g V/us" \
+                $key [expr {$slew * 1e-6}] $where [expr {$slew_least * 1e-6}]]
+        }
+    }
+    lassign [::adasize::sizing::worst $steps settle max] settle where
+    set misses {}
+    if {$settle > $settle_limit} {
+        dict set misses settling [list [format "%.3f us" [expr {$settle * 1e6}]] $where]
+    }
+    return [list $settle $where $misses]
+}
+
+# The capacitive-feedback bound: C_p at the greatest of the corners, which
+# have their own passives, against K at itune_max (design rule of findings
+# S3 and U4).
+proc ::adasize::multiplier::feedback_check {checks cload ratio} {
+    set kvalues {}
+    dict for {corner figure} $checks {
+        foreach key {k_max cp} {
+            if {![dict exists $figure $key]} {
                 return -code error "adasize: the checks of cmult_ota at $corner hold no $key"
             }
         }
-        if {[dict get $figure f_k] < $ratio * [dict get $figure ugf]} {
+        lappend kvalues [dict get $figure k_max]
+    }
+    lassign [::adasize::sizing::worst $checks cp max] cp cp_where
+    return [::adasize::equations::feedback_bound $cp $kvalues $cload $ratio]
+}
+
+# The first corner, in the order of the checks, where the multiplier's
+# bandwidth f_K is under the least allowed; empty when none is.
+proc ::adasize::multiplier::bandwidth_short {checks least} {
+    dict for {corner figure} $checks {
+        if {![dict exists $figure f_k] || ![string is double -strict [dict get $figure f_k]]} {
+            return -code error "adasize: the checks of cmult_ota at $corner hold no f_k"
+        }
+        if {[dict get $figure f_k] < $least} {
             return $corner
         }
     }
@@ -345,16 +423,19 @@ proc ::adasize::multiplier::Sizes {tail_units sink_units cm_side rz_l sense cp_s
         subcells [dict create cap_multiplier [devices $sense $cp_side]]]
 }
 
+proc ::adasize::multiplier::Folder {} {
+    variable rundir
+    return [expr {$rundir ne "" ? $rundir : [file join [::adasize::util::root] build run sizing cmult_ota]}]
+}
+
 # Runs the checks at every corner: the OTA's operating points first, then
 # the multiplier with that corner's node-X load.
 proc ::adasize::multiplier::Check {spec sizes} {
-    variable rundir
-    set root [::adasize::util::root]
     set netlists [::adasize::netlist::render_cells $sizes]
     set subnet [dict get $netlists cap_multiplier]
-    set core [dict get $netlists cmult_ota]
-    set body [Body $core]
-    set out [expr {$rundir ne "" ? $rundir : [file join $root build run sizing cmult_ota]}]
+    set body [Body [dict get $netlists cmult_ota]]
+    set out [Folder]
+    set cp_side [dict get $sizes subcells cap_multiplier CP w]
 
     set jobs {}
     foreach corner [dict get $spec corners] {
@@ -377,37 +458,85 @@ proc ::adasize::multiplier::Check {spec sizes} {
             mk8_margin_double [expr {[dict get $figures mk8_vds_double] - [dict get $figures mk8_vdsat_double]}]]
         dict set checks $corner $figure
         lappend jobs [list $corner/edge [op_deck $corner $spec $subnet $body [dict get $figure vx]] [file join $out $corner edge]]
-        lappend jobs [list $corner/ac [ac_deck $corner $spec $subnet $figure] [file join $out $corner ac]]
-        lappend jobs [list $corner/loop [loop_deck $corner $spec $subnet $core] [file join $out $corner loop]]
+        lappend jobs [list $corner/ac [ac_deck $corner $spec $subnet $figure $cp_side] [file join $out $corner ac]]
     }
     set results [::adasize::ngspice::run_many $jobs]
     foreach corner [dict get $spec corners] {
         set edge [::adasize::ngspice::figures [dict get $results $corner/edge]]
         set ac [::adasize::ngspice::figures [dict get $results $corner/ac]]
         dict set checks $corner edge_current [dict get $edge tail_current]
-        foreach key {k_min k_low f_k k_double} {
+        foreach key {cp k_min k_max k_low f_k k_double} {
+            if {![dict exists $ac $key]} {
+                return -code error "adasize: the multiplier check of cmult_ota at $corner printed no $key"
+            }
             dict set checks $corner $key [dict get $ac $key]
         }
         dict set checks $corner k_tune_ratio [expr {[dict get $ac k_double] / [dict get $ac k_low]}]
-        set loop [::adasize::ngspice::figures [dict get $results $corner/loop]]
-        foreach key {ugf_hz phase_margin_deg unity_crossings} {
-            if {![dict exists $loop $key]} {
-                return -code error "adasize: the loop check of cmult_ota at $corner printed no $key"
-            }
-        }
-        dict set checks $corner ugf [dict get $loop ugf_hz]
-        dict set checks $corner pm [dict get $loop phase_margin_deg]
-        dict set checks $corner crossings [dict get $loop unity_crossings]
     }
     return $checks
 }
 
-# The loop bench of the block at one corner, with the kit's models inlined
-# and the sized netlists in place of their includes.
-proc ::adasize::multiplier::loop_deck {corner spec subnet core} {
-    set template [file join $::adasize::benches::templates loop.sp]
+# The loop bench at every corner at itune_min and itune_max, keyed
+# CORNER/least and CORNER/greatest.
+proc ::adasize::multiplier::Loops {spec sizes} {
+    set netlists [::adasize::netlist::render_cells $sizes]
+    set cells "[dict get $netlists cap_multiplier]\n[dict get $netlists cmult_ota]"
+    set jobs {}
+    foreach corner [dict get $spec corners] {
+        foreach {end key} {least itune_min greatest itune_max} {
+            set tuned [dict replace $spec itune [dict get $spec $key]]
+            lappend jobs [list $corner/$end [bench_deck loop $corner $tuned $cells] [file join [Folder] $corner loop_$end]]
+        }
+    }
+    set results [::adasize::ngspice::run_many $jobs]
+    set loops [dict create]
+    foreach job $jobs {
+        set name [lindex $job 0]
+        set figures [::adasize::ngspice::figures [dict get $results $name]]
+        foreach key {ugf_hz phase_margin_deg unity_crossings peaking_db} {
+            if {![dict exists $figures $key]} {
+                return -code error "adasize: the loop check of cmult_ota at $name printed no $key"
+            }
+        }
+        dict set loops $name [dict create ugf [dict get $figures ugf_hz] pm [dict get $figures phase_margin_deg] \
+            crossings [dict get $figures unity_crossings] peaking_db [dict get $figures peaking_db]]
+    }
+    return $loops
+}
+
+# The step bench at every corner at itune_max. An edge that does not reach
+# 80 % prints no slew, which stops the sizing here.
+proc ::adasize::multiplier::Steps {spec sizes} {
+    set netlists [::adasize::netlist::render_cells $sizes]
+    set cells "[dict get $netlists cap_multiplier]\n[dict get $netlists cmult_ota]"
+    set tuned [dict replace $spec itune [dict get $spec itune_max]]
+    set jobs {}
+    foreach corner [dict get $spec corners] {
+        lappend jobs [list $corner [bench_deck step $corner $tuned $cells] [file join [Folder] $corner step]]
+    }
+    set results [::adasize::ngspice::run_many $jobs]
+    set steps [dict create]
+    foreach corner [dict get $spec corners] {
+        set figures [::adasize::ngspice::figures [dict get $results $corner]]
+        foreach key {slew_rise_v_per_us slew_fall_v_per_us settle_us dip_mv} {
+            if {![dict exists $figures $key]} {
+                return -code error "adasize: the step check of cmult_ota at $corner and itune_max printed no $key"
+            }
+        }
+        dict set steps $corner [dict create \
+            slew_rise [expr {[dict get $figures slew_rise_v_per_us] * 1e6}] \
+            slew_fall [expr {[dict get $figures slew_fall_v_per_us] * 1e6}] \
+            settle [expr {[dict get $figures settle_us] * 1e-6}] dip [expr {[dict get $figures dip_mv] * 1e-3}]]
+    }
+    return $steps
+}
+
+# A bench of the block at one corner, with the kit's models inlined and the
+# sized netlists in place of their includes.
+proc ::adasize::multiplier::bench_deck {bench corner spec cells} {
+    set template [file join $::adasize::benches::templates $bench.sp]
     set text [::adasize::benches::render $template cmult_ota $spec sizing]
-    return [::adasize::datasheet::schematic_deck $text "" $corner "$subnet\n$core"]
+    return [::adasize::datasheet::schematic_deck $text "" $corner $cells]
 }
 
 # The body of the sized cmult_ota, placed at the top of a deck so that node

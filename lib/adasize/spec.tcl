@@ -31,8 +31,16 @@ namespace eval ::adasize::spec {
     # Keys that only one block takes, required there and unknown elsewhere
     variable block_keys {
         cmult_ota {
-            itune   {unit A    low 10n    high 10u               central 0.5u}
+            itune      {unit A    low 10n    high 10u               central 0.5u}
+            itune_min  {unit A    low 10n    high 10u               central 0.4u}
+            itune_max  {unit A    low 10n    high 10u               central 0.6u}
         }
+    }
+
+    # Keys of one block whose values must not fall in this order. Equal
+    # values are accepted.
+    variable block_orders {
+        cmult_ota {itune_min itune itune_max}
     }
 }
 
@@ -170,7 +178,27 @@ proc ::adasize::spec::check {spec} {
             dict set result $key [check_number $key $value $row $result]
         }
     }
+
+    if {[dict exists $result block]} {
+        check_order [dict get $result block] $spec $result
+    }
     return $result
+}
+
+proc ::adasize::spec::check_order {block spec result} {
+    variable block_orders
+    if {![dict exists $block_orders $block]} {
+        return
+    }
+
+    set keys [dict get $block_orders $block]
+    foreach lower [lrange $keys 0 end-1] upper [lrange $keys 1 end] {
+        if {[dict get $result $lower] > [dict get $result $upper]} {
+            return -code error "adasize: spec keys $lower and $upper:\
+                [dict get $spec $lower] is above [dict get $spec $upper]\
+                (the order is [join $keys { <= }])"
+        }
+    }
 }
 
 # The relative slack of 1e-9 only absorbs rounding in a computed end such

@@ -11,10 +11,14 @@ cap_multiplier multiplication factor under the node-X load
 .param cload=5p
 .param iref=0.5u
 .param itune=0.5u
+.param itune_min=0.4u
+.param itune_max=0.6u
 .param vx=0.73
 .param rx=15meg
 .param cx=0.14p
 .csparam itwice={2*itune}
+.csparam itmin={itune_min}
+.csparam itmax={itune_max}
 .csparam rload={rx}
 
 * ----------------------------------------------------------------------------
@@ -63,15 +67,14 @@ let ik = i(vmeas)
 let kmag = abs(ik/ip)
 let freq = real(frequency)
 let band = (freq ge 10) and (freq le 100k)
-let kmax = vecmax(kmag*band)
-let k_min = -vecmax(-kmag*band - 1e12*(1 - band))
-let k_flat_db = 20*log10(kmax/k_min)
+let khigh = vecmax(kmag*band)
+let klow = -vecmax(-kmag*band - 1e12*(1 - band))
+let k_flat_db = 20*log10(khigh/klow)
 let phase = cph(ik/v(top))*180/pi
 meas ac phase_at find phase at=100k
 meas ac k_nominal find kmag at=1k
 set nominal = "$&k_nominal"
 let phase_deg = phase_at
-print k_min
 print k_flat_db
 print phase_deg
 
@@ -93,6 +96,24 @@ let kdouble = abs(i(vmeas)/(-i(vtop)))
 meas ac k_double find kdouble at=1k
 let k_tune_ratio = k_double/$nominal
 print k_tune_ratio
+
+* least K at the low end of the tuning range
+alter itn dc = $&itmin
+ac dec 20 10 10meg
+let kmag = abs(i(vmeas)/(-i(vtop)))
+let freq = real(frequency)
+let band = (freq ge 10) and (freq le 100k)
+let k_min = -vecmax(-kmag*band - 1e12*(1 - band))
+print k_min
+
+* greatest K at the high end
+alter itn dc = $&itmax
+ac dec 20 10 10meg
+let kmag = abs(i(vmeas)/(-i(vtop)))
+let freq = real(frequency)
+let band = (freq ge 10) and (freq le 100k)
+let k_max = vecmax(kmag*band)
+print k_max
 .endc
 
 .end

@@ -1,6 +1,6 @@
 miller_ota loop gain in unity feedback with a Tian probe
 * ============================================================================
-* loop.sp              loop gain in unity feedback, Tian probe
+* loop.sp              loop gain with a Tian probe, closed-loop peak
 * ============================================================================
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -29,13 +29,63 @@ xdut vinp vinn vout ibias vdd vss miller_ota
 * The probe node is vinn, on the load side of the break. vprobe carries the
 * voltage injection and iprobe the current injection into vinn.
 
-vprobe vinn   vout   dc 0 ac 1
+vprobe vinn   vout   dc 0 ac 0
 iprobe 0      vinn   dc 0 ac 0
+
+* ----------------------------------------------------------------------------
+* Unity-gain buffer without the probe
+* ----------------------------------------------------------------------------
+* The second instance has its own bias source, so no bias node is shared
+* with the probed instance.
+
+iref2  vdd    ibias2 {iref}
+vinp2  vinp2  0      dc {vref} ac 1
+cl2    vout2  0      {cload}
+
+xbuf vinp2 vout2 vout2 ibias2 vdd vss miller_ota
 
 .control
 set num_threads=1
 
+* closed-loop gain of the buffer
+ac dec 50 1 100meg
+let closed = db(v(vout2)/v(vinp2))
+let closed_freq = real(frequency)
+let distance = abs(log10(closed_freq) - 1)
+
+* greatest point and the point nearest 10 Hz
+let npoints = length(closed)
+let top = 0
+let low = 0
+let k = 1
+while k < npoints
+  if closed[k] gt closed[top]
+    let top = k
+  end
+  if distance[k] lt distance[low]
+    let low = k
+  end
+  let k = k + 1
+end
+
+* closed-loop peak
+* Without a peak above the 10 Hz gain there is no peak frequency, so
+* peak_hz is left out and a limit on it finds no figure.
+let peaking_db = closed[top] - closed[low]
+if peaking_db lt 1e-3
+  let peaking_db = 0
+end
+print peaking_db
+if peaking_db gt 0
+  let peak_hz = closed_freq[top]
+  print peak_hz
+else
+  echo "note: no closed-loop peak above the 10 Hz gain, peak_hz is not printed"
+end
+
 * voltage injection
+alter vinp2 acmag = 0
+alter vprobe acmag = 1
 ac dec 50 1 100meg
 set injection = $curplot
 

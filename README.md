@@ -2,7 +2,7 @@
 
 adasize is a Tcl sizing tool for small-area compensated amplifiers on SKY130. It reads a specification as a Tcl dict, sizes a block from gm/ID and intrinsic-gain tables that it builds from ngspice DC sweeps, and writes the sized SPICE subcircuit, the Magic Tcl that draws the block and the LEF that Magic writes. The benches are plain ngspice decks, and every binding figure is measured on the extracted layout at nine corners by `signoff`.
 
-The first block is the reference two-stage Miller OTA `miller_ota` (NMOS input pair, PMOS mirror, PMOS common-source output, C_c on cap_mim_m3_1 with a res_xhigh_po nulling resistor). Its datasheet, `doc/miller_ota_datasheet.rst`, compares every predicted figure with ngspice on the schematic at nine corners and gives the worst case after extraction. The central block `cmult_ota` is the same OTA compensated by a direct MiM capacitor C_m with its nulling resistor in parallel with `cap_multiplier`, a cascoded Gm-based capacitance multiplier with a 60 fF C_p. It is built on the schematic and signed off there at nine corners (loop, step, supply, kfactor, psrr and startup benches) and on mismatch samples (offset, kfactor and loop benches), and its layout follows. The ramp integrator of a 10-bit single-slope ADC follows after it. What is not built yet, and every prediction that misses its measurement by more than 25 %, stands in `signoff/pending`.
+The first block is the reference two-stage Miller OTA `miller_ota` (NMOS input pair, PMOS mirror, PMOS common-source output, C_c on cap_mim_m3_1 with a res_xhigh_po nulling resistor). Its datasheet, `doc/miller_ota_datasheet.rst`, compares every predicted figure with ngspice on the schematic at nine corners and gives the worst case after extraction. The central block `cmult_ota` is the same OTA compensated by a direct MiM capacitor C_m (24.5 um square, 1.2 pF) with its nulling resistor, in parallel with `cap_multiplier`, a cascoded Gm-based capacitance multiplier whose C_p is the least MiM square of 2 um (9 fF). K is about 110 to 170 over the tuning range, and C_eq = C_p (1 + K) is held under 0.4 C_L, because a larger C_eq gives the second stage a right-half-plane pole and the block oscillates. A catch of node G holds the multiplier's diode on the rising edge, where C_p would otherwise cut its sense branch off. The block is signed off on the schematic at nine corners (loop, step, supply, kfactor, psrr and startup benches), at the greatest tuning current at ss -40 C and ff 125 C, and on mismatch samples (offset, kfactor and loop benches), and its layout follows. The ramp integrator of a 10-bit single-slope ADC follows after it. What is not built yet, and every prediction that misses its measurement by more than 25 %, stands in `signoff/pending`.
 
 ## 1. Set-up
 
@@ -15,7 +15,7 @@ make test     # unit tests, rebuild of every netlist and layout from source, sig
 
 `make SPEC=specs/NAME.tcl` runs the flow on another spec. `make tables` rebuilds the device tables in `tests/cases/gmid/` (18 ngspice sweeps). The datasheet reads the sign-off report, so `make` runs `signoff run` on the installed views before it writes the datasheet.
 
-A spec is a Tcl dict with the keys `supply`, `cload`, `iref`, `gain`, `pm`, `ugf`, `slew`, `idd` (the supply-current limit), `area`, `corners` and `vref`. The spec of `cmult_ota` adds `itune`, the tuning current sunk into its `itune` port (10 nA to 10 uA). A spec that no sizing can meet stops `adasize size` with an error that names the row that cannot be met, and nothing is written.
+A spec is a Tcl dict with the keys `supply`, `cload`, `iref`, `gain`, `pm`, `ugf`, `slew`, `idd` (the supply-current limit), `area`, `corners` and `vref`. The spec of `cmult_ota` adds `itune`, the tuning current sunk into its `itune` port (10 nA to 10 uA), and `itune_min` and `itune_max`, the range over which every row must hold (the reader refuses a spec unless `itune_min <= itune <= itune_max`). The central spec gives 0.45, 0.5 and 0.55 uA. The range is narrow because K follows the tuning current and must stay at least 100 at `itune_min` at 125 C, while C_p (1 + K) at `itune_max` and -40 C must stay under 0.4 C_L with C_p already at the least MiM size. A spec that no sizing can meet stops `adasize size` with an error that names the row that cannot be met, and nothing is written.
 
 ## 2. Tools
 
@@ -44,7 +44,7 @@ Each step writes only its own folder. Generated files are committed beside their
 | Sign-off | `signoff run signoff/BLOCK.toml` | views, `benches/BLOCK/*.sp` | `build/signoff/BLOCK/` |
 | Datasheet | `adasize datasheet SPEC -out build -doc doc` | sizes, `build/benches/`, `build/signoff/BLOCK/report.json` | `doc/BLOCK_datasheet.rst`, run folders in `build/datasheet/BLOCK/` |
 
-The sizing of `cmult_ota` checks itself in ngspice at every corner of the spec: the operating point in unity feedback (with twice the tuning current too), the tail current on the slewing edge with `vinp` at 0.9 V, `vinn` at 0.4 V and node X held, the multiplier's K under the node-X load, and the loop bench. It grows the sense units, C_m or the tail until K, the local-loop rule for C_m and the UGF are met, and it stops with an error that names the row when they cannot be, or when a tail leaves saturation. The least saturation margins and their corners are written to `build/size/cmult_ota.dict`.
+The sizing of `cmult_ota` checks itself in ngspice at every corner of the spec. It runs the operating point in unity feedback (with twice the tuning current too), the tail current on the slewing edge with `vinp` at 0.9 V, `vinn` at 0.4 V and node X held, and the multiplier's AC under the node-X load at the least, nominal, twice the nominal and greatest tuning current. It grows the sense units until K reaches 105 at `itune_min`, and stops when C_p (1 + K) at `itune_max` exceeds 0.4 C_L or the multiplier's bandwidth falls under 200 kHz. It then grows C_m in 0.5 um steps until the loop bench's closed-loop peak is at most 0.8 dB at both ends of the tuning range, checks phase margin and UGF there, and runs the step bench at `itune_max`. A slew under 1.1 times the spec row stops it. A settling time over 5 us stops it unless `signoff/pending` lists the miss as `cmult_ota:spec:settling/schematic`, and it then prints a note. The least saturation margins, the peak, the settling time and the feedback bound are written to `build/size/cmult_ota.dict`.
 
 The predictions come from the gm/ID tables and the equations of `lib/adasize/equations.tcl`, each cited there by document title and equation. The datasheet step runs the loop, step and supply benches and a C_c run on the schematic at every corner of the spec, one ngspice run for each bench and corner, as many at once as there are cores. A prediction more than 25 % from its measurement at any corner is a miss. The step writes the datasheet and then fails if a miss is not listed as `adasize:prediction:BLOCK:ROW` in `signoff/pending`, or if a listed miss is now met.
 
