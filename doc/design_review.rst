@@ -650,3 +650,28 @@ made in ``build/explore``, which is not committed.
      -
      - 5.57
      -
+   * - As sized (20 sense units), itune 0.55 uA, C_m 24.5 um, pair MK1 and
+       MK2 at W 1 um instead of 3 um
+     -
+     - 4.76
+     -
+     - 5.03
+     - The pair's gate leaves node G. K falls by about 9 %, so the sizing
+       takes 22 sense units and grows C_m to 25 um for a 0.75 dB peak, and
+       its own step check then reads 5.43 us at ss 125 C against 5.66 us.
+   * - As sized, itune 0.825 uA with 14 sense units (I_S and I_tune 1.5
+       times), C_m 24.5 um
+     - 4.89
+     - 5.71
+     -
+     - 5.95
+     - The falling slew drops to 0.54 V/us at ss -40 C.
+   * - As sized, itune 0.55 uA, C_m 24.5 um, pair at W 1 um, MK6's current
+       limited to twice I_S by a PMOS between G and MK6, and a clamp that
+       feeds S from the supply
+     - 6.95
+     - 4.03
+     -
+     - 8.41
+     - G droops only 41 mV, but node A stays at the supply for about 3 us
+       after the falling edge, and recovery dips reach 122 mV.

@@ -479,8 +479,7 @@ proc ::adasize::multiplier::Check {spec sizes} {
 # The loop bench at every corner at itune_min and itune_max, keyed
 # CORNER/least and CORNER/greatest.
 proc ::adasize::multiplier::Loops {spec sizes} {
-    set netlists [::adasize::netlist::render_cells $sizes]
-    set cells "[dict get $netlists cap_multiplier]\n[dict get $netlists cmult_ota]"
+    set cells [Cells $sizes]
     set jobs {}
     foreach corner [dict get $spec corners] {
         foreach {end key} {least itune_min greatest itune_max} {
@@ -507,8 +506,7 @@ proc ::adasize::multiplier::Loops {spec sizes} {
 # The step bench at every corner at itune_max. An edge that does not reach
 # 80 % prints no slew, which stops the sizing here.
 proc ::adasize::multiplier::Steps {spec sizes} {
-    set netlists [::adasize::netlist::render_cells $sizes]
-    set cells "[dict get $netlists cap_multiplier]\n[dict get $netlists cmult_ota]"
+    set cells [Cells $sizes]
     set tuned [dict replace $spec itune [dict get $spec itune_max]]
     set jobs {}
     foreach corner [dict get $spec corners] {
@@ -529,6 +527,12 @@ proc ::adasize::multiplier::Steps {spec sizes} {
             settle [expr {[dict get $figures settle_us] * 1e-6}] dip [expr {[dict get $figures dip_mv] * 1e-3}]]
     }
     return $steps
+}
+
+# Both sized cells as one text, the subcell first
+proc ::adasize::multiplier::Cells {sizes} {
+    set netlists [::adasize::netlist::render_cells $sizes]
+    return "[dict get $netlists cap_multiplier]\n[dict get $netlists cmult_ota]"
 }
 
 # A bench of the block at one corner, with the kit's models inlined and the
