@@ -51,7 +51,9 @@ namespace eval ::adasize::multiplier {
     # with them. C_p starts at the least MiM side, because a smaller C_p
     # settles faster; the capacitive-feedback bound then only checks it.
     # C_m grows in side steps until the closed-loop peak is under its target
-    # at every corner and both ends of the tuning range.
+    # at every corner and both ends of the tuning range. It starts from a
+    # 24 um side, just under the 25 um that review finding U2 found to pass,
+    # because each step costs 18 loop runs.
     variable rules {
         cp_side          2.0
         k_target         105
@@ -59,7 +61,7 @@ namespace eval ::adasize::multiplier {
         most_sense_units 24
         fk_least         200e3
         feedback_ratio   0.4
-        cm_side          22.0
+        cm_side          24.0
         cm_step          0.5
         most_cm_side     40.0
         peak_target      0.8
