@@ -241,10 +241,14 @@ The findings of the second review are listed below.
        ``startup_us``.
      - The startup bench and the row ``startup`` at nine corners. The
        signoff run reads 2.3 to 7.0 us on the schematic, worst 7.0 us at
-       ss_m40, against at most 100 us, so the row is met.
-       cmult-mismatch-7.1 to 7.3 of ``tests/cmult_mismatch.test`` compare
-       the start-up of a copy with C_m of 4.5 pF at tt -40 C with the
-       slowest time constants of the bias network and of the loop.
+       ss_m40, against at most 100 us, so the row is met. At 0.45 and
+       0.55 uA of tuning current ``signoff sim`` reads 2.2 to 7.1 us over
+       the nine corners. cmult-mismatch-7.1 to 7.3 of
+       ``tests/cmult_mismatch.test`` compare the start-up of the block at
+       tt -40 C (6.18 us) with the slowest time constants of the bias
+       network (0.47 us) and of the loop (0.11 us). The estimate of 2.75 us
+       misses it, because it leaves out the slow return of node G, so 7.2
+       and 7.3 are the listed miss ``adasize:miss:cmult-mismatch-7.2``.
    * - S1
      - The plan compared the falling slew with I_2/(C_L + C_c) where the
        classic model holds. With I_2 tripled the falling edge stays near
@@ -675,3 +679,14 @@ made in ``build/explore``, which is not committed.
      - 8.41
      - G droops only 41 mV, but node A stays at the supply for about 3 us
        after the falling edge, and recovery dips reach 122 mV.
+   * - As sized, R_z 60 kOhm instead of 30 kOhm, C_m 23 um
+     - 2.84
+     - 4.98
+     -
+     - 5.01
+     - At 0.5 uA. At itune_max the same copy reads 5.28 us at ss -40 C and
+       5.39 us at ss 125 C, and no corner peaks. With R_z at 60 to 80 kOhm
+       a C_m of 21.5 to 22.5 um keeps the peak under 0.8 dB and settles in
+       4.9 to 5.1 us at itune_max, but the loop gain then crosses unity
+       three times at ss -40 C and ss 27 C (58 to 83 degrees at each
+       crossing), which the sizing refuses. From 23 um it crosses once.
