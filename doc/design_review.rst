@@ -52,10 +52,12 @@ The findings of the plan review are listed in the table below.
        ``closed_loop_peaking_itune_max`` (S3). The copy without C_m rings in
        the step bench, with a ripple of 445 mV at tt 27 C (cmult-4.3 of
        ``tests/cmult_bench.test``), and peaks by 9.97 dB at 4.17 MHz in the
-       closed loop (cmult-4.5). The loop bench still reads one crossing, at
-       3.45 MHz, and a margin of 328.5 degrees there, a phase that wrapped
-       past the bench's correction of +180 degrees, so cmult-4.2 stays the
-       listed miss ``adasize:miss:cmult-4.2``. Also
+       closed loop (cmult-4.5). The loop bench reads one crossing, at 3.45 MHz,
+       where the phase has risen to +148.5 degrees. It read that as a
+       margin of 328.5 degrees until the bench took a margin over 180
+       degrees less 360 (loop-4.7 and loop-4.8 of
+       ``tests/loop_bench.test``), and it now reads -31.5 degrees, so
+       cmult-4.2 fails the copy as R1 expects. Also
        ``tests/loop_bench.test`` on stand-ins with three unity crossings.
    * - R2
      - A branch-current error dI at node G moves G by dI K/g_mK and puts
@@ -690,3 +692,13 @@ made in ``build/explore``, which is not committed.
        4.9 to 5.1 us at itune_max, but the loop gain then crosses unity
        three times at ss -40 C and ss 27 C (58 to 83 degrees at each
        crossing), which the sizing refuses. From 23 um it crosses once.
+   * - As sized, itune 0.55 uA, C_m 23 um, R_z 45 kOhm, pair at W 1.5 um,
+       21 sense units
+     -
+     - 4.99
+     -
+     - 5.00
+     - One crossing and no peak at the ss corners, with no margin left on
+       the row. The same copy at R_z 60 kOhm reads 5.21 and 5.09 us and
+       crosses three times, and with the pair at W 1 um and 22 sense units
+       it reads 5.64 and 5.00 us.

@@ -348,11 +348,10 @@ test cmult-4.1 {the unchanged block passes the loop bench} -body {
 } -result {1 1}
 
 # R1 expects the block to lose its margin without C_m. At tt_27 the copy
-# keeps one crossing, at 3.45 MHz, and the margin computed there is 328.5
-# degrees, a phase that wrapped past the bench's correction, so the case
-# fails to see it. The case is kept and listed as a miss; cmult-4.5 shows
-# the copy through the closed-loop peak instead.
-test cmult-4.2 {the block without C_m fails the loop bench} -constraints knownBug -body {
+# keeps one crossing, at 3.45 MHz, where the loop gain's phase has risen to
+# +148.5 degrees, so the bench reads a margin of -31.5 degrees. The same
+# copy peaks by 9.97 dB in the closed loop (cmult-4.5).
+test cmult-4.2 {the block without C_m fails the loop bench} -body {
     cmultBench::loopFails loopNoCm
 } -result 1
 

@@ -252,6 +252,37 @@ test loop-4.6 {negative loop gain at DC gives a negative margin} -body {
     benchkit::within [benchkit::figure positive_feedback phase_margin_deg] -114.41 1.0
 } -result 1
 
+# Two peaks of height 15 at 1 MHz on a pole of 100 at 100 Hz (and a pole at
+# 3 MHz) lift the phase past 0 degrees at the second of three crossings.
+# With Q = 1.5 the margin there reads 184.5 degrees, which is taken as
+# -175.5, and with Q = 2 it reads 177.3 and stands; the third crossings
+# have -3.2 and -5.9 degrees. These figures come from the same transfer
+# function evaluated in Python.
+
+benchkit::measure loop lead_past [loopBench::linearCell {
+    {pole 100 100}
+    {pole 1   3meg}
+    {peak 1meg 15 1.5}
+    {peak 1meg 15 1.5}
+}]
+
+benchkit::measure loop lead_under [loopBench::linearCell {
+    {pole 100 100}
+    {pole 1   3meg}
+    {peak 1meg 15 2}
+    {peak 1meg 15 2}
+}]
+
+test loop-4.7 {a margin just over 180 degrees is taken less 360} -body {
+    list [format %g [benchkit::figure lead_past unity_crossings]] \
+         [benchkit::within [benchkit::figure lead_past phase_margin_deg] -175.5 2.0]
+} -result {3 1}
+
+test loop-4.8 {a margin just under 180 degrees stands} -body {
+    list [format %g [benchkit::figure lead_under unity_crossings]] \
+         [benchkit::within [benchkit::figure lead_under phase_margin_deg] -5.9 1.5]
+} -result {3 1}
+
 # ----------------------------------------------------------------------------
 # Unity gain limit
 # ----------------------------------------------------------------------------

@@ -127,6 +127,12 @@ while k < npoints
     let frac = gaindb[k-1]/(gaindb[k-1] - gaindb[k])
     let logf = log10(freq[k-1]) + frac*(log10(freq[k]) - log10(freq[k-1]))
     let margin = 180 + phase[k-1] + frac*(phase[k] - phase[k-1])
+    * A phase that has risen past 0 degrees at a crossing is taken as the
+    * same angle less 360 degrees, so that margin fails instead of reading
+    * over 180 degrees.
+    if margin gt 180
+      let margin = margin - 360
+    end
     if count eq 0
       let ugf = 10^logf
     end
