@@ -315,9 +315,11 @@ The findings of the second review are listed below.
        33.5 fF from the equation (ratio 0.90). On the present cells (K 165.7,
        C_m 1.215 pF) the boundary lies between 2.5 and 3 um, 16.7 fF
        measured against 34.5 fF predicted (ratio 0.48), and the 3 um copy
-       keeps swinging by about 11 mV near 2 MHz. The equation therefore
-       overestimates the critical C_eq by about a factor of 2 on these
-       cells, and feedback-1.1 (knownBug) is the listed miss
+       keeps swinging by about 11 mV near 2 MHz. In that copy node A swings by
+       125 mV and G by 34 mV at 1.96 MHz, and it swings the same with the
+       catch of G held off, so the loop of MK9 and MK6 that holds S is the
+       likely mechanism. The equation therefore overestimates the critical
+       C_eq by about a factor of 2 on these cells, and feedback-1.1 (knownBug) is the listed miss
        ``adasize:miss:feedback-1.1``. The sizing's ``feedback_check`` gives
        C_eq of 1.93 pF (0.386 C_L) with C_p 11.2 fF at high passives and
        k_max 170.7 at 0.55 uA, against about 0.56 C_L where the 10 mV step
