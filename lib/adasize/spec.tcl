@@ -32,8 +32,8 @@ namespace eval ::adasize::spec {
     variable block_keys {
         cmult_ota {
             itune      {unit A    low 10n    high 10u               central 0.5u}
-            itune_min  {unit A    low 10n    high 10u               central 0.4u}
-            itune_max  {unit A    low 10n    high 10u               central 0.6u}
+            itune_min  {unit A    low 10n    high 10u               central 0.45u}
+            itune_max  {unit A    low 10n    high 10u               central 0.55u}
         }
     }
 
