@@ -52,7 +52,7 @@ The predictions come from the gm/ID tables and the equations of `lib/adasize/equ
 
 `make test` runs the tcltest suites in `tests/` (`tclsh tests/all.tcl`), rebuilds every netlist, bench and layout into `build/`, runs `signoff run` whole on each signed-off configuration, and rebuilds each datasheet into `build/doc/`. The datasheet check fails on an unlisted or a met miss, and when the rebuilt datasheet differs from the committed one. `.ci/run` installs what is missing, calls `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`.
 
-The run times below were taken on 2026-12-25 on a clean clone, with an empty HOME, each command held to two cores of an 8-core machine by `taskset -c 0,1`. The first two rows were timed before the central block was added, the next three in one `.ci/run` of commit c3064b5, and the last three in one `.ci/run` of commit 56d4b38, which added the offset, psrr and startup benches and the mismatch rows of `cmult_ota`.
+The run times below were taken on 2026-12-25 on a clean clone, with an empty HOME, each command held to two cores of an 8-core machine by `taskset -c 0,1`. The first two rows were timed before the central block was added, the next three in one `.ci/run` of commit c3064b5, the next three in one `.ci/run` of commit 56d4b38, which added the offset, psrr and startup benches and the mismatch rows of `cmult_ota`, and the last four in one `.ci/run` of commit 607aef7, whose sizing of `cmult_ota` runs the loop bench at both ends of the tuning range and the step bench at `itune_max` at every corner. During that last run the other six cores carried a second `.ci/run` of the same commit.
 
 | Command | Commit | Time |
 |---|---|---|
@@ -64,6 +64,10 @@ The run times below were taken on 2026-12-25 on a clean clone, with an empty HOM
 | spec check of `signoff/miller_ota.toml` within `.ci/run` | 56d4b38 | 2 min 44 s |
 | spec and fault checks of `signoff/cmult_ota.toml` within `.ci/run` | 56d4b38 | 6 min 6 s |
 | `.ci/run` | 56d4b38 | 22 min 14 s |
+| sizing of `cmult_ota` within `make build` | 607aef7 | 9 min 27 s |
+| spec check of `signoff/miller_ota.toml` within `.ci/run` | 607aef7 | 2 min 0 s |
+| spec and fault checks of `signoff/cmult_ota.toml` within `.ci/run` | 607aef7 | 6 min 19 s |
+| `.ci/run` | 607aef7 | 26 min 16 s |
 
 `cmult_ota` ends with `SIGNOFF OPEN`: it has no layout yet, so every row is held to the schematic, and the rows that wait for the layout or are missed on the schematic stand in `signoff/pending`.
 
