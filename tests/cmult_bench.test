@@ -64,7 +64,7 @@ namespace eval ::cmultBench {
             if {![regexp {\mw=(\S+)} $rest -> width] || ![regexp {\ml=(\S+)} $rest -> length]} {
                 return -code error "adasize: $device unit without w and l: $line"
             }
-            set total [expr {$total + 2e-15 * ($width + 0.15) * ($length + 0.15)}]
+            set total [expr {$total + [::adasize::sizing::mim_capacitance $width $length]}]
             incr units
         }
         if {$units == 0} {

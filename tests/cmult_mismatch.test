@@ -526,12 +526,10 @@ test cmult-mismatch-6.1 {psrr_db at 10 Hz is A/A_dd of the broken loop within 0.
 # still catches a factor of 2 either way.
 
 namespace eval ::cmultMismatch {
-    proc stableCells {} {
-        variable coreNetlist
+    proc blockCells {} {
+        variable cell
         variable multiplier
-        set path [file join $benchkit::runs copies stable cmult_ota.spice]
-        benchkit::writeFile $path $coreNetlist
-        benchkit::includes [list $path $multiplier]
+        benchkit::includes [list $cell $multiplier]
     }
 
     proc biasProbes {} {
@@ -546,31 +544,31 @@ namespace eval ::cmultMismatch {
             "let tau_nb = c_nb/g_nb" "let tau_g = c_g/g_g" "print tau_nb" "print tau_g"
     }
 
-    proc stableDeck {name} {
-        swapCells [bench $name] [::adasize::ngspice::corner_models tt_m40] [stableCells]
+    proc blockDeck {name} {
+        swapCells [bench $name] [::adasize::ngspice::corner_models tt_m40] [blockCells]
     }
 
-    variable startupDeck [afterPrint [stableDeck startup] startup_us [list \
+    variable startupDeck [afterPrint [blockDeck startup] startup_us [list \
         "let k_ramp = npoints - vecmax((time ge 10u)*(npoints - index))" \
         "let ramp_error = abs(vout\[k_ramp\] - vsettled)" \
         "print ramp_error"]]
-    variable biasDeck [regsub -line {^op$} [stableDeck supply] [join [list op {*}[biasProbes]] \n]]
+    variable biasDeck [regsub -line {^op$} [blockDeck supply] [join [list op {*}[biasProbes]] \n]]
     benchkit::runBatch [dict create \
-        startup_stable $startupDeck \
-        loop_stable    [stableDeck loop] \
-        bias_stable    $biasDeck]
+        startup_block $startupDeck \
+        loop_block    [blockDeck loop] \
+        bias_block    $biasDeck]
 
     proc startupHand {} {
-        set bias [expr {max([benchkit::figure bias_stable tau_nb], [benchkit::figure bias_stable tau_g])}]
-        set loop [expr {1 / (2 * acos(-1) * [benchkit::figure loop_stable ugf_hz])}]
-        set error [benchkit::figure startup_stable ramp_error]
+        set bias [expr {max([benchkit::figure bias_block tau_nb], [benchkit::figure bias_block tau_g])}]
+        set loop [expr {1 / (2 * acos(-1) * [benchkit::figure loop_block ugf_hz])}]
+        set error [benchkit::figure startup_block ramp_error]
         dict create bias $bias loop $loop \
             estimate [expr {1e6 * (1e-6 + max($bias, $loop) * log($error / 1e-3))}]
     }
 }
 
 test cmult-mismatch-7.1 {the committed block starts up at tt -40 C} -body {
-    expr {[benchkit::figure startup_stable startup_us] > 1}
+    expr {[benchkit::figure startup_block startup_us] > 1}
 } -result 1
 
 # Listed misses on the committed block: it starts in 6.18 us at tt -40 C,
@@ -584,7 +582,7 @@ test cmult-mismatch-7.2 {the bias network's slowest time constant is under the l
 } -result 1
 
 test cmult-mismatch-7.3 {startup_us within 30 % of the ramp's last microsecond and tau ln(e_0/1 mV)} -constraints knownBug -body {
-    benchkit::near [benchkit::figure startup_stable startup_us] [dict get [cmultMismatch::startupHand] estimate] 0.30
+    benchkit::near [benchkit::figure startup_block startup_us] [dict get [cmultMismatch::startupHand] estimate] 0.30
 } -result 1
 
 # ----------------------------------------------------------------------------

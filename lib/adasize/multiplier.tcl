@@ -467,10 +467,8 @@ proc ::adasize::multiplier::Check {spec sizes} {
         set edge [::adasize::ngspice::figures [dict get $results $corner/edge]]
         set ac [::adasize::ngspice::figures [dict get $results $corner/ac]]
         dict set checks $corner edge_current [dict get $edge tail_current]
+        Require $ac {cp k_min k_max k_low f_k k_double} "the multiplier check of cmult_ota at $corner"
         foreach key {cp k_min k_max k_low f_k k_double} {
-            if {![dict exists $ac $key]} {
-                return -code error "adasize: the multiplier check of cmult_ota at $corner printed no $key"
-            }
             dict set checks $corner $key [dict get $ac $key]
         }
         dict set checks $corner k_tune_ratio [expr {[dict get $ac k_double] / [dict get $ac k_low]}]
@@ -494,11 +492,7 @@ proc ::adasize::multiplier::Loops {spec sizes} {
     foreach job $jobs {
         set name [lindex $job 0]
         set figures [::adasize::ngspice::figures [dict get $results $name]]
-        foreach key {ugf_hz phase_margin_deg unity_crossings peaking_db} {
-            if {![dict exists $figures $key]} {
-                return -code error "adasize: the loop check of cmult_ota at $name printed no $key"
-            }
-        }
+        Require $figures {ugf_hz phase_margin_deg unity_crossings peaking_db} "the loop check of cmult_ota at $name"
         dict set loops $name [dict create ugf [dict get $figures ugf_hz] pm [dict get $figures phase_margin_deg] \
             crossings [dict get $figures unity_crossings] peaking_db [dict get $figures peaking_db]]
     }
@@ -518,17 +512,22 @@ proc ::adasize::multiplier::Steps {spec sizes} {
     set steps [dict create]
     foreach corner [dict get $spec corners] {
         set figures [::adasize::ngspice::figures [dict get $results $corner]]
-        foreach key {slew_rise_v_per_us slew_fall_v_per_us settle_us dip_mv} {
-            if {![dict exists $figures $key]} {
-                return -code error "adasize: the step check of cmult_ota at $corner and itune_max printed no $key"
-            }
-        }
+        Require $figures {slew_rise_v_per_us slew_fall_v_per_us settle_us dip_mv} "the step check of cmult_ota at $corner and itune_max"
         dict set steps $corner [dict create \
             slew_rise [expr {[dict get $figures slew_rise_v_per_us] * 1e6}] \
             slew_fall [expr {[dict get $figures slew_fall_v_per_us] * 1e6}] \
             settle [expr {[dict get $figures settle_us] * 1e-6}] dip [expr {[dict get $figures dip_mv] * 1e-3}]]
     }
     return $steps
+}
+
+# Every figure of KEYS must have been printed by the run WHAT
+proc ::adasize::multiplier::Require {figures keys what} {
+    foreach key $keys {
+        if {![dict exists $figures $key]} {
+            return -code error "adasize: $what printed no $key"
+        }
+    }
 }
 
 # Both sized cells as one text, the subcell first
