@@ -6,11 +6,17 @@ SPEC    ?= specs/miller_ota.tcl
 BLOCK   := $(basename $(notdir $(SPEC)))
 ADASIZE := tclsh bin/adasize
 SIGNED  := miller_ota cmult_ota
-LAID    := miller_ota
+LAID    := miller_ota cmult_ota
 SHEETS  := miller_ota
 BUILD   := build
+PYTHON  ?= $(PYTHON_EXE)
 
-.PHONY: all tables size layout benches install datasheet build unit signoff datasheets test clean
+# Cells drawn for each block; cmult_ota also draws cap_multiplier, whose
+# benches instantiate it alone.
+CELLS_miller_ota := miller_ota
+CELLS_cmult_ota  := cmult_ota cap_multiplier
+
+.PHONY: all tables size layout benches install datasheet build unit rings areas signoff datasheets test clean
 
 # ----------------------------------------------------------------------------
 # Flow on one spec, committed views updated
@@ -37,8 +43,10 @@ install: size benches layout
 	cp $(BUILD)/netlists/*.spice netlists/
 	cp $(BUILD)/benches/$(BLOCK)/*.sp benches/$(BLOCK)/
 	if echo " $(LAID) " | grep -q " $(BLOCK) "; then \
-	    cp $(BUILD)/layout/$(BLOCK).tcl layout/$(BLOCK).tcl && \
-	    cp $(BUILD)/lef/$(BLOCK).lef lef/$(BLOCK).lef; \
+	    for cell in $(CELLS_$(BLOCK)); do \
+	        cp $(BUILD)/layout/$$cell.tcl layout/$$cell.tcl && \
+	        cp $(BUILD)/lef/$$cell.lef lef/$$cell.lef || exit 1; \
+	    done; \
 	fi
 
 # The datasheet reads the worst case after extraction from the sign-off
@@ -63,6 +71,16 @@ build:
 unit:
 	tclsh tests/all.tcl
 
+# Every drawn cell: each device group inside a closed tap ring of its type
+rings:
+	for cell in $(foreach block,$(LAID),$(CELLS_$(block))); do \
+	    $(PYTHON) lib/adasize/guard_rings.py $(BUILD)/gds/$$cell.gds $$cell || exit 1; \
+	done
+
+# Compensation areas of the drawn blocks, side by side
+areas:
+	$(ADASIZE) areas -out $(BUILD)
+
 signoff:
 	for block in $(SIGNED); do \
 	    signoff run signoff/$$block.toml || exit 1; \
@@ -80,7 +98,7 @@ datasheets:
 	    fi; \
 	done
 
-test: unit build signoff datasheets
+test: unit build rings areas signoff datasheets
 
 clean:
 	rm -rf $(BUILD)

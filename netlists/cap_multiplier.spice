@@ -42,6 +42,7 @@ XMKB3_17 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMKB3_18 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMKB3_19 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMKB3_20 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+XMKB3_21 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMK5_1   s nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMK6_1   g a s vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
 XMK9_1   a s vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=1 nf=1
@@ -84,8 +85,10 @@ XMK18R_1 br isense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
 XMK15R_1 gr br hr vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
 XMK16R_1 hr nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XCP_1    top s sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMK1_1   d1 g t vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1
-XMK2_1   f gr t vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1
+XMK1_1   d1 g t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1
+XMK1_2   d1 g t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1
+XMK2_1   f gr t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1
+XMK2_2   f gr t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1
 XMK8_1   t itune vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=2 nf=1
 XMK8_2   t itune vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=2 nf=1
 XMK8_3   t itune vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=2 nf=1

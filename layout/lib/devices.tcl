@@ -5,6 +5,7 @@
 namespace eval ::layout {
     variable devices [dict create]
     variable prototypes [dict create]
+    variable passives {}
 }
 
 # Finger count above one with a gate shorter than this makes the generator
@@ -109,6 +110,12 @@ proc ::layout::grow_gates {def model odd_w odd_l} {
         [layer_rects $rects $contact]]]
     set polys [concat $gates [layer_rects $rects poly] [layer_rects $rects polycont]]
 
+    # paint inside the cell is not part of any row
+    variable captured
+    if {[info exists captured]} {
+        set kept $captured
+        unset captured
+    }
     magic::pushstack $def
     foreach g $gates {
         lassign $g x1 y1 x2 y2
@@ -135,6 +142,9 @@ proc ::layout::grow_gates {def model odd_w odd_l} {
         rect $diffusion $dx1 [expr {$bottom - 1}] $dx2 $bottom
     }
     magic::popstack
+    if {[info exists kept]} {
+        set captured $kept
+    }
 }
 
 # Strips, gate pads and outline of a placed MOS cell, in top coordinates.
@@ -200,8 +210,9 @@ proc ::layout::resistor {instance model l x y} {
         fail "resistor $instance has [llength $heads] contact heads, not 2"
     }
     set heads [lsort -integer -index 1 $heads]
-    return [dict create bottom [lindex $heads 0] top [lindex $heads 1] \
-        outline [shift [lindex [dict get $rects bbox] 0] $dx $dy]]
+    set outline [shift [lindex [dict get $rects bbox] 0] $dx $dy]
+    passive $instance resistor $outline $outline
+    return [dict create bottom [lindex $heads 0] top [lindex $heads 1] outline $outline]
 }
 
 # ----------------------------------------------------------------------------
@@ -223,7 +234,16 @@ proc ::layout::capacitor {instance model w l x y} {
     if {[llength $plates] != 1} {
         fail "capacitor $instance has [llength $plates] top plates, not 1"
     }
-    return [dict create top [shift [lindex $plates 0] $dx $dy] \
+    set drawn [dict create top [shift [lindex $plates 0] $dx $dy] \
         bottom [shift [union [layer_rects $rects metal3]] $dx $dy] \
-        outline [shift [lindex [dict get $rects bbox] 0] $dx $dy]]
+        outline [shift [lindex [dict get $rects bbox] 0] $dx $dy] \
+        plate [shift [union [layer_rects $rects mimcap]] $dx $dy]]
+    passive $instance capacitor [dict get $drawn outline] [dict get $drawn plate]
+    return $drawn
+}
+
+# Passives drawn so far, for the area report
+proc ::layout::passive {instance kind outline body} {
+    variable passives
+    lappend passives [list $instance $kind $outline $body]
 }

@@ -20,11 +20,16 @@ proc ::layout::fail {message} {
 # Rectangles
 # ----------------------------------------------------------------------------
 
+# While a row is drawn, its rectangles are kept so that it can be moved.
 proc ::layout::rect {layer x1 y1 x2 y2} {
+    variable captured
     if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
     if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
     box values ${x1}i ${y1}i ${x2}i ${y2}i
     paint $layer
+    if {[info exists captured]} {
+        lappend captured [list $layer $x1 $y1 $x2 $y2]
+    }
 }
 
 # centred on (x, y); width and height must be even

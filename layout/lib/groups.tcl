@@ -110,6 +110,7 @@ proc ::layout::row {tokens rail yb} {
     variable hop_reserve
 
     set units [row_units $tokens $rail]
+    variable captured {}
     set sd {}
     set gate {}
     set hop 0
@@ -208,13 +209,20 @@ proc ::layout::row {tokens rail yb} {
         }
     }
 
+    set first [llength $buses]
     foreach {positions xs} [list $sd_y $sd_x $gate_y $gate_x] {
         dict for {net y} $positions {
             lappend buses [dict create net $net y $y xs [dict get $xs $net] \
                 rail [expr {$net eq $rail}]]
         }
     }
-    return [expr {$yd + $height + $gap_gate + ([llength $gate] - 1) * $bus_pitch + $bus_height}]
+    set top [expr {$yd + $height + $gap_gate + ([llength $gate] - 1) * $bus_pitch + $bus_height}]
+    variable last_row [dict create x2 [expr {$x - $unit_gap}] rects $captured \
+        devices [lsort -unique [lsearch -all -inline -not -exact $tokens dummy]] \
+        instances [lmap unit $placed {dict get $unit instance}] \
+        buses [lrange [lsearch -all $buses *] $first end]]
+    unset captured
+    return $top
 }
 
 # ----------------------------------------------------------------------------
@@ -224,7 +232,7 @@ proc ::layout::row {tokens rail yb} {
 # A column group stacks on the one below it, left of the channel. The top
 # group goes above the column and the compensation network and spans the
 # whole cell.
-proc ::layout::group {name tap rail rows {where column}} {
+proc ::layout::group {name tap rail rows {where column} {align left}} {
     variable groups
     variable next_ring
     variable last_tap
@@ -243,10 +251,16 @@ proc ::layout::group {name tap rail rows {where column}} {
     if {$where ni {column top}} {
         fail "group $name is placed at $where, not column or top"
     }
+    if {$align ni {left right} || ($align eq "right" && $where ne "column")} {
+        fail "group $name is aligned $align, but only a column group may be aligned right"
+    }
     if {$next_ring eq {}} {
         set bottom $ring_half
     } elseif {$tap eq "ptap" && $last_tap eq "ptap"} {
         set bottom [expr {$next_ring + 2 * $ring_half + $ptap_space}]
+    } elseif {$tap eq "ntap" && $last_tap eq "ntap"} {
+        # two wells, each grown past its ring, keep the well spacing
+        set bottom [expr {$next_ring + 2 * $ring_half + $well_space + 2 * $well_margin}]
     } else {
         set bottom [expr {$next_ring + 2 * $ring_half + $well_space + $well_margin}]
     }
@@ -258,6 +272,7 @@ proc ::layout::group {name tap rail rows {where column}} {
     set units_right 0
     set y [expr {$bottom + $ring_half + $end_margin}]
     set rungs {}
+    set drawn {}
     set first 1
     foreach tokens $rows {
         if {!$first} {
@@ -266,11 +281,13 @@ proc ::layout::group {name tap rail rows {where column}} {
             set y [expr {$rung + $ring_half + $row_gap}]
         }
         set y [row $tokens $rail $y]
+        variable last_row
+        lappend drawn $last_row
         set first 0
     }
     set top [expr {$y + $end_margin + $ring_half}]
     lappend groups [dict create name $name tap $tap rail $rail bottom $bottom top $top \
-        rungs $rungs where $where units_right $units_right]
+        rungs $rungs where $where units_right $units_right align $align rows $drawn]
     set next_ring $top
     set last_tap $tap
 }

@@ -11,6 +11,7 @@ namespace eval ::layout {
     variable trunk_y [dict create]
     variable trunk_pitch 160
     variable trunk_width 80
+    variable compensation_right 0
 }
 
 proc ::layout::begin {cell order} {
@@ -175,6 +176,64 @@ proc ::layout::compensation {resistor capacitor from plate_net} {
 }
 
 # ----------------------------------------------------------------------------
+# Plate capacitor
+# ----------------------------------------------------------------------------
+# A small MiM stands right of the channel, above the compensation network,
+# and no lower than the buses of the net named near where the column holds
+# them, so that the trunk of that net stays short. Each plate reaches its trunk by a metal 4 strap,
+# which crosses the trunks between them without touching.
+
+proc ::layout::plate {instance capacitor top bottom near} {
+    variable trunk_order
+    variable trunk_width
+    variable groups
+    variable ring_half
+    variable buses
+    variable top_floor
+    variable compensation_right
+
+    set ys {}
+    foreach bus $buses {
+        if {[dict get $bus net] eq $near} {
+            lappend ys [dict get $bus y]
+        }
+    }
+    set edge [expr {[trunk_x [lindex $trunk_order end]] + $trunk_width / 2}]
+    set floor [expr {[dict get [lindex $groups 0] bottom] - $ring_half}]
+    set y [expr {max($floor, $top_floor)}]
+    if {$ys ne {}} {
+        set target [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2}]
+        set y [expr {max($y, $target - 200)}]
+    }
+
+    set cap [capacitor $instance [dict get $capacitor model] [dict get $capacitor w] \
+        [dict get $capacitor l] [expr {$edge + 560}] $y]
+    lassign [dict get $cap bottom] bx1 by1 bx2 by2
+    lassign [dict get $cap top] tx1 ty1 tx2 ty2
+
+    # bottom plate: a metal 3 tab out of its left side
+    set yb [expr {$by1 + 50}]
+    set vx [expr {$bx1 - 180}]
+    rect m3 [expr {$vx - 70}] $by1 [expr {$bx1 + 20}] [expr {$by1 + 100}]
+    via3 $vx $yb
+    set sx [trunk_x $bottom]
+    rect m4 [expr {$sx - 40}] [expr {$yb - 40}] [expr {$vx + 40}] [expr {$yb + 40}]
+    via3 $sx $yb
+    trunk_add $bottom $yb
+
+    # top plate
+    set yt [expr {($ty1 + $ty2) / 2}]
+    set px [trunk_x $top]
+    rect m4 [expr {$px - 40}] [expr {$yt - 40}] [expr {$tx1 + 40}] [expr {$yt + 40}]
+    via3 $px $yt
+    trunk_add $top $yt
+
+    lassign [dict get $cap outline] -> -> cx2 cy2
+    set top_floor [expr {max($top_floor, $cy2 + 300)}]
+    set compensation_right [expr {max($compensation_right, $cx2 + 120)}]
+}
+
+# ----------------------------------------------------------------------------
 # Channel, trunks and ports
 # ----------------------------------------------------------------------------
 
@@ -191,9 +250,47 @@ proc ::layout::channel {order} {
     foreach group $groups {
         set right [expr {max($right, [dict get $group units_right])}]
     }
+    foreach group $groups {
+        if {[dict get $group align] eq "right"} {
+            align_rows [dict get $group rows] $right
+        }
+    }
     set ring_right [expr {$right + $side_margin + $ring_half}]
     set trunk_order $order
     set channel_x [expr {$ring_right + $ring_half + $well_margin + 160 + $trunk_width / 2}]
+}
+
+# A row aligned right is moved whole, before any bus is drawn, so that its
+# last unit stands next to the channel and the buses of its units stay short.
+proc ::layout::align_rows {rows right} {
+    variable buses
+    foreach row $rows {
+        set dx [expr {$right - [dict get $row x2]}]
+        if {$dx <= 0} {
+            continue
+        }
+        foreach r [dict get $row rects] {
+            lassign $r layer x1 y1 x2 y2
+            box values ${x1}i ${y1}i ${x2}i ${y2}i
+            erase $layer
+        }
+        foreach r [dict get $row rects] {
+            lassign $r layer x1 y1 x2 y2
+            rect $layer [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2
+        }
+        # rightmost first, so that no unit lands on an identical one
+        foreach instance [lreverse [dict get $row instances]] {
+            select clear
+            select cell $instance
+            move e ${dx}i
+        }
+        select clear
+        foreach index [dict get $row buses] {
+            set bus [lindex $buses $index]
+            dict set bus xs [lmap x [dict get $bus xs] {expr {$x + $dx}}]
+            lset buses $index $bus
+        }
+    }
 }
 
 proc ::layout::draw_trunks {} {
@@ -249,4 +346,38 @@ proc ::layout::outline {} {
     set r [box values]
     select clear
     return $r
+}
+
+# ----------------------------------------------------------------------------
+# Area report
+# ----------------------------------------------------------------------------
+# One line for the cell's box, one for each group (its ring, or its well
+# where it has one) with the devices in it, and one for each passive with
+# its outline and its body (the MiM plate or the whole resistor), in um.
+
+proc ::layout::report {path} {
+    variable groups
+    variable passives
+    variable ring_left
+    variable ring_half
+    variable well_margin
+    set um [list apply {{values} {lmap v $values {format %.3f [expr {$v * 0.005}]}}}]
+    set lines [list "cell [{*}$um [outline]]"]
+    foreach group $groups {
+        set grow $ring_half
+        if {[dict get $group tap] eq "ntap"} {
+            incr grow $well_margin
+        }
+        set box [list [expr {$ring_left - $grow}] [expr {[dict get $group bottom] - $grow}] \
+            [expr {[dict get $group right] + $grow}] [expr {[dict get $group top] + $grow}]]
+        set names [lsort -unique [concat {*}[lmap row [dict get $group rows] {dict get $row devices}]]]
+        lappend lines "group [dict get $group name] [{*}$um $box] [list $names]"
+    }
+    foreach passive $passives {
+        lassign $passive instance kind outline body
+        lappend lines "passive $instance $kind [{*}$um $outline] [{*}$um $body]"
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
 }

@@ -173,10 +173,27 @@ proc ::adasize::flow::layout {spec_path out} {
     set spec [::adasize::spec::read $spec_path]
     set block [dict get $spec block]
     set sizes [read_sizes [file join $out size $block.dict]]
-    set script [file join $out layout $block.tcl]
-    ::adasize::layout::write $sizes $script
-    ::adasize::layout::build $block $out
+    foreach cell [::adasize::layout::cells $sizes] {
+        ::adasize::layout::write $sizes [file join $out layout $cell.tcl] $cell
+        ::adasize::layout::build $cell $out
+    }
     return $block
+}
+
+# Draws a cell from its committed script, as a fault planted in that
+# script needs.
+proc ::adasize::flow::draw {cell out} {
+    set script [file join [::adasize::util::root] layout $cell.tcl]
+    if {![file isfile $script]} {
+        return -code error "adasize: layout script $script is missing"
+    }
+    set target [file join $out layout $cell.tcl]
+    file mkdir [file dirname $target]
+    if {[file normalize $script] ne [file normalize $target]} {
+        file copy -force $script $target
+    }
+    ::adasize::layout::build $cell $out
+    return $cell
 }
 
 proc ::adasize::flow::benches {spec_path out} {

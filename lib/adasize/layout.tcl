@@ -3,21 +3,85 @@
 # ============================================================================
 
 namespace eval ::adasize::layout {
-    namespace export write build
+    namespace export write build cells
 
     variable grid 0.005
 
-    # Floor plan of miller_ota. The devices and their nets are read from
-    # blocks/miller_ota.spice.
+    # Block descriptions. A group is {tap rail place sequences}: place is
+    # column, top or either (whichever the area estimate prefers), and each
+    # sequence is one of
+    #   nest A B ...        A in the middle, each later device split around it
+    #   centre A B ...      a nest whose A stays in the middle row when wrapped
+    #   centroid A B        ABBA over BAAB, equal unit counts
+    #   abba A B            BAAB in one row, repeated, equal unit counts
+    #   interleave A B ...  one unit of each in turn
+    #   list A B ...        one unit each, as given
+    #   repeat A            every unit of A
+    # Flags: packed shares rows between short sequences, and right aligns
+    # the rows of a column group on the channel.
+    # Passives are a compensation network {resistor capacitor}, drawn right
+    # of the channel from the floor, and plate capacitors {capacitor net},
+    # drawn beside the channel at the height of the net's buses.
     variable plans {
         miller_ota {
-            nets      {vss vdd ibias vinp vinn tail n1 x vout}
-            trunks    {vdd vss ibias vinp vinn tail n1 x vout}
+            nets   {vss vdd ibias vinp vinn tail n1 x vout}
+            trunks {vdd vss ibias vinp vinn tail n1 x vout}
+            groups {
+                bias {ptap vss column {{nest M8 M7 M6}}}
+                pair {ptap vss column {{centroid M1 M2}}}
+                load {ntap vdd either {{interleave M3 M4} {repeat M5}}}
+            }
+            compensation {RZ CC}
+            plates {}
             ports {
                 {vinp  input  signal}
                 {vinn  input  signal}
                 {vout  output signal}
                 {ibias input  signal}
+                {vdd   inout  power}
+                {vss   inout  ground}
+            }
+        }
+        cap_multiplier {
+            nets   {gr sr ar br hr s isense itune nb c4 vcp vtp t d1 f a b h vss g vdd out top}
+            trunks {g vtp s vcp a nb gr sr ar vdd vss itune isense c4 t d1 f b h br hr out top}
+            groups {
+                ksense {ptap vss column {{list MK9 MK9R MK11R MK11} {list MK17 MK17R MK15R MK15} {centre MK6 MK6R} {abba MK1 MK2}} {packed right}}
+                kcopy  {ntap vdd column {{list MK10 MK10R MK18R MK18} {centre MK7 MK7R}} {packed right}}
+                kpmos  {ntap vdd column {{centre MKB2 MKB1} {interleave MK3 MK4} {interleave MKT3 MK12} {list MK13 MKT4 MKT4B}} packed}
+                kbias  {ptap vss column {{centre MK5 MK5R} {centre MK16 MK16R MKB3} {interleave MKT1 MK8} {interleave MKT2 MKT5 MK14}} packed}
+            }
+            compensation {}
+            plates {{CP s}}
+            ports {
+                {top    inout  signal}
+                {out    inout  signal}
+                {itune  input  signal}
+                {isense output signal}
+                {vdd    inout  power}
+                {vss    inout  ground}
+            }
+        }
+        cmult_ota {
+            nets   {gr sr ar br hr s ibias isense itune vinp vinn tail n1 nb c4 vcp vtp t d1 f a b h vss g vdd x vout}
+            trunks {g vtp s vcp a nb gr sr ar vdd vss ibias itune isense vinp vinn tail n1 c4 t d1 f b h br hr x vout}
+            groups {
+                bias   {ptap vss column {{nest M8 MS M7 M6}}}
+                pair   {ptap vss column {{centroid M1 M2} {interleave MK14}} {packed right}}
+                load   {ntap vdd column {{interleave M3 M4} {repeat M5} {list MK13}} {packed right}}
+                kcopy  {ntap vdd column {{list MK10 MK10R MK18R MK18} {centre MK7 MK7R}} {packed right}}
+                ksense {ptap vss column {{list MK9 MK9R MK11R MK11} {list MK17 MK17R MK15R MK15} {centre MK6 MK6R} {abba MK1 MK2}} {packed right}}
+                kpmos  {ntap vdd top {{centre MKB2 MKB1} {interleave MK3 MK4} {interleave MKT3 MK12} {list MKT4 MKT4B}} packed}
+                kbias  {ptap vss top {{centre MK5 MK5R} {centre MK16 MK16R MKB3} {interleave MKT1 MK8} {interleave MKT2 MKT5}} packed}
+            }
+            compensation {RZ CM}
+            plates {{CP s}}
+            ports {
+                {vinp  input  signal}
+                {vinn  input  signal}
+                {vout  output signal}
+                {ibias input  signal}
+                {itune input  signal}
                 {vdd   inout  power}
                 {vss   inout  ground}
             }
@@ -50,7 +114,9 @@ namespace eval ::adasize::layout {
     variable bus_pitch     0.56
     variable row_extra     1.3
     variable group_extra   1.9
-    variable side_extra    11.8
+    variable side_extra    4.6
+    variable trunk_pitch   0.8
+    variable plate_extra   4.0
 }
 
 # ----------------------------------------------------------------------------
@@ -110,38 +176,113 @@ proc ::adasize::layout::check_model {name size kind} {
     }
 }
 
-# Devices of the block and their nets, from its hand-written topology. The
-# MOS bodies are not kept, because every ring ties its own group's rail.
-proc ::adasize::layout::connections {cell} {
+# Devices of a cell and their nets, from its hand-written topology, with
+# every subcell instance drawn flat. The MOS bodies are not kept, because
+# every ring ties its own group's rail. Inner nets of a subcell keep their
+# names, so they must not clash with the cell's own.
+proc ::adasize::layout::topology {cell} {
     variable models
     set path [file join [::adasize::util::root] blocks $cell.spice]
     set topology [::adasize::netlist::topology $path]
     set mos [dict create]
-    set resistor {}
-    set capacitor {}
+    set resistors [dict create]
+    set capacitors [dict create]
+    set nets {}
     dict for {name device} [dict get $topology devices] {
         set model [dict get $device model]
-        set nets [dict get $device nets]
+        set pins [dict get $device nets]
         if {$model eq [dict get $models nfet] || $model eq [dict get $models pfet]} {
             set kind [expr {$model eq [dict get $models nfet] ? "nfet" : "pfet"}]
-            lassign $nets drain gate source
+            lassign $pins drain gate source
             dict set mos $name [list $kind [list d $drain g $gate s $source]]
-        } elseif {$model eq [dict get $models resistor] && $resistor eq {}} {
-            set resistor [list $name {*}[lrange $nets 0 1]]
-        } elseif {$model eq [dict get $models capacitor] && $capacitor eq {}} {
-            set capacitor [list $name {*}[lrange $nets 0 1]]
+            lappend nets $drain $gate $source
+        } elseif {$model eq [dict get $models resistor]} {
+            dict set resistors $name [lrange $pins 0 1]
+            lappend nets {*}[lrange $pins 0 1]
+        } elseif {$model eq [dict get $models capacitor]} {
+            dict set capacitors $name [lrange $pins 0 1]
+            lappend nets {*}[lrange $pins 0 1]
+        } elseif {[file readable [file join [::adasize::util::root] blocks $model.spice]]} {
+            set inner [topology $model]
+            set map [dict create]
+            foreach port [dict get $inner pins] net $pins {
+                if {$net eq ""} {
+                    return -code error "adasize: instance $name of $model in $path has too few nets"
+                }
+                dict set map $port $net
+            }
+            dict set inner_of $name [list $inner $map]
         } else {
             return -code error "adasize: device $name ($model) of $path has no place in the layout of $cell"
         }
     }
-    if {$resistor eq {} || $capacitor eq {}} {
-        return -code error "adasize: $path needs one resistor and one capacitor for the layout of $cell"
+    if {[info exists inner_of]} {
+        set own [lsort -unique $nets]
+        dict for {name entry} $inner_of {
+            lassign $entry inner map
+            set rename [list apply {{map net} {
+                if {[dict exists $map $net]} {return [dict get $map $net]}
+                return $net
+            }} $map]
+            foreach net [dict get $inner wired] {
+                if {![dict exists $map $net] && $net in $own} {
+                    return -code error "adasize: inner net $net of $name clashes with a net of $cell"
+                }
+            }
+            foreach {kind} {mos resistors capacitors} {
+                dict for {device entry} [dict get $inner $kind] {
+                    if {[dict exists $mos $device] || [dict exists $resistors $device] \
+                            || [dict exists $capacitors $device]} {
+                        return -code error "adasize: device $device of $name clashes with one of $cell"
+                    }
+                    if {$kind eq "mos"} {
+                        lassign $entry type pins
+                        dict for {key net} $pins {
+                            dict set pins $key [{*}$rename $net]
+                        }
+                        dict set mos $device [list $type $pins]
+                    } else {
+                        dict set $kind $device [lmap net $entry {{*}$rename $net}]
+                    }
+                }
+            }
+            lappend nets {*}[lmap net [dict get $inner wired] {{*}$rename $net}]
+        }
     }
-    return [dict create mos $mos resistor $resistor capacitor $capacitor]
+    return [dict create pins [dict get $topology ports] mos $mos \
+        resistors $resistors capacitors $capacitors wired [lsort -unique $nets]]
+}
+
+# Sizes of every device drawn in a cell: its own and those of the subcells
+# drawn flat inside it.
+proc ::adasize::layout::cell_devices {sizes cell} {
+    if {[dict get $sizes cell] eq $cell} {
+        set devices [dict get $sizes devices]
+        if {[catch {dict size $devices}]} {
+            return -code error "adasize: devices of $cell are not a dict"
+        }
+        if {[dict exists $sizes subcells]} {
+            dict for {subcell inner} [dict get $sizes subcells] {
+                if {[catch {dict size $inner}]} {
+                    return -code error "adasize: devices of $subcell are not a dict"
+                }
+                set devices [dict merge $inner $devices]
+            }
+        }
+        return $devices
+    }
+    if {[dict exists $sizes subcells $cell]} {
+        set devices [dict get $sizes subcells $cell]
+        if {[catch {dict size $devices}]} {
+            return -code error "adasize: devices of $cell are not a dict"
+        }
+        return $devices
+    }
+    return -code error "adasize: sizes hold no devices of $cell"
 }
 
 # Returns the plan of the cell with checked, formatted sizes added.
-proc ::adasize::layout::checked {sizes} {
+proc ::adasize::layout::checked {sizes {cell ""}} {
     variable plans
     variable limits
     if {[catch {dict size $sizes}]} {
@@ -152,18 +293,17 @@ proc ::adasize::layout::checked {sizes} {
             return -code error "adasize: sizes have no $key"
         }
     }
-    set cell [dict get $sizes cell]
+    if {$cell eq ""} {
+        set cell [dict get $sizes cell]
+    }
     if {![dict exists $plans $cell]} {
         return -code error "adasize: cell $cell has no layout plan"
     }
-    set plan [dict merge [dict get $plans $cell] [connections $cell]]
-    set devices [dict get $sizes devices]
-    if {[catch {dict size $devices}]} {
-        return -code error "adasize: devices of $cell are not a dict"
-    }
+    set plan [dict merge [dict get $plans $cell] [topology $cell]]
+    set devices [cell_devices $sizes $cell]
 
-    set known [dict keys [dict get $plan mos]]
-    lappend known [lindex [dict get $plan resistor] 0] [lindex [dict get $plan capacitor] 0]
+    set known [concat [dict keys [dict get $plan mos]] [dict keys [dict get $plan resistors]] \
+        [dict keys [dict get $plan capacitors]]]
     foreach name [dict keys $devices] {
         if {$name ni $known} {
             return -code error "adasize: device $name is not in $cell"
@@ -187,30 +327,69 @@ proc ::adasize::layout::checked {sizes} {
             nf    [count_value $name $size nf] \
             units [count_value $name $size units]]
     }
-
-    set name [lindex [dict get $plan resistor] 0]
-    set size [dict get $devices $name]
-    check_model $name $size resistor
-    size_value $name $size w {*}[dict get $limits res_w]
-    dict set sized $name [dict create model [dict get $size model] \
-        l [size_value $name $size l {*}[dict get $limits res_l]]]
-    if {[count_value $name $size units] != 1} {
-        return -code error "adasize: device $name must be one unit"
+    dict for {name nets} [dict get $plan resistors] {
+        set size [dict get $devices $name]
+        check_model $name $size resistor
+        size_value $name $size w {*}[dict get $limits res_w]
+        dict set sized $name [dict create model [dict get $size model] nets $nets \
+            l [size_value $name $size l {*}[dict get $limits res_l]]]
+        if {[count_value $name $size units] != 1} {
+            return -code error "adasize: device $name must be one unit"
+        }
+    }
+    dict for {name nets} [dict get $plan capacitors] {
+        set size [dict get $devices $name]
+        check_model $name $size capacitor
+        dict set sized $name [dict create model [dict get $size model] nets $nets \
+            w [size_value $name $size w {*}[dict get $limits cap_side]] \
+            l [size_value $name $size l {*}[dict get $limits cap_side]]]
+        if {[count_value $name $size units] != 1} {
+            return -code error "adasize: device $name must be one unit"
+        }
     }
 
-    set name [lindex [dict get $plan capacitor] 0]
-    set size [dict get $devices $name]
-    check_model $name $size capacitor
-    dict set sized $name [dict create model [dict get $size model] \
-        w [size_value $name $size w {*}[dict get $limits cap_side]] \
-        l [size_value $name $size l {*}[dict get $limits cap_side]]]
-    if {[count_value $name $size units] != 1} {
-        return -code error "adasize: device $name must be one unit"
+    # every device in exactly one group or passive, every net ordered
+    set drawn {}
+    dict for {group entry} [dict get $plan groups] {
+        foreach sequence [lindex $entry 3] {
+            set style [lindex $sequence 0]
+            if {$style ni {nest centre centroid abba interleave list repeat}} {
+                return -code error "adasize: group $group of $cell has a sequence of unknown style '$style'"
+            }
+            foreach name [lrange $sequence 1 end] {
+                if {![dict exists $sized $name] || ![dict exists $sized $name units]} {
+                    return -code error "adasize: group $group of $cell names $name, which is no transistor of $cell"
+                }
+                if {$style eq "list" && [dict get $sized $name units] != 1} {
+                    return -code error "adasize: $name has [dict get $sized $name units] units, but a listed sequence takes one"
+                }
+                lappend drawn $name
+            }
+            if {$style in {centroid abba}} {
+                lassign [lrange $sequence 1 2] a b
+                if {[dict get $sized $a units] != [dict get $sized $b units]} {
+                    return -code error "adasize: $a has [dict get $sized $a units] units and $b [dict get $sized $b units], but the common-centroid pair needs equal counts"
+                }
+            }
+        }
+    }
+    foreach passive [list [dict get $plan compensation] {*}[lmap plate [dict get $plan plates] {lindex $plate 0}]] {
+        lappend drawn {*}$passive
+    }
+    foreach name $known {
+        set count [llength [lsearch -all -exact $drawn $name]]
+        if {$count != 1} {
+            return -code error "adasize: device $name is drawn $count times in the plan of $cell, not once"
+        }
+    }
+    dict for {name entry} [dict get $plan mos] {
+        dict for {key net} [lindex $entry 1] {
+            if {$net ni [dict get $plan nets] || $net ni [dict get $plan trunks]} {
+                return -code error "adasize: net $net of $name has no place in the plan of $cell"
+            }
+        }
     }
 
-    if {[dict get $sized M1 units] != [dict get $sized M2 units]} {
-        return -code error "adasize: M1 has [dict get $sized M1 units] units and M2 [dict get $sized M2 units], but the common-centroid pair needs equal counts"
-    }
     dict set plan cell $cell
     dict set plan sized $sized
     if {[dict exists $sizes spec]} {
@@ -245,30 +424,44 @@ proc ::adasize::layout::centroid_rows {a b count} {
     return [list $lower $upper]
 }
 
-proc ::adasize::layout::interdigitate {a a_count b b_count} {
+proc ::adasize::layout::abba {a b count} {
     set sequence {}
-    while {$a_count > 0 || $b_count > 0} {
-        if {$a_count > 0} {
-            lappend sequence $a
-            incr a_count -1
-        }
-        if {$b_count > 0} {
-            lappend sequence $b
-            incr b_count -1
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i % 2 == 0} {
+            lappend sequence $b $a
+        } else {
+            lappend sequence $a $b
         }
     }
     return $sequence
 }
 
-# M8 in the middle, between halves of M7 and then of M6
-proc ::adasize::layout::bias_sequence {sized} {
-    set m6 [dict get $sized M6 units]
-    set m7 [dict get $sized M7 units]
-    set m6_left [expr {($m6 + 1) / 2}]
-    set m7_left [expr {($m7 + 1) / 2}]
-    return [concat [repeat M6 $m6_left] [repeat M7 $m7_left] \
-        [repeat M8 [dict get $sized M8 units]] \
-        [repeat M7 [expr {$m7 - $m7_left}]] [repeat M6 [expr {$m6 - $m6_left}]]]
+proc ::adasize::layout::interleave {sized names} {
+    set counts [lmap name $names {dict get $sized $name units}]
+    set sequence {}
+    while {[tcl::mathop::+ {*}$counts] > 0} {
+        foreach name $names i [lsearch -all $counts *] {
+            if {[lindex $counts $i] > 0} {
+                lappend sequence $name
+                lset counts $i [expr {[lindex $counts $i] - 1}]
+            }
+        }
+    }
+    return $sequence
+}
+
+# the first device in the middle, the larger half of each later one left
+proc ::adasize::layout::nest {sized names} {
+    set left {}
+    set right {}
+    foreach name [lrange $names 1 end] {
+        set units [dict get $sized $name units]
+        set half [expr {($units + 1) / 2}]
+        set left [concat [repeat $name $half] $left]
+        lappend right {*}[repeat $name [expr {$units - $half}]]
+    }
+    set first [lindex $names 0]
+    return [concat $left [repeat $first [dict get $sized $first units]] $right]
 }
 
 # ----------------------------------------------------------------------------
@@ -304,10 +497,15 @@ proc ::adasize::layout::unit_height {size} {
     return $height
 }
 
+# A dummy inside a row takes the size of the unit before it.
 proc ::adasize::layout::row_width {sized row} {
     set width 0.0
+    set last [lindex $row 0]
     foreach name $row {
-        set width [expr {$width + [unit_width [dict get $sized $name]]}]
+        if {$name ne "dummy"} {
+            set last $name
+        }
+        set width [expr {$width + [unit_width [dict get $sized $last]]}]
     }
     # a dummy at each end
     set width [expr {$width + [unit_width [dict get $sized [lindex $row 0]]] \
@@ -368,6 +566,9 @@ proc ::adasize::layout::group_height {sized rows} {
         set sd {}
         set gates {}
         foreach name $row {
+            if {$name eq "dummy"} {
+                continue
+            }
             set size [dict get $sized $name]
             set tallest [expr {max($tallest, [unit_height $size])}]
             lappend sd {*}[lmap key {d s} {dict get $size nets $key}]
@@ -380,31 +581,149 @@ proc ::adasize::layout::group_height {sized rows} {
     return $height
 }
 
-# The column holds the bias and pair groups. The load group either spans
-# the column, the channel and the compensation network from above them
-# (top) or stacks on the column (column), whichever is estimated smaller.
-proc ::adasize::layout::full_width {plan width} {
-    variable ring_extra
+# The column holds every group placed there, from the bottom. A group
+# placed at the top spans the column, the channel and the passives from
+# above them; one placed either way goes where the estimate is smaller.
+
+proc ::adasize::layout::passive_width {plan} {
     variable side_extra
-    return [expr {$width + $ring_extra + $side_extra + [dict get $plan sized CC w]}]
+    variable plate_extra
+    variable trunk_pitch
+    set sized [dict get $plan sized]
+    set channel [expr {[llength [dict get $plan trunks]] * $trunk_pitch}]
+    set width $channel
+    set compensation [dict get $plan compensation]
+    if {$compensation ne {}} {
+        set width [expr {$channel + $side_extra + [dict get $sized [lindex $compensation 1] w]}]
+    }
+    foreach plate [dict get $plan plates] {
+        set width [expr {max($width, $channel + $plate_extra + [dict get $sized [lindex $plate 0] w])}]
+    }
+    return $width
 }
 
-proc ::adasize::layout::arrange {plan width where} {
+proc ::adasize::layout::passive_height {plan} {
+    set sized [dict get $plan sized]
+    set height 0.0
+    set compensation [dict get $plan compensation]
+    if {$compensation ne {}} {
+        lassign $compensation resistor capacitor
+        set height [expr {max([dict get $sized $capacitor l] + 3.0, [dict get $sized $resistor l] + 5.0)}]
+    }
+    return $height
+}
+
+proc ::adasize::layout::full_width {plan width} {
+    variable ring_extra
+    return [expr {$width + $ring_extra + [passive_width $plan]}]
+}
+
+proc ::adasize::layout::sequence {sized entry} {
+    set names [lrange $entry 1 end]
+    switch -- [lindex $entry 0] {
+        nest       -
+        centre     {return [nest $sized $names]}
+        interleave {return [interleave $sized $names]}
+        list       {return $names}
+        abba       {return [abba [lindex $names 0] [lindex $names 1] [dict get $sized [lindex $names 0] units]]}
+        repeat     {return [repeat [lindex $names 0] [dict get $sized [lindex $names 0] units]]}
+    }
+    return -code error "adasize: sequence '$entry' cannot be wrapped"
+}
+
+# places: group name to column or top
+proc ::adasize::layout::arrange {plan width places} {
     variable ring_extra
     set sized [dict get $plan sized]
-    if {$where eq "top"} {
-        set span [expr {[full_width $plan $width] - $ring_extra}]
-    } else {
-        set span $width
+    set groups [dict create]
+    dict for {name entry} [dict get $plan groups] {
+        if {[dict get $places $name] eq "top"} {
+            set span [expr {[full_width $plan $width] - $ring_extra}]
+        } else {
+            set span $width
+        }
+        set rows {}
+        set kinds {}
+        foreach sequence [lindex $entry 3] {
+            switch -- [lindex $sequence 0] {
+                centroid {
+                    lassign [lrange $sequence 1 2] a b
+                    set more [centroid_rows $a $b [dict get $sized $a units]]
+                    lappend kinds lower upper
+                }
+                centre {
+                    set more [nest_rows $sized [lrange $sequence 1 end] $span]
+                    lappend kinds {*}[lrepeat [llength $more] plain]
+                }
+                default {
+                    set more [wrap $sized [sequence $sized $sequence] $span]
+                    lappend kinds {*}[lrepeat [llength $more] plain]
+                }
+            }
+            lappend rows {*}$more
+        }
+        if {"packed" in [lindex $entry 4]} {
+            set rows [pack $sized $rows $kinds $span]
+        }
+        dict set groups $name $rows
     }
-    set groups [list \
-        bias [wrap $sized [bias_sequence $sized] $width] \
-        pair [centroid_rows M1 M2 [dict get $sized M1 units]] \
-        load [concat \
-            [wrap $sized [interdigitate M3 [dict get $sized M3 units] \
-                M4 [dict get $sized M4 units]] $span] \
-            [wrap $sized [repeat M5 [dict get $sized M5 units]] $span]]]
     return $groups
+}
+
+# A packed group puts each short sequence into the first row that has room
+# for it, after a dummy. Common-centroid rows take sequences too, on their
+# right, so the quad stays at the left end of the pair's two rows.
+proc ::adasize::layout::pack {sized rows kinds width} {
+    set packed {}
+    foreach row $rows kind $kinds {
+        set placed 0
+        if {$kind eq "plain"} {
+            for {set i 0} {$i < [llength $packed]} {incr i} {
+                set joined [concat [lindex $packed $i] dummy $row]
+                if {[row_width $sized $joined] <= $width} {
+                    lset packed $i $joined
+                    set placed 1
+                    break
+                }
+            }
+        }
+        if {!$placed} {
+            lappend packed $row
+        }
+    }
+    return $packed
+}
+
+# A nest too long for one row keeps its first device in the middle of the
+# middle row.
+proc ::adasize::layout::nest_rows {sized names width} {
+    set sequence [nest $sized $names]
+    set rows [wrap $sized $sequence $width]
+    set count [llength $rows]
+    if {$count < 2} {
+        return $rows
+    }
+    set first [lindex $names 0]
+    set centre [dict get $sized $first units]
+    set others [lsearch -all -inline -not -exact $sequence $first]
+    set middle [expr {$count / 2}]
+    set result {}
+    set start 0
+    for {set i 0} {$i < $count} {incr i} {
+        set size [llength [lindex $rows $i]]
+        if {$i == $middle} {
+            set take [expr {$size - $centre}]
+            set part [lrange $others $start [expr {$start + $take - 1}]]
+            set half [expr {$take / 2}]
+            lappend result [concat [lrange $part 0 [expr {$half - 1}]] \
+                [repeat $first $centre] [lrange $part $half end]]
+        } else {
+            set take $size
+            lappend result [lrange $others $start [expr {$start + $take - 1}]]
+        }
+        incr start $take
+    }
+    return $result
 }
 
 proc ::adasize::layout::widest {sized rows} {
@@ -415,53 +734,88 @@ proc ::adasize::layout::widest {sized rows} {
     return $widest
 }
 
-proc ::adasize::layout::estimate {plan width where groups} {
+proc ::adasize::layout::estimate {plan width places groups} {
     variable group_extra
     variable ring_extra
     set sized [dict get $plan sized]
-    set stacked {bias pair}
-    if {$where eq "column"} {
-        lappend stacked load
-    }
     set column 0.0
-    foreach name $stacked {
-        set column [expr {$column + [group_height $sized [dict get $groups $name]] + $group_extra}]
-    }
-    set passive [expr {max([dict get $sized CC l] + 3.0, [dict get $sized RZ l] + 5.0)}]
-    set lower [expr {max($column, $passive)}]
+    set upper 0.0
     set across [full_width $plan $width]
-    if {$where eq "column"} {
-        return [expr {$across * $lower}]
+    dict for {name rows} $groups {
+        set height [expr {[group_height $sized $rows] + $group_extra}]
+        if {[dict get $places $name] eq "top"} {
+            set upper [expr {$upper + $height}]
+            set across [expr {max($across, [widest $sized $rows] + $ring_extra)}]
+        } else {
+            set column [expr {$column + $height}]
+        }
     }
-    set upper [expr {[group_height $sized [dict get $groups load]] + $group_extra}]
-    set across [expr {max($across, [widest $sized [dict get $groups load]] + $ring_extra)}]
+    set lower [expr {max($column, [passive_height $plan])}]
     return [expr {$across * ($lower + $upper)}]
 }
 
-# Returns the placement of the load group and the rows of every group.
+# Every way of placing the groups marked either, and for each the column
+# width of least estimated area. Returns the places and the rows.
 proc ::adasize::layout::choose {plan} {
     set sized [dict get $plan sized]
-    set least [row_width $sized [lindex [centroid_rows M1 M2 [dict get $sized M1 units]] 0]]
-    foreach name {M6 M7 M8} {
-        set least [expr {max($least, [row_width $sized [list $name]])}]
+    set fixed [dict create]
+    set free {}
+    set least 0.0
+    set most 0.0
+    dict for {name entry} [dict get $plan groups] {
+        set place [lindex $entry 2]
+        if {$place ni {column top either}} {
+            return -code error "adasize: group $name is placed '$place', not column, top or either"
+        }
+        if {$place eq "either"} {
+            lappend free $name
+        } else {
+            dict set fixed $name $place
+        }
+        foreach sequence [lindex $entry 3] {
+            if {[lindex $sequence 0] eq "centroid"} {
+                lassign [lrange $sequence 1 2] a b
+                set rows [centroid_rows $a $b [dict get $sized $a units]]
+                set widths [list [row_width $sized [lindex $rows 0]]]
+            } else {
+                set names [sequence $sized $sequence]
+                set widths [lmap unit [lsort -unique $names] {row_width $sized [list $unit]}]
+                set most [expr {$most + [row_width $sized $names]}]
+            }
+            if {$place ne "top"} {
+                dict lappend narrow $name {*}$widths
+            }
+            dict lappend narrow_all $name {*}$widths
+        }
     }
-    set most [expr {$least + [row_width $sized [bias_sequence $sized]] \
-                          + [row_width $sized [repeat M5 [dict get $sized M5 units]]]}]
+    foreach name [dict keys $fixed] {
+        if {[dict get $fixed $name] eq "column" && [dict exists $narrow $name]} {
+            set least [expr {max($least, [tcl::mathfunc::max {*}[dict get $narrow $name]])}]
+        }
+    }
+    set most [expr {$least + $most}]
+
     set best {}
     set best_area 0.0
-    foreach where {top column} {
+    set count [llength $free]
+    for {set mask 0} {$mask < (1 << $count)} {incr mask} {
+        set places $fixed
         set narrowest $least
-        if {$where eq "column"} {
-            foreach name {M3 M4 M5} {
-                set narrowest [expr {max($narrowest, [row_width $sized [list $name]])}]
+        for {set i 0} {$i < $count} {incr i} {
+            set name [lindex $free $i]
+            if {$mask & (1 << $i)} {
+                dict set places $name column
+                set narrowest [expr {max($narrowest, [tcl::mathfunc::max {*}[dict get $narrow_all $name]])}]
+            } else {
+                dict set places $name top
             }
         }
         for {set step 0} {$narrowest + 0.5 * $step <= $most} {incr step} {
             set width [expr {$narrowest + 0.5 * $step}]
-            set groups [arrange $plan $width $where]
-            set area [estimate $plan $width $where $groups]
+            set groups [arrange $plan $width $places]
+            set area [estimate $plan $width $places $groups]
             if {$best eq {} || $area < $best_area - 1e-9} {
-                set best [list $where $groups]
+                set best [list $places $groups]
                 set best_area $area
             }
         }
@@ -473,11 +827,11 @@ proc ::adasize::layout::choose {plan} {
 # Writer
 # ----------------------------------------------------------------------------
 
-proc ::adasize::layout::render {sizes} {
-    set plan [checked $sizes]
+proc ::adasize::layout::render {sizes {cell ""}} {
+    set plan [checked $sizes $cell]
     set cell [dict get $plan cell]
     set sized [dict get $plan sized]
-    lassign [choose $plan] where groups
+    lassign [choose $plan] places groups
     set source [dict get $plan source]
     if {$source eq ""} {
         set source "sizes without a spec"
@@ -510,37 +864,58 @@ foreach part {geometry devices groups route} {
     }
 
     lappend lines "" $thin "# Column groups from the bottom, rows from the bottom" $thin
-    foreach {name tap rail} {bias ptap vss pair ptap vss} {
-        lappend lines "" {*}[group_lines $groups $name $tap $rail]
-    }
-    if {$where eq "column"} {
-        lappend lines "" {*}[group_lines $groups load ntap vdd]
-    }
-
-    lassign [dict get $plan resistor] rname rfrom rto
-    lassign [dict get $plan capacitor] cname ctop cbottom
-    set resistor [dict get $sized $rname]
-    set capacitor [dict get $sized $cname]
-    lappend lines "" $thin "# Channel and compensation" $thin "" \
-        "layout::channel [list [dict get $plan trunks]]" \
-        "layout::compensation \\" \
-        "    {model [dict get $resistor model] l [dict get $resistor l]} \\" \
-        "    {model [dict get $capacitor model] w [dict get $capacitor w] l [dict get $capacitor l]} \\" \
-        "    $rfrom $rto"
-
-    if {$where eq "top"} {
-        lappend lines "" $thin "# Top group across the cell" $thin "" \
-            {*}[group_lines $groups load ntap vdd top]
+    dict for {name entry} [dict get $plan groups] {
+        if {[dict get $places $name] eq "column"} {
+            lassign $entry tap rail
+            if {"right" in [lindex $entry 4]} {
+                lappend lines "" {*}[group_lines $groups $name $tap $rail "column right"]
+            } else {
+                lappend lines "" {*}[group_lines $groups $name $tap $rail]
+            }
+        }
     }
 
-    lappend lines "" $thin "# Wells, rings, wiring and ports" $thin "" \
-        "layout::wells" \
-        "layout::guard bias" \
-        "layout::guard pair" \
-        "layout::guard load" \
-        "layout::draw_buses" \
-        "layout::draw_trunks" \
-        "layout::ports \{"
+    set compensation [dict get $plan compensation]
+    if {$compensation ne {}} {
+        lassign $compensation rname cname
+        set resistor [dict get $sized $rname]
+        set capacitor [dict get $sized $cname]
+        lassign [dict get $resistor nets] rfrom rto
+        lappend lines "" $thin "# Channel and compensation" $thin "" \
+            "layout::channel [list [dict get $plan trunks]]" \
+            "layout::compensation \\" \
+            "    {model [dict get $resistor model] l [dict get $resistor l]} \\" \
+            "    {model [dict get $capacitor model] w [dict get $capacitor w] l [dict get $capacitor l]} \\" \
+            "    $rfrom $rto"
+    } else {
+        lappend lines "" $thin "# Channel" $thin "" \
+            "layout::channel [list [dict get $plan trunks]]"
+    }
+    foreach plate [dict get $plan plates] {
+        lassign $plate name near
+        set capacitor [dict get $sized $name]
+        lassign [dict get $capacitor nets] top bottom
+        lappend lines "layout::plate X$name \\" \
+            "    {model [dict get $capacitor model] w [dict get $capacitor w] l [dict get $capacitor l]} \\" \
+            "    $top $bottom $near"
+    }
+
+    set top_groups [lmap name [dict keys $places] {
+        expr {[dict get $places $name] eq "top" ? $name : [continue]}
+    }]
+    if {$top_groups ne {}} {
+        lappend lines "" $thin "# Top group across the cell" $thin
+        foreach name $top_groups {
+            lassign [dict get $plan groups $name] tap rail
+            lappend lines "" {*}[group_lines $groups $name $tap $rail top]
+        }
+    }
+
+    lappend lines "" $thin "# Wells, rings, wiring and ports" $thin "" "layout::wells"
+    foreach name [dict keys [dict get $plan groups]] {
+        lappend lines "layout::guard $name"
+    }
+    lappend lines "layout::draw_buses" "layout::draw_trunks" "layout::ports \{"
     foreach port [dict get $plan ports] {
         lappend lines [format "    {%-5s %-6s %s}" {*}$port]
     }
@@ -562,8 +937,23 @@ proc ::adasize::layout::group_lines {groups name tap rail {where ""}} {
     return $lines
 }
 
-proc ::adasize::layout::write {sizes out_tcl} {
-    set text [render $sizes]
+# Cells drawn for a block: the block, and each subcell that has a plan of
+# its own, because its benches instantiate it alone.
+proc ::adasize::layout::cells {sizes} {
+    variable plans
+    set cells [list [dict get $sizes cell]]
+    if {[dict exists $sizes subcells]} {
+        foreach subcell [dict keys [dict get $sizes subcells]] {
+            if {[dict exists $plans $subcell]} {
+                lappend cells $subcell
+            }
+        }
+    }
+    return $cells
+}
+
+proc ::adasize::layout::write {sizes out_tcl {cell ""}} {
+    set text [render $sizes $cell]
     ::adasize::util::write_atomic $out_tcl $text
     return $out_tcl
 }
@@ -605,6 +995,7 @@ proc ::adasize::layout::build {block {outdir ""}} {
         "if {\[catch {source [list $script]} message\]} {" \
         "    puts stderr \"adasize-layout-error: \$message\"" \
         "} elseif {\[catch {" \
+        "    layout::report [list [file join $run $block.areas]]" \
         "    gds write [list [file join $run $block.gds]]" \
         "    lef write [list [file join $run $block]]" \
         "} message\]} {" \
@@ -647,7 +1038,7 @@ proc ::adasize::layout::build {block {outdir ""}} {
     }
 
     set outputs {}
-    foreach {kind name} [list gds $block.gds lef $block.lef] {
+    foreach {kind name} [list gds $block.gds lef $block.lef layout $block.areas] {
         set built [file join $run $name]
         if {![file isfile $built] || [file size $built] == 0} {
             return -code error "adasize: Magic wrote no $name for $block (see $run/magic.log)"

@@ -29,8 +29,8 @@ namespace eval ::adasize::multiplier {
         MK18R  {pfet 0.42 4   1}
         MK15R  {nfet 0.42 2   1}
         MK16R  {nfet 0.42 8   1}
-        MK1    {nfet 3    0.5 1}
-        MK2    {nfet 3    0.5 1}
+        MK1    {nfet 1.5  0.5 2}
+        MK2    {nfet 1.5  0.5 2}
         MK8    {nfet 1.68 2   4}
         MK3    {pfet 0.5  2   8}
         MK4    {pfet 0.5  2   9}
@@ -438,6 +438,7 @@ proc ::adasize::multiplier::Check {spec sizes} {
     set body [Body [dict get $netlists cmult_ota]]
     set out [Folder]
     set cp_side [dict get $sizes subcells cap_multiplier CP w]
+    set mk1_units [dict get $sizes subcells cap_multiplier MK1 units]
 
     set jobs {}
     foreach corner [dict get $spec corners] {
@@ -451,10 +452,10 @@ proc ::adasize::multiplier::Check {spec sizes} {
         set figure [dict create \
             vx [dict get $figures vx] rx [expr {1.0 / [dict get $figures gds_x]}] \
             cx [dict get $figures cx] gm5 [dict get $figures gm5] idd [dict get $figures idd] \
-            k_ratio_op [expr {[dict get $figures gm_mk1] / ([dict get $figures gm_mk7] + [dict get $figures gds_mk7])}] \
+            k_ratio_op [expr {$mk1_units * [dict get $figures gm_mk1] / ([dict get $figures gm_mk7] + [dict get $figures gds_mk7])}] \
             gm1 [expr {4 * [dict get $figures gm_pair]}] \
             f_k_op [::adasize::equations::multiplier_bandwidth [dict get $figures gm_mk7] \
-                [expr {[dict get $figures cgg_mk7] + [dict get $figures cdd_mk7] + [dict get $figures cgg_mk1] + [dict get $figures cdd_mk6]}]] \
+                [expr {[dict get $figures cgg_mk7] + [dict get $figures cdd_mk7] + $mk1_units * [dict get $figures cgg_mk1] + [dict get $figures cdd_mk6]}]] \
             tail_margin [expr {[dict get $figures tail_vds] - [dict get $figures tail_vdsat]}] \
             mk8_margin [expr {[dict get $figures mk8_vds] - [dict get $figures mk8_vdsat]}] \
             mk8_margin_double [expr {[dict get $figures mk8_vds_double] - [dict get $figures mk8_vdsat_double]}]]
