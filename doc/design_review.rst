@@ -8,8 +8,8 @@ adasize design review
 This file holds the findings of the reviews of the plan: R1 to R9 of the
 plan review, the cases C1 to C5 of a second reading with the findings S1 and
 S2 of the reference block's first landing and S3 and S4 of the central
-block's, T1 to T5 of the review of the revised plan, and U1 to U5 of the
-review of the S3 revision. Each row gives the failing case, its severity,
+block's, T1 to T5 of the review of the revised plan, U1 to U5 of the
+review of the S3 revision, and V1 to V6 of the central block's layout. Each row gives the failing case, its severity,
 the fix that the revised plan carries or the reason for none, and the test
 or run that covers it. Where the part is not built yet, the row names its
 entries in ``signoff/pending`` and the project row of the plan, section 9,
@@ -114,9 +114,12 @@ The findings of the plan review are listed in the table below.
        without the cascode. The project row ``k_loaded`` catches it.
      - The kfactor bench of ``signoff/cmult_ota.toml`` (``out`` in R_X
        and C_X of the sized OTA, ``rout_mohm``), the row ``k_loaded`` and
-       the fault entry ``cascode_removed_k``, caught on the schematic. The
-       entry ``cascode_removed_pm`` is a listed miss: without the cascode
-       the schematic phase margin stays at 102 to 109 degrees.
+       the fault entry ``cascode_removed_k``. The patch changes the netlist
+       and both drawn cells, so the fault is caught after extraction
+       (``k_loaded`` 2.33 at ff_125). The entry ``cascode_removed_pm`` is
+       the listed miss ``cmult_ota:faults:cascode_removed_pm``: without the
+       cascode the margin after extraction is 48.8 to 61.9 degrees, and
+       the row fails without the fault too (V2).
    * - R7
      - Magic extracts the substrate as one net, so deleting one p+ ring
        leaves its devices tied to ``vss`` through the other rings and LVS
@@ -125,9 +128,14 @@ The findings of the plan review are listed in the table below.
      - Two faults: the input pair's p+ ring deleted, caught by the project's
        own KLayout guard-ring check, and an n-well ring deleted, caught by
        LVS because that ring is the well's only tie.
-     - The rings of ``miller_ota`` are drawn (``layout/lib``). The faults
-       and the guard-ring check are not built yet
-       (``adasize:fault:pplus_ring``, ``adasize:fault:nwell_ring``).
+     - ``lib/adasize/guard_rings.py`` (``make rings``, tests in
+       ``tests/guard_rings.test``: a ring with a gap, a ring of the wrong
+       type, groups of 6 and 2 devices with either one unguarded, and a
+       missing, garbled, cut or empty GDS). The fault ``pplus_ring`` of
+       ``signoff/cmult_ota.toml`` leaves 17 of 224 devices of ``cmult_ota``
+       unguarded and the check fails, while LVS still matches. The fault
+       ``nwell_ring`` is caught by ``lvs`` (6 pfet bodies on a well of
+       their own).
    * - R8
      - With about 4 s of model loading per ngspice run, the central block's
        sign-off needs 37 core-minutes, and CI as a whole 53 to 69
@@ -452,9 +460,9 @@ yet. The findings of this review are listed below.
        down. On the same edge MK15 to MK18 catch G (U1). The row
        ``settling`` is missed on the schematic at 3 of 9 corners, the ss
        corners, worst 5.30 us at ss_125 at the nominal tuning current and
-       5.53 us at ss_m40 at ``itune_max``
-       (``cmult_ota:spec:settling/schematic`` and
-       ``cmult_ota:spec:settling_itune_max/schematic``). The stretch row
+       5.53 us at ss_m40 at ``itune_max``, in the signoff run on the
+       schematic before the layout was drawn. After extraction it is missed
+       at every corner (V3). The stretch row
        ``recovery_dip`` reads 7.3 to 101.5 mV, worst at ff_27, with 3 of 9
        corners over 50 mV (``adasize:stretch:cmult_ota:recovery_dip``). Not
        built yet: ``adasize:bench:ramp``.
@@ -501,7 +509,7 @@ specs/cmult_ota.tcl``. The findings of this review are listed below.
      - Settling is a design rule with C_p, I_1 and I_S as its knobs, and
        the sizing runs the step bench at ``itune_max`` at every corner. It
        stops on a settling miss unless the miss is listed as
-       ``cmult_ota:spec:settling/schematic`` in ``signoff/pending``. The
+       ``adasize:schematic:cmult_ota:settling`` in ``signoff/pending``. The
        row is not met. The tail that is left belongs to the falling edge,
        where C_p draws C_p SR (about 7 nA) out of G against a sense current
        I_S of about 1.6 nA. G droops by n U_T ln(1 + C_p SR/I_S), 70 to
@@ -509,12 +517,13 @@ specs/cmult_ota.tcl``. The findings of this review are listed below.
        to I_tune/(2 I_S), so with K of at least 100 at ``itune_min`` the
        sense current cannot grow without more tuning current, which costs
        slew and supply current. The attempts are given in section 5.1.
-     - ``settling`` reads 5.30 us at ss_125 at the nominal tuning current
-       (3 of 9 corners over 5 us) and ``settling_itune_max`` 5.53 us at
-       ss_m40 in the signoff run, listed as
-       ``cmult_ota:spec:settling/schematic`` and
-       ``cmult_ota:spec:settling_itune_max/schematic``. The sizing reads
-       5.66 us at ss_125 at ``itune_max`` and returns it as a miss.
+     - Before the layout, ``settling`` read 5.30 us at ss_125 at the
+       nominal tuning current (3 of 9 corners over 5 us) and
+       ``settling_itune_max`` 5.53 us at ss_m40 in the signoff run on the
+       schematic. The sizing now reads 5.76 us at ss_125 at ``itune_max``
+       and returns it as a miss, listed as
+       ``adasize:schematic:cmult_ota:settling``. After extraction the row
+       reads 14.25 us (V3).
        multiplier-1.6 and multiplier-6.1 to 7.3 of
        ``tests/multiplier.test``.
    * - U2
@@ -704,3 +713,103 @@ made in ``build/explore``, which is not committed.
        the row. The same copy at R_z 60 kOhm reads 5.21 and 5.09 us and
        crosses three times, and with the pair at W 1 um and 22 sense units
        it reads 5.64 and 5.00 us.
+
+6. Layout of the central block
+==============================
+
+``cmult_ota`` and ``cap_multiplier`` were drawn by the layout writer from
+their block descriptions and checked after extraction with ``signoff run
+signoff/cmult_ota.toml``. The sensitivities come from ngspice runs of the
+loop and kfactor benches on the extracted netlists at ff 125 C and tt 27 C,
+with chosen wiring capacitors deleted or added. The findings are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - V1
+     - In the first drawing the buses and trunks of G and GR lay side by
+       side in every row and in the channel, 25 fF of coupling. The signal
+       on G reached MK2's gate, and K under load fell to 58 after
+       extraction. Node A also coupled 11 fF to the catch inverter's output
+       B, whose gain multiplies it.
+     - blocks ``k_loaded``
+     - The bus and trunk orders keep G apart from GR, and A apart from B.
+       The groups of the sense branch and of MK7 stand in the column
+       against the channel (aligned right), with MK1 and MK2 at the channel
+       end, so the buses of G stay short. G carries 21 fF of wiring.
+     - ``k_loaded`` 102.4 at ff_125 after extraction (113.0 on the
+       schematic), ``k_loaded_mismatch`` 100.3 at its worst sample.
+       layout-4.1 to 4.11 of ``tests/layout.test``.
+   * - V2
+     - After extraction the phase margin falls from 60.5 to 49.5 degrees
+       at ff_125 and the closed-loop peak rises from 0.50 to 1.69 dB. With
+       all wiring capacitors deleted the netlist reads 58.0 degrees, and
+       60.5 without junction areas too. On the schematic 1, 2 and 5 fF
+       more at node A give 58.6, 56.1 and 44.4 degrees, and 5 fF at S
+       gives 55.7. The drawn A carries 38 fF and S 35 fF. Six layout
+       variants (bus orders, one row for each sequence, empty tracks beside
+       the sensitive buses) read 46.3 to 49.5 degrees, because the margin
+       is not monotonic in the capacitance of A: it is least near 10 fF
+       and levels off near 50 degrees above 40 fF.
+     - blocks the binding row ``phase_margin``
+     - Not met. The loop of MK9 and MK6 that holds S has too little margin
+       of its own for any drawn node A, the same loop that finding S3 names
+       as the likely mechanism of ``adasize:miss:feedback-1.1``. It must be
+       compensated or re-biased in the design. Doubling or quadrupling
+       MK10's current on the extracted netlist lowered the margin to 47.3
+       and 46.8 degrees.
+     - ``cmult_ota:spec:phase_margin`` (49.46 at ff_125),
+       ``closed_loop_peaking`` (1.69 dB), ``phase_margin_mismatch``,
+       ``phase_margin_itune_max`` and ``closed_loop_peaking_itune_max``
+       in ``signoff/pending``.
+   * - V3
+     - Settling after extraction takes 10.5 to 14.3 us at every corner,
+       against 3.1 to 5.8 us on the schematic, even at ss -40 C where the
+       margin is 62.7 degrees and the peak 0.50 dB.
+     - blocks ``settling``
+     - Not met. The wiring on G adds to the slow return of G after the
+       falling edge (U1), and the ringing of V2 adds to it at the ff
+       corners.
+     - ``cmult_ota:spec:settling`` (14.25 us at ss_m40) and
+       ``settling_itune_max`` (14.47 us) in ``signoff/pending``.
+   * - V4
+     - With one unit each, MK1 and MK2 cannot be drawn in common centroid.
+     - may break the match at node X
+     - MK1 and MK2 are two units of W 1.5 um each, drawn BAAB in one row
+       with dummies. K falls by about 2 % with the narrower units, so the
+       sizing takes 21 sense units, and C_eq at ``itune_max`` rises to
+       0.397 C_L on the schematic. After extraction the greatest in-band K
+       at ``itune_max`` is 139.8 and C_p gains 0.92 fF of coupling from S
+       to ``vout``, so C_eq is at most about 0.34 C_L.
+     - The sizing (``build/size/cmult_ota.dict``), layout-4.4 of
+       ``tests/layout.test``.
+   * - V5
+     - The drawn block covers 13,938 um2 against the row of 10,000 um2.
+       The multiplier's devices with their dummies and their share of the
+       rings take 7,282 um2, against 807 um2 for the whole compensation
+       network of the reference.
+     - blocks the binding row ``area``
+     - Not met. The writer gives every net of a row its own bus, so a row
+       of small devices with many nets is mostly buses. Sharing a track
+       between buses that do not overlap is the next step. The comparison
+       of compensation areas at equal specification belongs to the
+       compensation-area study.
+     - ``cmult_ota:spec:area`` in ``signoff/pending``, the table of
+       ``adasize areas`` and areas-1.1 to 3.2 of ``tests/areas.test``.
+   * - V6
+     - The plan puts the bottom plates of C_c and C_p on the side of the
+       high-impedance node. C_p's bottom plate is on S, as planned, but the
+       bottom plates of C_c in the reference and of C_m in the central
+       block are on ``vout``, the low-impedance side, as the blocks'
+       netlists give them.
+     - none
+     - Left as drawn, because the bottom plate's own capacitance is best
+       carried by ``vout``. The plan's statement should be checked.
+     - ``blocks/miller_ota.spice``, ``blocks/cmult_ota.spice``.

@@ -11,7 +11,7 @@ foreach part {geometry devices groups route} {
     source [file join $::layout_lib $part.tcl]
 }
 
-layout::begin cmult_ota {gr sr ar br hr s ibias isense itune vinp vinn tail n1 nb c4 vcp vtp t d1 f a b h vss g vdd x vout}
+layout::begin cmult_ota {gr sr ar br hr ibias isense itune vinp vinn tail n1 nb c4 vcp vtp t d1 f s a b h vss g vdd x vout}
 
 # ----------------------------------------------------------------------------
 # Transistors (w per finger and l in um)
@@ -73,24 +73,29 @@ layout::group bias ptap vss {
 }
 
 layout::group pair ptap vss {
-    {dummy M2 M1 M1 M2 dummy}
+    {dummy M2 M1 M1 M2 dummy MK14 MK14 MK14 MK14 dummy}
     {dummy M1 M2 M2 M1 dummy}
-}
+} column right
 
-layout::group ksense ptap vss {
-    {dummy MK9 MK9R MK11R MK11 dummy MK17 MK17R MK15R MK15 dummy MK6R MK6R MK6R MK6R MK6 MK6R MK6R MK6R MK6R dummy MK2 MK1 MK1 MK2 dummy}
+layout::group load ntap vdd {
+    {dummy M3 M4 M3 M4 M3 M4 dummy MK13 dummy}
+    {dummy M5 M5 M5 M5 M5 dummy}
+    {dummy M5 M5 M5 M5 M5 dummy}
 } column right
 
 layout::group kcopy ntap vdd {
-    {dummy MK10 MK10R MK18R MK18 dummy}
-    {dummy MK7R MK7R MK7R MK7R MK7 MK7R MK7R MK7R MK7R dummy}
+    {dummy MK10 MK10R MK18R MK18 dummy MK7R MK7R MK7R MK7R MK7 MK7R MK7R MK7R MK7R dummy}
+} column right
+
+layout::group ksense ptap vss {
+    {dummy MK9 MK9R MK11R MK11 dummy MK17 MK17R MK15R MK15 dummy MK6R MK6R MK6R MK6R MK6 MK6R MK6R MK6R MK6R dummy MK2 MK1 MK1 MK2 dummy}
 } column right
 
 # ----------------------------------------------------------------------------
 # Channel and compensation
 # ----------------------------------------------------------------------------
 
-layout::channel {g vtp s vcp a nb gr sr ar vdd vss ibias itune isense vinp vinn tail n1 c4 t d1 f b h br hr x vout}
+layout::channel {g vtp s a vcp nb gr sr ar vdd vss ibias itune isense vinp vinn tail n1 c4 t d1 f b h br hr x vout}
 layout::compensation \
     {model sky130_fd_pr__res_xhigh_po_0p35 l 4.095} \
     {model sky130_fd_pr__cap_mim_m3_1 w 24.5 l 24.5} \
@@ -106,7 +111,7 @@ layout::plate XCP \
 layout::group kpmos ntap vdd {
     {dummy MKB1 MKB1 MKB1 MKB1 MKB1 MKB1 MKB1 MKB1 MKB2 MKB1 MKB1 MKB1 MKB1 MKB1 MKB1 MKB1 MKB1 dummy}
     {dummy MK3 MK4 MK3 MK4 MK3 MK4 MK3 MK4 MK3 MK4 MK3 MK4 MK3 MK4 MK3 MK4 MK4 dummy MKT3 MK12 MKT3 MK12 MKT3 MK12 MKT3 MK12 dummy}
-    {dummy MK13 MKT4 MKT4B dummy}
+    {dummy MKT4 MKT4B dummy}
 } top
 
 layout::group kbias ptap vss {
@@ -114,11 +119,7 @@ layout::group kbias ptap vss {
     {dummy MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 dummy}
     {dummy MKB3 MKB3 MKB3 MK16 MK16R MKB3 MKB3 MKB3 dummy}
     {dummy MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 dummy}
-    {dummy MKT1 MK8 MKT1 MK8 MKT1 MK8 MKT1 MK8 dummy MKT2 MKT5 MK14 MKT2 MKT5 MK14 MKT2 MKT5 MK14 MKT2 MKT5 MK14 dummy}
-} top
-
-layout::group load ntap vdd {
-    {dummy M3 M4 M3 M4 M3 M4 dummy M5 M5 M5 M5 M5 M5 M5 M5 M5 M5 dummy}
+    {dummy MKT1 MK8 MKT1 MK8 MKT1 MK8 MKT1 MK8 dummy MKT2 MKT5 MKT2 MKT5 MKT2 MKT5 MKT2 MKT5 dummy}
 } top
 
 # ----------------------------------------------------------------------------
@@ -128,11 +129,11 @@ layout::group load ntap vdd {
 layout::wells
 layout::guard bias
 layout::guard pair
-layout::guard ksense
+layout::guard load
 layout::guard kcopy
+layout::guard ksense
 layout::guard kpmos
 layout::guard kbias
-layout::guard load
 layout::draw_buses
 layout::draw_trunks
 layout::ports {

@@ -122,6 +122,126 @@ test layout-2.11 {a failed write keeps the script already there} -body {
 } -result 1
 
 # ----------------------------------------------------------------------------
+# Central block and its multiplier
+# ----------------------------------------------------------------------------
+
+set central [file join $root tests cases cmult_ota_sizes.dict]
+
+proc central {} {
+    global central
+    return [read_file $central]
+}
+
+# units of each device in the rows of a written script
+proc placed_units {text} {
+    set counts [dict create]
+    foreach row [regexp -all -inline {\{dummy [^\}]*\}} $text] {
+        foreach token [string trim $row "{}"] {
+            if {$token ne "dummy"} {
+                dict incr counts $token
+            }
+        }
+    }
+    return $counts
+}
+
+proc unit_counts {devices} {
+    set counts [dict create]
+    dict for {name size} $devices {
+        if {[dict exists $size nf]} {
+            dict set counts $name [dict get $size units]
+        }
+    }
+    return $counts
+}
+
+test layout-4.1 {the central block draws itself and its multiplier} -body {
+    ::adasize::layout::cells [central]
+} -result {cmult_ota cap_multiplier}
+
+test layout-4.2 {every unit of the central block is placed once, the multiplier's too} -body {
+    set sizes [central]
+    set path [::adasize::layout::write $sizes [file join $scratch cmult_ota.tcl]]
+    set expected [unit_counts [dict merge [dict get $sizes subcells cap_multiplier] [dict get $sizes devices]]]
+    set placed [placed_units [read_file $path]]
+    list [dict size $expected] [expr {[lsort -stride 2 $placed] eq [lsort -stride 2 $expected]}]
+} -result {46 1}
+
+test layout-4.3 {the multiplier cell is drawn from the subcell sizes alone} -body {
+    set sizes [central]
+    set path [::adasize::layout::write $sizes [file join $scratch cap_multiplier.tcl] cap_multiplier]
+    set text [read_file $path]
+    set expected [unit_counts [dict get $sizes subcells cap_multiplier]]
+    list [expr {[lsort -stride 2 [placed_units $text]] eq [lsort -stride 2 $expected]}] \
+        [string match "*layout::begin cap_multiplier*" $text] [string match "*layout::compensation*" $text]
+} -result {1 1 0}
+
+test layout-4.4 {the multiplier pair is a common centroid, each sense device beside its replica} -body {
+    set text [read_file [file join $scratch cmult_ota.tcl]]
+    list [regexp {MK2 MK1 MK1 MK2} $text] [regexp {MK6R MK6 MK6R} $text] \
+        [regexp {MK7R MK7 MK7R} $text] [regexp {MK9 MK9R} $text]
+} -result {1 1 1 1}
+
+test layout-4.5 {a multiplier pair of unequal halves fails} -body {
+    set sizes [central]
+    dict set sizes subcells cap_multiplier MK2 units 3
+    ::adasize::layout::write $sizes [file join $scratch bad.tcl]
+} -returnCodes error -match glob -result {adasize: MK1 has 2 units and MK2 3, but the common-centroid pair needs equal counts}
+
+test layout-4.6 {a missing multiplier device fails naming it} -body {
+    set sizes [central]
+    dict unset sizes subcells cap_multiplier MK9R
+    ::adasize::layout::write $sizes [file join $scratch bad.tcl] cap_multiplier
+} -returnCodes error -result {adasize: device MK9R of cap_multiplier has no size}
+
+test layout-4.7 {a listed sequence of a device with more than one unit fails} -body {
+    set sizes [central]
+    dict set sizes subcells cap_multiplier MK9 units 2
+    ::adasize::layout::write $sizes [file join $scratch bad.tcl] cap_multiplier
+} -returnCodes error -result {adasize: MK9 has 2 units, but a listed sequence takes one}
+
+# plan of cap_multiplier changed for one case, then restored
+proc with_plan {key value script} {
+    set saved $::adasize::layout::plans
+    dict set ::adasize::layout::plans cap_multiplier {*}$key $value
+    try {
+        uplevel 1 $script
+    } finally {
+        set ::adasize::layout::plans $saved
+    }
+}
+
+test layout-4.8 {a device drawn in two groups fails} -body {
+    with_plan {groups kcopy} {ntap vdd column {{centre MK7 MK7R} {list MK9}}} {
+        ::adasize::layout::write [central] [file join $scratch bad.tcl] cap_multiplier
+    }
+} -returnCodes error -result {adasize: device MK9 is drawn 2 times in the plan of cap_multiplier, not once}
+
+test layout-4.9 {a sequence of unknown style fails} -body {
+    with_plan {groups kcopy} {ntap vdd column {{spiral MK7 MK7R} {list MK10 MK10R MK18R MK18}}} {
+        ::adasize::layout::write [central] [file join $scratch bad.tcl] cap_multiplier
+    }
+} -returnCodes error -result {adasize: group kcopy of cap_multiplier has a sequence of unknown style 'spiral'}
+
+test layout-4.10 {a net left out of the channel fails} -body {
+    set trunks [dict get $::adasize::layout::plans cap_multiplier trunks]
+    with_plan trunks [lsearch -all -inline -not -exact $trunks a] {
+        ::adasize::layout::write [central] [file join $scratch bad.tcl] cap_multiplier
+    }
+} -returnCodes error -match glob -result {adasize: net a of * has no place in the plan of cap_multiplier}
+
+test layout-4.11 {a row aligned right outside the column fails in the drawing} -body {
+    set script [file join $scratch right layout cap_multiplier.tcl]
+    file mkdir [file dirname $script]
+    set text [read_file [::adasize::layout::write [central] [file join $scratch capm.tcl] cap_multiplier]]
+    regsub {\} column right} $text "\} top right" text
+    set channel [open $script w]
+    puts $channel $text
+    close $channel
+    ::adasize::layout::build cap_multiplier [file join $scratch right]
+} -returnCodes error -match glob -result {adasize: Magic failed on cap_multiplier: *only a column group may be aligned right*}
+
+# ----------------------------------------------------------------------------
 # Build (one Magic run)
 # ----------------------------------------------------------------------------
 
@@ -132,6 +252,14 @@ test layout-3.1 {the build writes the GDS and a LEF with the six pins} -body {
     set pins [regexp -all -inline -line {^  PIN \S+$} [read_file [dict get $built lef]]]
     list [file size [dict get $built gds]] [lsort [lmap pin $pins {lindex $pin 1}]]
 } -match glob -result {[1-9]* {ibias vdd vinn vinp vout vss}}
+
+test layout-3.5 {the area report gives the C_c plate as w times l of the sizes} -body {
+    set report [::adasize::areas::read [file join $scratch build layout miller_ota.areas]]
+    set parts [::adasize::areas::parts $report {}]
+    list [format %.2f [dict get $parts cm_plate]] [format %.2f [expr {27.0 * 27.0}]] \
+        [expr {[dict get $parts cm] > [dict get $parts cm_plate]}] \
+        [lsort [lmap group [dict get $report groups] {dict get $group name}]]
+} -result {729.00 729.00 1 {bias load pair}}
 
 test layout-3.2 {a Magic error in the script fails the build} -body {
     set out [file join $scratch broken]

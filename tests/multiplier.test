@@ -170,14 +170,14 @@ proc pendingCopy {text} {
 }
 
 test multiplier-7.1 {a listed miss gives a note} -body {
-    set path [pendingCopy "# comment\ncmult_ota:spec:settling/schematic   5.66 us at ss_125\n"]
+    set path [pendingCopy "# comment\nadasize:schematic:cmult_ota:settling   5.66 us at ss_125\n"]
     ::adasize::flow::listed_misses cmult_ota {design {misses {settling {{5.661 us} ss_125}}}} $path
-} -result {{adasize: cmult_ota misses row settling (5.661 us at ss_125), listed in signoff/pending as cmult_ota:spec:settling/schematic}}
+} -result {{adasize: cmult_ota misses row settling (5.661 us at ss_125), listed in signoff/pending as adasize:schematic:cmult_ota:settling}}
 
 test multiplier-7.2 {an unlisted miss stops the sizing} -body {
-    set path [pendingCopy "cmult_ota:spec:startup/schematic   another row\n"]
+    set path [pendingCopy "adasize:schematic:cmult_ota:startup   another row\n"]
     ::adasize::flow::listed_misses cmult_ota {design {misses {settling {{5.661 us} ss_125}}}} $path
-} -returnCodes error -match glob -result {adasize: cmult_ota cannot meet row settling: 5.661 us at ss_125, and * does not list cmult_ota:spec:settling/schematic}
+} -returnCodes error -match glob -result {adasize: cmult_ota cannot meet row settling: 5.661 us at ss_125, and * does not list adasize:schematic:cmult_ota:settling}
 
 test multiplier-7.3 {no miss needs no pending list, a miss needs one} -body {
     list [::adasize::flow::listed_misses cmult_ota {design {misses {}}} /nonexistent/pending] \

@@ -218,11 +218,25 @@ proc ::layout::row {tokens rail yb} {
     }
     set top [expr {$yd + $height + $gap_gate + ([llength $gate] - 1) * $bus_pitch + $bus_height}]
     variable last_row [dict create x2 [expr {$x - $unit_gap}] rects $captured \
-        devices [lsort -unique [lsearch -all -inline -not -exact $tokens dummy]] \
+        devices [unit_areas $placed] \
         instances [lmap unit $placed {dict get $unit instance}] \
         buses [lrange [lsearch -all $buses *] $first end]]
     unset captured
     return $top
+}
+
+# Outline area of the units of each device in a row, dummies left out
+proc ::layout::unit_areas {placed} {
+    set areas [dict create]
+    foreach unit $placed {
+        if {[string match XDUMMY_* [dict get $unit instance]]} {
+            continue
+        }
+        lassign [dict get $unit outline] x1 y1 x2 y2
+        set name [regsub {^X(.*)_\d+$} [dict get $unit instance] {\1}]
+        dict set areas $name [expr {([dict exists $areas $name] ? [dict get $areas $name] : 0) + ($x2 - $x1) * ($y2 - $y1)}]
+    }
+    return $areas
 }
 
 # ----------------------------------------------------------------------------

@@ -352,8 +352,9 @@ proc ::layout::outline {} {
 # Area report
 # ----------------------------------------------------------------------------
 # One line for the cell's box, one for each group (its ring, or its well
-# where it has one) with the devices in it, and one for each passive with
-# its outline and its body (the MiM plate or the whole resistor), in um.
+# where it has one) with the outline area of each device's units in it,
+# and one for each passive with its outline and its body (the MiM plate or
+# the whole resistor), in um and um2.
 
 proc ::layout::report {path} {
     variable groups
@@ -370,8 +371,17 @@ proc ::layout::report {path} {
         }
         set box [list [expr {$ring_left - $grow}] [expr {[dict get $group bottom] - $grow}] \
             [expr {[dict get $group right] + $grow}] [expr {[dict get $group top] + $grow}]]
-        set names [lsort -unique [concat {*}[lmap row [dict get $group rows] {dict get $row devices}]]]
-        lappend lines "group [dict get $group name] [{*}$um $box] [list $names]"
+        set areas [dict create]
+        foreach row [dict get $group rows] {
+            dict for {name area} [dict get $row devices] {
+                dict set areas $name [expr {([dict exists $areas $name] ? [dict get $areas $name] : 0) + $area}]
+            }
+        }
+        set units {}
+        foreach name [lsort [dict keys $areas]] {
+            lappend units $name [format %.3f [expr {[dict get $areas $name] * 0.005 * 0.005}]]
+        }
+        lappend lines "group [dict get $group name] [{*}$um $box] [list $units]"
     }
     foreach passive $passives {
         lassign $passive instance kind outline body

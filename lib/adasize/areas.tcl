@@ -51,8 +51,13 @@ proc ::adasize::areas::read {path} {
                 if {[llength $line] != 7} {
                     return -code error "adasize: $path: garbled line '$line'"
                 }
+                set units [lindex $line 6]
+                if {[llength $units] % 2 || $units eq {}} {
+                    return -code error "adasize: $path: garbled line '$line'"
+                }
+                numbers $path $line [dict values $units] [dict size $units]
                 dict lappend report groups [dict create name [lindex $line 1] \
-                    box [numbers $path $line [lrange $line 2 5] 4] devices [lindex $line 6]]
+                    box [numbers $path $line [lrange $line 2 5] 4] units $units]
             }
             passive {
                 if {[llength $line] != 11 || [lindex $line 2] ni {capacitor resistor}} {
@@ -102,17 +107,22 @@ proc ::adasize::areas::parts {report inner} {
         dict set parts cp_plate [lindex $capacitors 1 1]
         dict set parts cp [lindex $capacitors 1 0]
     }
+    # A group that holds devices of both takes the multiplier's share of
+    # its ring by the outline area of their units.
     if {$inner ne {}} {
         foreach group [dict get $report groups] {
-            set devices [dict get $group devices]
-            set own [lmap name $devices {expr {$name in $inner ? $name : [continue]}}]
-            if {$own eq {}} {
-                continue
+            set own 0.0
+            set all 0.0
+            dict for {name area} [dict get $group units] {
+                set all [expr {$all + $area}]
+                if {$name in $inner} {
+                    set own [expr {$own + $area}]
+                }
             }
-            if {[llength $own] != [llength $devices]} {
-                return -code error "adasize: group [dict get $group name] mixes devices of the multiplier with others"
+            if {$own > 0.0} {
+                dict set parts multiplier [expr {[dict get $parts multiplier] \
+                    + [box_area [dict get $group box]] * $own / $all}]
             }
-            dict set parts multiplier [expr {[dict get $parts multiplier] + [box_area [dict get $group box]]}]
         }
     }
     dict set parts network [expr {[dict get $parts cm] + [dict get $parts rz] \
@@ -138,7 +148,7 @@ proc ::adasize::areas::table {out} {
         cp         "C_p, drawn cell"
         multiplier "Multiplier devices, dummies and rings"
         network    "Compensation network"
-        cell       "Block (bounding box)"
+        cell       "Block (Magic's bounding box)"
     }
     set lines [list [format "%-40s %12s %12s" "Area (um2)" {*}[dict keys $columns]]]
     foreach {key label} $rows {

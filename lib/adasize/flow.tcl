@@ -142,7 +142,7 @@ proc ::adasize::flow::size {spec_path out} {
 }
 
 # A row that the sizing measured and could not meet stops it, unless the
-# pending list holds BLOCK:spec:ROW/schematic with its reason. Returns one
+# pending list holds adasize:schematic:BLOCK:ROW with its reason. Returns one
 # note for each listed miss.
 proc ::adasize::flow::listed_misses {block sizes pending} {
     if {![dict exists $sizes design misses] || [dict get $sizes design misses] eq {}} {
@@ -160,7 +160,7 @@ proc ::adasize::flow::listed_misses {block sizes pending} {
     set notes {}
     dict for {row entry} [dict get $sizes design misses] {
         lassign $entry value where
-        set key "$block:spec:$row/schematic"
+        set key "adasize:schematic:$block:$row"
         if {$key ni $keys} {
             return -code error "adasize: $block cannot meet row $row: $value at $where, and $pending does not list $key"
         }

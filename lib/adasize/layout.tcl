@@ -63,8 +63,8 @@ namespace eval ::adasize::layout {
             }
         }
         cmult_ota {
-            nets   {gr sr ar br hr s ibias isense itune vinp vinn tail n1 nb c4 vcp vtp t d1 f a b h vss g vdd x vout}
-            trunks {g vtp s vcp a nb gr sr ar vdd vss ibias itune isense vinp vinn tail n1 c4 t d1 f b h br hr x vout}
+            nets   {gr sr ar br hr ibias isense itune vinp vinn tail n1 nb c4 vcp vtp t d1 f s a b h vss g vdd x vout}
+            trunks {g vtp s a vcp nb gr sr ar vdd vss ibias itune isense vinp vinn tail n1 c4 t d1 f b h br hr x vout}
             groups {
                 bias   {ptap vss column {{nest M8 MS M7 M6}}}
                 pair   {ptap vss column {{centroid M1 M2} {interleave MK14}} {packed right}}

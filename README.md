@@ -2,7 +2,7 @@
 
 adasize is a Tcl sizing tool for small-area compensated amplifiers on SKY130. It reads a specification as a Tcl dict, sizes a block from gm/ID and intrinsic-gain tables that it builds from ngspice DC sweeps, and writes the sized SPICE subcircuit, the Magic Tcl that draws the block and the LEF that Magic writes. The benches are plain ngspice decks, and every binding figure is measured on the extracted layout at nine corners by `signoff`.
 
-The first block is the reference two-stage Miller OTA `miller_ota` (NMOS input pair, PMOS mirror, PMOS common-source output, C_c on cap_mim_m3_1 with a res_xhigh_po nulling resistor). Its datasheet, `doc/miller_ota_datasheet.rst`, compares every predicted figure with ngspice on the schematic at nine corners and gives the worst case after extraction. The central block `cmult_ota` is the same OTA compensated by a direct MiM capacitor C_m (24.5 um square, 1.2 pF) with its nulling resistor, in parallel with `cap_multiplier`, a cascoded Gm-based capacitance multiplier whose C_p is the least MiM square of 2 um (9 fF). K is about 110 to 170 over the tuning range, and C_eq = C_p (1 + K) is held under 0.4 C_L, because a larger C_eq gives the second stage a right-half-plane pole and the block oscillates. A catch of node G holds the multiplier's diode on the rising edge, where C_p would otherwise cut its sense branch off. The block is signed off on the schematic at nine corners (loop, step, supply, kfactor, psrr and startup benches), at the greatest tuning current at ss -40 C and ff 125 C, and on mismatch samples (offset, kfactor and loop benches), and its layout follows. The ramp integrator of a 10-bit single-slope ADC follows after it. What is not built yet, and every prediction that misses its measurement by more than 25 %, stands in `signoff/pending`.
+The first block is the reference two-stage Miller OTA `miller_ota` (NMOS input pair, PMOS mirror, PMOS common-source output, C_c on cap_mim_m3_1 with a res_xhigh_po nulling resistor). Its datasheet, `doc/miller_ota_datasheet.rst`, compares every predicted figure with ngspice on the schematic at nine corners and gives the worst case after extraction. The central block `cmult_ota` is the same OTA compensated by a direct MiM capacitor C_m (24.5 um square, 1.2 pF) with its nulling resistor, in parallel with `cap_multiplier`, a cascoded Gm-based capacitance multiplier whose C_p is the least MiM square of 2 um (9 fF). K is about 110 to 170 over the tuning range, and C_eq = C_p (1 + K) is held under 0.4 C_L, because a larger C_eq gives the second stage a right-half-plane pole and the block oscillates. A catch of node G holds the multiplier's diode on the rising edge, where C_p would otherwise cut its sense branch off. The block is drawn whole and measured after extraction at nine corners (loop, step, supply, kfactor, psrr and startup benches), at the greatest tuning current at ss -40 C and ff 125 C, and on mismatch samples (offset, kfactor and loop benches). The ramp integrator of a 10-bit single-slope ADC follows after it. What is not built yet, and every prediction that misses its measurement by more than 25 %, stands in `signoff/pending`.
 
 ## 1. Set-up
 
@@ -25,6 +25,7 @@ A spec is a Tcl dict with the keys `supply`, `cload`, `iref`, `gain`, `pm`, `ugf
 | ngspice 45 | device tables and benches |
 | Magic 8.3 | layout, GDS and LEF |
 | netgen, KLayout | LVS and DRC, run by signoff |
+| KLayout Python at `$PYTHON_EXE` | the project's guard-ring check |
 | signoff | the project's sign-off, configured in `signoff/NAME.toml` |
 | sky130A in `$PDK_ROOT` | models, Magic technology and device generators |
 
@@ -38,19 +39,24 @@ Each step writes only its own folder. Generated files are committed beside their
 |---|---|---|---|
 | Device tables | `adasize tables` | kit models | `tests/cases/gmid/DEVICE_CORNER.tsv` |
 | Sizing | `adasize size SPEC -out build` | spec, tables, `blocks/*.spice` | `build/size/BLOCK.dict`, `build/netlists/CELL.spice` for each cell of the block |
-| Layout | `adasize layout SPEC -out build` | sizes, `layout/lib/*.tcl` | `build/layout/BLOCK.tcl`, `build/gds/BLOCK.gds`, `build/lef/BLOCK.lef` |
+| Layout | `adasize layout SPEC -out build` | sizes, `blocks/*.spice`, `layout/lib/*.tcl` | `build/layout/CELL.tcl`, `build/gds/CELL.gds`, `build/lef/CELL.lef` and `build/layout/CELL.areas` for each drawn cell |
+| Drawing alone | `adasize draw CELL ... -out build` | `layout/CELL.tcl` | as the layout step, from the committed script |
+| Guard rings | `make rings` | `build/gds/*.gds` | a line for each ring and a verdict for each cell |
+| Areas | `adasize areas -out build` | `build/layout/*.areas` | the compensation areas of both blocks, side by side |
 | Benches | `adasize benches SPEC -out build` | spec, `lib/adasize/benches/*.sp` | `build/benches/BLOCK/*.sp` |
 | Views | `make install` | `build/` | `netlists/`, `benches/`, `layout/`, `lef/` |
 | Sign-off | `signoff run signoff/BLOCK.toml` | views, `benches/BLOCK/*.sp` | `build/signoff/BLOCK/` |
 | Datasheet | `adasize datasheet SPEC -out build -doc doc` | sizes, `build/benches/`, `build/signoff/BLOCK/report.json` | `doc/BLOCK_datasheet.rst`, run folders in `build/datasheet/BLOCK/` |
 
-The sizing of `cmult_ota` checks itself in ngspice at every corner of the spec. It runs the operating point in unity feedback (with twice the tuning current too), the tail current on the slewing edge with `vinp` at 0.9 V, `vinn` at 0.4 V and node X held, and the multiplier's AC under the node-X load at the least, nominal, twice the nominal and greatest tuning current. It grows the sense units until K reaches 105 at `itune_min`, and stops when C_p (1 + K) at `itune_max` exceeds 0.4 C_L or the multiplier's bandwidth falls under 200 kHz. It then grows C_m in 0.5 um steps until the loop bench's closed-loop peak is at most 0.8 dB at both ends of the tuning range, checks phase margin and UGF there, and runs the step bench at `itune_max`. A slew under 1.1 times the spec row stops it. A settling time over 5 us stops it unless `signoff/pending` lists the miss as `cmult_ota:spec:settling/schematic`, and it then prints a note. The least saturation margins, the peak, the settling time and the feedback bound are written to `build/size/cmult_ota.dict`.
+The sizing of `cmult_ota` checks itself in ngspice at every corner of the spec. It runs the operating point in unity feedback (with twice the tuning current too), the tail current on the slewing edge with `vinp` at 0.9 V, `vinn` at 0.4 V and node X held, and the multiplier's AC under the node-X load at the least, nominal, twice the nominal and greatest tuning current. It grows the sense units until K reaches 105 at `itune_min`, and stops when C_p (1 + K) at `itune_max` exceeds 0.4 C_L or the multiplier's bandwidth falls under 200 kHz. It then grows C_m in 0.5 um steps until the loop bench's closed-loop peak is at most 0.8 dB at both ends of the tuning range, checks phase margin and UGF there, and runs the step bench at `itune_max`. A slew under 1.1 times the spec row stops it. A settling time over 5 us stops it unless `signoff/pending` lists the miss as `adasize:schematic:cmult_ota:settling`, and it then prints a note. The least saturation margins, the peak, the settling time and the feedback bound are written to `build/size/cmult_ota.dict`.
+
+The layout writer draws a cell from its block description in `lib/adasize/layout.tcl`: the bus order of its nets, the order of the metal 3 trunks in the channel, and its device groups, each with its tap type, its place (the column left of the channel, or across the top of the cell) and its unit sequences (common centroid, interleaved, nested with a device kept in the middle, or listed). A packed group shares rows between short sequences, with a dummy between them, and a group aligned right stands against the channel so that the buses of its last units are short. `cmult_ota` is drawn flat, with the devices of `cap_multiplier` in groups of their own (the sense branch beside its replica, the copy of G, the multiplier's mirrors and bias), and `cap_multiplier` is drawn again on its own, because the kfactor and offset benches instantiate it alone. Both are drawn by the same procedures as `miller_ota`. `make rings` runs the project's guard-ring check, `lib/adasize/guard_rings.py` under the KLayout Python at `$PYTHON_EXE`, on every drawn cell: each transistor must lie inside a hole of a closed tap ring of its type, and each n+ ring inside its well.
 
 The predictions come from the gm/ID tables and the equations of `lib/adasize/equations.tcl`, each cited there by document title and equation. The datasheet step runs the loop, step and supply benches and a C_c run on the schematic at every corner of the spec, one ngspice run for each bench and corner, as many at once as there are cores. A prediction more than 25 % from its measurement at any corner is a miss. The step writes the datasheet and then fails if a miss is not listed as `adasize:prediction:BLOCK:ROW` in `signoff/pending`, or if a listed miss is now met.
 
 ## 4. Tests
 
-`make test` runs the tcltest suites in `tests/` (`tclsh tests/all.tcl`), rebuilds every netlist, bench and layout into `build/`, runs `signoff run` whole on each signed-off configuration, and rebuilds each datasheet into `build/doc/`. The datasheet check fails on an unlisted or a met miss, and when the rebuilt datasheet differs from the committed one. `.ci/run` installs what is missing, calls `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`.
+`make test` runs the tcltest suites in `tests/` (`tclsh tests/all.tcl`), rebuilds every netlist, bench and layout into `build/`, runs the guard-ring check on every drawn cell, prints the compensation areas, runs `signoff run` whole on each signed-off configuration, and rebuilds each datasheet into `build/doc/`. The datasheet check fails on an unlisted or a met miss, and when the rebuilt datasheet differs from the committed one. `.ci/run` installs what is missing, calls `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`.
 
 The run times below were taken on 2026-12-25 on a clean clone, with an empty HOME, each command held to two cores of an 8-core machine by `taskset -c 0,1`. The first two rows were timed before the central block was added, the next three in one `.ci/run` of commit c3064b5, the next three in one `.ci/run` of commit 56d4b38, which added the offset, psrr and startup benches and the mismatch rows of `cmult_ota`, and the last four in one `.ci/run` of commit 607aef7, whose sizing of `cmult_ota` runs the loop bench at both ends of the tuning range and the step bench at `itune_max` at every corner. During that last run the other six cores carried a second `.ci/run` of the same commit.
 
@@ -69,6 +75,18 @@ The run times below were taken on 2026-12-25 on a clean clone, with an empty HOM
 | spec and fault checks of `signoff/cmult_ota.toml` within `.ci/run` | 607aef7 | 6 min 19 s |
 | `.ci/run` | 607aef7 | 26 min 16 s |
 
-`cmult_ota` ends with `SIGNOFF OPEN`: it has no layout yet, so every row is held to the schematic, and the rows that wait for the layout or are missed on the schematic stand in `signoff/pending`.
+`cmult_ota` ends with `SIGNOFF OPEN`. Its layout is clean in DRC and LVS and every row is measured after extraction, but the phase margin (49.5 degrees at ff 125 C), the closed-loop peak (1.69 dB), settling (14.3 us) and area (13,938 um2) are missed and stand in `signoff/pending` with their reasons (design review, section 6). Its faults are run on copies whose patch changes the committed layout script, and are drawn again with `adasize draw`.
+
+The compensation areas below were printed by `make areas` after `make build` of the commit that drew the central block. Where a group holds devices of the multiplier and of the OTA (MK14 beside the input pair, MK13 beside the load), the multiplier takes the share of that group's ring that the outline area of its units gives it.
+
+| Area (um2) | `miller_ota` | `cmult_ota` |
+|---|---|---|
+| C_c or C_m, MiM plate | 742.0 | 600.2 |
+| C_c or C_m, drawn cell | 804.3 | 656.4 |
+| R_z, drawn cell | 3.0 | 2.9 |
+| C_p, drawn cell | | 9.3 |
+| Multiplier devices, dummies and rings | | 7,281.7 |
+| Compensation network | 807.4 | 7,950.3 |
+| Block (Magic's bounding box) | 3,851.4 | 13,924.0 |
 
 A test case that fails for a known reason carries the tcltest constraint `knownBug`, is counted as skipped, and stands as an `adasize:miss:` row in `signoff/pending`.
