@@ -242,6 +242,38 @@ test layout-4.11 {a row aligned right outside the column fails in the drawing} -
 } -returnCodes error -match glob -result {adasize: Magic failed on cap_multiplier: *only a column group may be aligned right*}
 
 # ----------------------------------------------------------------------------
+# Unit sequences
+# ----------------------------------------------------------------------------
+
+# equal units of 2.29 um in the estimate
+proc units_of {args} {
+    set sized [dict create]
+    foreach {name count} $args {
+        dict set sized $name [dict create kind nfet w 0.42 l 1.31 nf 1 units $count nets {d a g b s c}]
+    }
+    return $sized
+}
+
+test layout-5.1 {abba gives BAAB for two units of each} -body {
+    ::adasize::layout::abba A B 2
+} -result {B A A B}
+
+test layout-5.2 {a wrapped centre sequence keeps its first device in the middle row} -body {
+    set sized [units_of C 1 R 8]
+    ::adasize::layout::nest_rows $sized {C R} 14.0
+} -result {{R R R} {R C R} {R R R}}
+
+test layout-5.3 {a packed row goes into the first row with room, after a dummy} -body {
+    set sized [units_of A 3 B 4 C 1]
+    ::adasize::layout::pack $sized {{A A A} {B B B B} {C}} {plain plain plain} 17.0
+} -result {{A A A dummy C} {B B B B}}
+
+test layout-5.4 {the two rows of a common-centroid pair are never joined} -body {
+    set sized [units_of A 1 B 1]
+    ::adasize::layout::pack $sized {{B A} {A B}} {lower upper} 40.0
+} -result {{B A} {A B}}
+
+# ----------------------------------------------------------------------------
 # Build (one Magic run)
 # ----------------------------------------------------------------------------
 

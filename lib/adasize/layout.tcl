@@ -7,9 +7,9 @@ namespace eval ::adasize::layout {
 
     variable grid 0.005
 
-    # Block descriptions. A group is {tap rail place sequences}: place is
-    # column, top or either (whichever the area estimate prefers), and each
-    # sequence is one of
+    # Block descriptions. A group is {tap rail place sequences ?flags?}:
+    # place is column, top or either (whichever the area estimate prefers),
+    # and each sequence is one of
     #   nest A B ...        A in the middle, each later device split around it
     #   centre A B ...      a nest whose A stays in the middle row when wrapped
     #   centroid A B        ABBA over BAAB, equal unit counts
@@ -21,7 +21,7 @@ namespace eval ::adasize::layout {
     # the rows of a column group on the channel.
     # Passives are a compensation network {resistor capacitor}, drawn right
     # of the channel from the floor, and plate capacitors {capacitor net},
-    # drawn beside the channel at the height of the net's buses.
+    # drawn right of the channel above it, no lower than the net's buses.
     variable plans {
         miller_ota {
             nets   {vss vdd ibias vinp vinn tail n1 x vout}
@@ -762,6 +762,8 @@ proc ::adasize::layout::choose {plan} {
     set free {}
     set least 0.0
     set most 0.0
+    set narrow [dict create]
+    set narrow_all [dict create]
     dict for {name entry} [dict get $plan groups] {
         set place [lindex $entry 2]
         if {$place ni {column top either}} {
