@@ -764,7 +764,11 @@ below.
        as the likely mechanism of ``adasize:miss:feedback-1.1``. It must be
        compensated or re-biased in the design. Doubling or quadrupling
        MK10's current on the extracted netlist lowered the margin to 47.3
-       and 46.8 degrees.
+       and 46.8 degrees. A larger C_m does restore it (52.1, 54.6 and 56.9
+       degrees at sides of 26, 27.5 and 29 um at ff_125, with a peak of
+       0.79 dB at 29 um), but the falling slew at ss_m40 then drops to 0.52
+       V/us at 28 um and 0.48 V/us at 29 um, under the sizing's margin and
+       then under the row, and settling stays at 14.4 us.
      - ``cmult_ota:spec:phase_margin`` (49.46 at ff_125),
        ``closed_loop_peaking`` (1.69 dB), ``phase_margin_mismatch``,
        ``phase_margin_itune_max`` and ``closed_loop_peaking_itune_max``
