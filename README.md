@@ -58,7 +58,7 @@ The predictions come from the gm/ID tables and the equations of `lib/adasize/equ
 
 `make test` runs the tcltest suites in `tests/` (`tclsh tests/all.tcl`), rebuilds every netlist, bench and layout into `build/`, runs the guard-ring check on every drawn cell, prints the compensation areas, runs `signoff run` whole on each signed-off configuration, and rebuilds each datasheet into `build/doc/`. The datasheet check fails on an unlisted or a met miss, and when the rebuilt datasheet differs from the committed one. `.ci/run` installs what is missing, calls `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`.
 
-The run times below were taken on 2026-12-25 on a clean clone, with an empty HOME, each command held to two cores of an 8-core machine by `taskset -c 0,1`. The first two rows were timed before the central block was added, the next three in one `.ci/run` of commit c3064b5, the next three in one `.ci/run` of commit 56d4b38, which added the offset, psrr and startup benches and the mismatch rows of `cmult_ota`, and the next four in one `.ci/run` of commit 607aef7, whose sizing of `cmult_ota` runs the loop bench at both ends of the tuning range and the step bench at `itune_max` at every corner. During that run the other six cores carried a second `.ci/run` of the same commit. The last three rows come from one `.ci/run` of commit 8435089, the first to sign off `cmult_ota` after extraction, with seven fault entries. Some helper simulations ran on the other cores at the time.
+The run times below were taken on 2026-12-25 (2026-12-26 for commit 8435089) on a clean clone, with an empty HOME, each command held to two cores of an 8-core machine by `taskset -c 0,1`. The first two rows were timed before the central block was added, the next three in one `.ci/run` of commit c3064b5, the next three in one `.ci/run` of commit 56d4b38, which added the offset, psrr and startup benches and the mismatch rows of `cmult_ota`, and the next four in one `.ci/run` of commit 607aef7, whose sizing of `cmult_ota` runs the loop bench at both ends of the tuning range and the step bench at `itune_max` at every corner. During that run the other six cores carried a second `.ci/run` of the same commit. The last three rows come from one `.ci/run` of commit 8435089, the first to sign off `cmult_ota` after extraction, with seven fault entries. Some helper simulations ran on the other cores at the time.
 
 | Command | Commit | Time |
 |---|---|---|
