@@ -2,10 +2,11 @@
 # route.tcl            rings, channel trunks, compensation and ports
 # ============================================================================
 # The channel right of the device column holds one metal 3 trunk per net, in
-# net order, with the capacitor's bottom plate net last so that its strap to
-# the plate crosses no other trunk. The capacitor and the resistor sit right
-# of the channel. A top group lies above all of them, and the trunks reach
-# up into it. Metal 4 carries only the capacitor.
+# the given order, with the compensation capacitor's bottom plate net last so
+# that its strap to the plate crosses no other trunk. That capacitor and the
+# resistor sit right of the channel, and a plate capacitor above them. A top
+# group lies above all of them, and the trunks reach up into it. Metal 4
+# carries only the capacitors and the straps of the plate capacitor.
 
 namespace eval ::layout {
     variable trunk_y [dict create]
