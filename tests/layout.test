@@ -258,6 +258,13 @@ test layout-5.1 {abba gives BAAB for two units of each} -body {
     ::adasize::layout::abba A B 2
 } -result {B A A B}
 
+test layout-5.5 {an abba pair stays in one row when the span is narrower} -body {
+    set sized [units_of A 2 B 2]
+    set plan [dict create sized $sized trunks {} compensation {} plates {} \
+        groups {pair {ptap vss column {{abba A B}}}}]
+    dict get [::adasize::layout::arrange $plan 5.0 {pair column}] pair
+} -result {{B A A B}}
+
 test layout-5.2 {a wrapped centre sequence keeps its first device in the middle row} -body {
     set sized [units_of C 1 R 8]
     ::adasize::layout::nest_rows $sized {C R} 14.0

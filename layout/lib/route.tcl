@@ -181,8 +181,9 @@ proc ::layout::compensation {resistor capacitor from plate_net} {
 # ----------------------------------------------------------------------------
 # A small MiM stands right of the channel, above the compensation network,
 # and no lower than the buses of the net named near where the column holds
-# them, so that the trunk of that net stays short. Each plate reaches its trunk by a metal 4 strap,
-# which crosses the trunks between them without touching.
+# them, so that the trunk of that net stays short. Each plate reaches its
+# trunk by a metal 4 strap, which crosses the trunks between without
+# touching them.
 
 proc ::layout::plate {instance capacitor top bottom near} {
     variable trunk_order

@@ -651,6 +651,12 @@ proc ::adasize::layout::arrange {plan width places} {
                     set more [centroid_rows $a $b [dict get $sized $a units]]
                     lappend kinds lower upper
                 }
+                abba {
+                    # one row whatever its width, so that the pair stays a
+                    # common centroid
+                    set more [list [sequence $sized $sequence]]
+                    lappend kinds plain
+                }
                 centre {
                     set more [nest_rows $sized [lrange $sequence 1 end] $span]
                     lappend kinds {*}[lrepeat [llength $more] plain]
