@@ -8,6 +8,7 @@ ADASIZE := tclsh bin/adasize
 SIGNED  := miller_ota cmult_ota
 LAID    := miller_ota cmult_ota
 SHEETS  := miller_ota
+STUDIED := miller_ota
 BUILD   := build
 PYTHON  ?= $(PYTHON_EXE)
 
@@ -16,7 +17,7 @@ PYTHON  ?= $(PYTHON_EXE)
 CELLS_miller_ota := miller_ota
 CELLS_cmult_ota  := cmult_ota cap_multiplier
 
-.PHONY: all tables size layout benches install datasheet build unit rings areas signoff datasheets test clean
+.PHONY: all tables size layout benches install datasheet study build unit rings areas slew signoff datasheets test clean
 
 # ----------------------------------------------------------------------------
 # Flow on one spec, committed views updated
@@ -55,6 +56,17 @@ datasheet: install
 	signoff run signoff/$(BLOCK).toml
 	if echo " $(SHEETS) " | grep -q " $(BLOCK) "; then $(ADASIZE) datasheet $(SPEC) -out $(BUILD) -doc doc; fi
 
+# Slew-model study over I_2 and C_c at every point of both blocks. The data
+# files are kept and the report written even where the check fails.
+study: build
+	status=0; \
+	for block in $(SIGNED); do \
+	    $(ADASIZE) study slew specs/$$block.tcl -points full -out $(BUILD) || status=1; \
+	    mkdir -p doc/slew_study && cp $(BUILD)/study/slew/$$block.csv doc/slew_study/ || exit 1; \
+	done; \
+	$(ADASIZE) study report -data doc/slew_study -doc doc || exit 1; \
+	exit $$status
+
 # ----------------------------------------------------------------------------
 # Tests: rebuild from source into build/ only, then sign off
 # ----------------------------------------------------------------------------
@@ -81,6 +93,19 @@ rings:
 areas:
 	$(ADASIZE) areas -out $(BUILD)
 
+# Six points of the reference that straddle the validity condition, and
+# the study's report rebuilt from its committed data
+slew:
+	if $(ADASIZE) study slew specs/$(STUDIED).tcl -points ci -out $(BUILD) && \
+	   $(ADASIZE) study report -data doc/slew_study -doc $(BUILD)/doc && \
+	   diff -u doc/slew_study.rst $(BUILD)/doc/slew_study.rst && \
+	   diff -u doc/slew_study/rise.svg $(BUILD)/doc/slew_study/rise.svg && \
+	   diff -u doc/slew_study/fall.svg $(BUILD)/doc/slew_study/fall.svg; then \
+	    echo "slew study: PASS"; \
+	else \
+	    echo "slew study: FAIL"; exit 1; \
+	fi
+
 signoff:
 	for block in $(SIGNED); do \
 	    signoff run signoff/$$block.toml || exit 1; \
@@ -98,7 +123,7 @@ datasheets:
 	    fi; \
 	done
 
-test: unit build rings areas signoff datasheets
+test: unit build rings areas slew signoff datasheets
 
 clean:
 	rm -rf $(BUILD)

@@ -9,9 +9,10 @@ This file holds the findings of the reviews of the plan: R1 to R9 of the
 plan review, the cases C1 to C5 of a second reading with the findings S1 and
 S2 of the reference block's first landing and S3 and S4 of the central
 block's, T1 to T5 of the review of the revised plan, U1 to U5 of the
-review of the S3 revision, and V1 to V6 of the central block's layout. Each row gives the failing case, its severity,
-the fix that the revised plan carries or the reason for none, and the test
-or run that covers it. Where the part is not built yet, the row names its
+review of the S3 revision, V1 to V6 of the central block's layout, and
+W1 to W3 of the slew-model study. Each row gives the failing case, its
+severity, the fix that the revised plan carries or the reason for none,
+and the test or run that covers it. Where the part is not built yet, the row names its
 entries in ``signoff/pending`` and the project row of the plan, section 9,
 that will hold it, and the fix column gives the rule that the part must
 follow. A row that is still missed names its entry in ``signoff/pending``
@@ -142,8 +143,8 @@ The findings of the plan review are listed in the table below.
        core-minutes, over 60 minutes on two cores run one at a time.
      - may break the CI limit
      - The slew-model fault runs six points around the validity boundary,
-       the full sweep runs outside CI, and the signoff configurations run
-       side by side.
+       the full sweep runs outside CI (``make study``), and the signoff
+       configurations run side by side.
      - The timing of one ``signoff run`` and of ``.ci/run`` on two cores in
        the README's test section (1 min 55 s and 3 min 54 s for the
        reference alone).
@@ -276,8 +277,15 @@ The findings of the second review are listed below.
        ``adasize:miss:step-2.4``), step-2.5 (the falling edge near I_1/C_c)
        and step-3.1 to step-3.5 (the edge at I_2/(C_L + C_c) where the
        condition fails). ``tests/equations.test``, the model selection on
-       both sides of the validity boundary. The sweep over I_2 and C_c is not
-       built yet (``adasize:study:slew``, ``adasize:fault:slew_model``).
+       both sides of the validity boundary. ``make study``
+       (``doc/slew_study.rst``): the reference's falling edge is within
+       25 % of its model at 6 of 6 points where the classic model holds
+       and at 18 of 19 where it fails. In CI, ``make slew`` runs six points
+       that straddle the boundary, and the fault ``slew_model`` of
+       ``signoff/miller_ota.toml`` (the classic I_1/C_c kept where equation
+       (24) applies) is caught there at I_2 of 4 uA with C_c of 2 pF
+       (+46.8 %) and 2 uA with 4 pF (+146.7 %), but not at 8 uA with 1 pF
+       (+23.5 %).
    * - S2
      - The tables are taken at V_SB = 0, so the sizing predicted 0.11 V of
        tail margin at ss -40 C where the operating point shows 44 mV, and
@@ -440,8 +448,8 @@ yet. The findings of this review are listed below.
        cmult-3.3 of ``tests/cmult_bench.test`` holds it to the coded rule,
        and cmult-3.1, which expects the starved value, stays the listed
        miss ``adasize:miss:cmult-3.1``. The slew rows of
-       ``signoff/cmult_ota.toml`` on the schematic. Not built yet:
-       ``adasize:study:slew``.
+       ``signoff/cmult_ota.toml`` on the schematic. The slew-model study
+       (``doc/slew_study.rst``, W1 and W2) sweeps both rules.
    * - T4
      - A 1 V fall draws 24 nA out of S against 5 nA of sense current. S
        drops from 0.89 to 0.42 V, G collapses to 0.25 V, and the pair sinks
@@ -817,3 +825,63 @@ below.
      - Left as drawn, because the bottom plate's own capacitance is best
        carried by ``vout``. The plan's statement should be checked.
      - ``blocks/miller_ota.spice``, ``blocks/cmult_ota.spice``.
+
+7. Slew-model study
+===================
+
+``make study`` compared the tool's slew predictions with the step bench
+at tt 27 C over I_2 of 1 to 16 uA and C_c or C_m of 0.1 to 4 pF, and over
+the central block's tuning current (``doc/slew_study.rst``). The findings
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - W1
+     - Where the classic model holds, the coded rule I_1/(C_m + C_p) of
+       the multiplier paper is 39 to 54 % high on the central block's
+       falling edge (7 points). On that edge the multiplier's pair takes
+       current out of node X, 0.325 uA of its 0.5 uA at the 50 % point at
+       I_2 of 16 uA and C_m of 1 pF, as finding T4 describes, so the edge
+       is starved, and the starved rule (I_1 - I_tune)/C_m comes within
+       9 %.
+     - degrades a figure (the predicted falling slew of ``cmult_ota``)
+     - None in the equations, which are coded from the sources. The misses
+       stand as rows ``adasize:prediction:slew:cmult_ota:...:fall:coded``
+       with this reason, and the slew rows of the central block are held
+       by the step bench, which the sizing runs at every corner.
+     - ``make study``, the table of the coded rule in
+       ``doc/slew_study.rst``, and the rows in ``signoff/pending``.
+   * - W2
+     - The starved rule is 27 to 35 % low on the central block's rising
+       edge at every point from 0.5 pF, and 73 % low at 1 uA of tuning
+       current. The catch MK15 to MK18 holds node G, so the pair puts only
+       0.04 uA into X at the 50 % point, and the rising edge follows the
+       coded rule within 11 %.
+     - minor, the plan's first cut was wrong
+     - The plan's table of section 7.3 gives the starved rule for the
+       rising edge. The study shows it on the falling edge (W1) instead.
+       The misses stand as rows ``...:rise:starved``.
+     - ``make study``, cmult-3.1 of ``tests/cmult_bench.test``
+       (``adasize:miss:cmult-3.1``).
+   * - W3
+     - At C_c or C_m of 0.1 pF the rising slew I_1/C_c (13.1 V/us) is 42
+       to 150 % high in both blocks. The edge would need about 66 uA from
+       M5, so node X swings far and its own capacitance, the gate of M5,
+       takes much of I_1. At 1 uA M5 saturates with X at 0.07 V. Both
+       blocks also ring there. From 19 to 24 us after the falling edge the
+       reference still swings by 113, 40 and 2.6 mV peak to peak at 1, 2
+       and 4 uA, and the central block by 0.12 to 0.36 V at every I_2
+       (copies of the points' step decks run to 50 us).
+     - minor, outside the sized range
+     - None. The classic model takes C_c far larger than the capacitance
+       at node X, and such a C_c leaves the block unstable at this load.
+       The misses are listed with their reason.
+     - ``make study``, the rows ``...:i2_*_cc_0.1p:...`` and
+       ``...:i2_*_cm_0.1p:...`` in ``signoff/pending``.

@@ -220,9 +220,16 @@ proc ::adasize::ngspice::run_many {joblist {workers ""}} {
     return $results
 }
 
-# Jobs are started while fewer than workers run and none has failed. The
-# result holds each job's state and the names never started.
-proc ::adasize::ngspice::Execute {joblist workers} {
+# Every job of a sweep is run and its state returned, whether it passed or
+# failed, so that a failed point is reported and never dropped.
+proc ::adasize::ngspice::run_all {joblist {workers ""}} {
+    return [lindex [Execute $joblist $workers 1] 0]
+}
+
+# Jobs are started while fewer than workers run and, unless keep is set,
+# none has failed. The result holds each job's state and the names never
+# started.
+proc ::adasize::ngspice::Execute {joblist workers {keep 0}} {
     variable jobs
     variable finished
 
@@ -267,14 +274,14 @@ proc ::adasize::ngspice::Execute {joblist workers} {
     set started 0
     set queue $names
     while 1 {
-        while {$started - $finished < $workers && $queue ne {} && ![Failed]} {
+        while {$started - $finished < $workers && $queue ne {} && ($keep || ![Failed])} {
             set queue [lassign $queue name]
             incr started
             if {![Start $program $name]} {
                 incr finished
             }
         }
-        if {$finished == $started && ($queue eq {} || [Failed])} {
+        if {$finished == $started && ($queue eq {} || (!$keep && [Failed]))} {
             break
         }
         vwait [namespace current]::finished

@@ -1,7 +1,8 @@
 # ============================================================================
-# make_patches.py      fault patches of cmult_ota from its committed views
+# make_patches.py      fault patches from the committed views and code
 # ============================================================================
-# Run it again whenever the committed layout scripts or netlists change.
+# Run it again whenever the committed layout scripts, netlists or the
+# equations change.
 
 import os
 import re
@@ -11,7 +12,8 @@ import tempfile
 
 root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 tmp = os.path.join(tempfile.mkdtemp(prefix='patches'), 'tree')
-files=['layout/cmult_ota.tcl','layout/cap_multiplier.tcl','netlists/cap_multiplier.spice']
+files=['layout/cmult_ota.tcl','layout/cap_multiplier.tcl','netlists/cap_multiplier.spice',
+       'lib/adasize/equations.tcl']
 def fresh():
     shutil.rmtree(tmp, ignore_errors=True)
     for side in 'ab':
@@ -88,4 +90,23 @@ Deliberate test bug: the output cascode MK13 of cap_multiplier is removed.
 The drains of MK2, MK4 and MK12 go straight to the output, so the output
 resistance of the multiplier falls to that of the fold node. The netlist
 and both drawn cells carry the change, so the layout still matches.
+''')
+
+# negative edge kept at I_1/C_c where the triode model applies
+fresh()
+def classic(s):
+    s=sub1(r'^# The classic model where equation \(7\) holds, and the triode-limited SR_N\^-\n'
+           r'# of equation \(24\) where it does not \(Analytical Model for the Slewing\n'
+           r'# Behavior, sections 1 and 2\)\. Returns the magnitude and the model used\.\n',
+           '# Deliberate test bug: the classic I_1/C_c on every falling edge, also\n'
+           '# where equation (7) fails and the triode-limited SR_N^- of equation (24)\n'
+           '# applies. Returns the magnitude and the model used.\n', s)
+    return sub1(r'^    if \{\[classic_valid \$i1 \$i2 \$cl \$cc\]\} \{\n'
+                r'        return (\[dict create sr \[slew_first \$i1 \$cc\] model classic\])\n'
+                r'    \}\n', r'    return \1\n', s)
+edit('lib/adasize/equations.tcl', classic)
+write('slew_model', '''
+Deliberate test bug: the negative slew of the reference keeps the classic
+I_1/C_c where the validity condition I_2 > (1 + C_L/C_c) I_1 fails and the
+triode-limited model of equation (24) applies.
 ''')

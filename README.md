@@ -2,7 +2,7 @@
 
 adasize is a Tcl sizing tool for small-area compensated amplifiers on SKY130. It reads a specification as a Tcl dict, sizes a block from gm/ID and intrinsic-gain tables that it builds from ngspice DC sweeps, and writes the sized SPICE subcircuit, the Magic Tcl that draws the block and the LEF that Magic writes. The benches are plain ngspice decks, and every binding figure is measured on the extracted layout at nine corners by `signoff`.
 
-The first block is the reference two-stage Miller OTA `miller_ota` (NMOS input pair, PMOS mirror, PMOS common-source output, C_c on cap_mim_m3_1 with a res_xhigh_po nulling resistor). Its datasheet, `doc/miller_ota_datasheet.rst`, compares every predicted figure with ngspice on the schematic at nine corners and gives the worst case after extraction. The central block `cmult_ota` is the same OTA compensated by a direct MiM capacitor C_m (24.5 um square, 1.2 pF) with its nulling resistor, in parallel with `cap_multiplier`, a cascoded Gm-based capacitance multiplier whose C_p is the least MiM square of 2 um (9 fF). K is about 110 to 170 over the tuning range, and C_eq = C_p (1 + K) is held under 0.4 C_L, because a larger C_eq gives the second stage a right-half-plane pole and the block oscillates. A catch of node G holds the multiplier's diode on the rising edge, where C_p would otherwise cut its sense branch off. The block is drawn whole and measured after extraction at nine corners (loop, step, supply, kfactor, psrr and startup benches), at the greatest tuning current at ss -40 C and ff 125 C, and on mismatch samples (offset, kfactor and loop benches). The ramp integrator of a 10-bit single-slope ADC follows after it. What is not built yet, and every prediction that misses its measurement by more than 25 %, stands in `signoff/pending`.
+The first block is the reference two-stage Miller OTA `miller_ota` (NMOS input pair, PMOS mirror, PMOS common-source output, C_c on cap_mim_m3_1 with a res_xhigh_po nulling resistor). Its datasheet, `doc/miller_ota_datasheet.rst`, compares every predicted figure with ngspice on the schematic at nine corners and gives the worst case after extraction. The central block `cmult_ota` is the same OTA compensated by a direct MiM capacitor C_m (24.5 um square, 1.2 pF) with its nulling resistor, in parallel with `cap_multiplier`, a cascoded Gm-based capacitance multiplier whose C_p is the least MiM square of 2 um (9 fF). K is about 110 to 170 over the tuning range, and C_eq = C_p (1 + K) is held under 0.4 C_L, because a larger C_eq gives the second stage a right-half-plane pole and the block oscillates. A catch of node G holds the multiplier's diode on the rising edge, where C_p would otherwise cut its sense branch off. The block is drawn whole and measured after extraction at nine corners (loop, step, supply, kfactor, psrr and startup benches), at the greatest tuning current at ss -40 C and ff 125 C, and on mismatch samples (offset, kfactor and loop benches). The slew-model study, `doc/slew_study.rst`, compares the slew that the tool predicts for each edge with the step bench over a sweep of I_2 and C_c (C_m) in both blocks. The ramp integrator of a 10-bit single-slope ADC follows after it. What is not built yet, and every prediction that misses its measurement by more than 25 %, stands in `signoff/pending`.
 
 ## 1. Set-up
 
@@ -11,6 +11,7 @@ Two commands:
 ```
 make          # size, benches, layout and datasheet of the default spec (specs/miller_ota.tcl), committed views updated
 make test     # unit tests, rebuild of every netlist and layout from source, signoff run and datasheet check of each configuration
+make study    # slew-model study over every point of both blocks, outside CI; writes doc/slew_study.rst
 ```
 
 `make SPEC=specs/NAME.tcl` runs the flow on another spec. `make tables` rebuilds the device tables in `tests/cases/gmid/` (18 ngspice sweeps). The datasheet reads the sign-off report, so `make` runs `signoff run` on the installed views before it writes the datasheet.
@@ -27,6 +28,7 @@ A spec is a Tcl dict with the keys `supply`, `cload`, `iref`, `gain`, `pm`, `ugf
 | netgen, KLayout | LVS and DRC, run by signoff |
 | KLayout Python at `$PYTHON_EXE` | the project's guard-ring check |
 | signoff | the project's sign-off, configured in `signoff/NAME.toml` |
+| gnuplot | the plots of the slew-model study (`.ci/run` installs `gnuplot-nox`) |
 | sky130A in `$PDK_ROOT` | models, Magic technology and device generators |
 
 `signoff` is a tool that the project needs, and it is the project's sign-off. Only a last line of `SIGNOFF PASS` from `signoff run signoff/NAME.toml` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list. `.ci/run` fails with a message naming any of these tools that is missing.
@@ -47,6 +49,8 @@ Each step writes only its own folder. Generated files are committed beside their
 | Views | `make install` | `build/` | `netlists/`, `benches/`, `layout/`, `lef/` |
 | Sign-off | `signoff run signoff/BLOCK.toml` | views, `benches/BLOCK/*.sp` | `build/signoff/BLOCK/` |
 | Datasheet | `adasize datasheet SPEC -out build -doc doc` | sizes, `build/benches/`, `build/signoff/BLOCK/report.json` | `doc/BLOCK_datasheet.rst`, run folders in `build/datasheet/BLOCK/` |
+| Slew study | `adasize study slew SPEC -points full -out build` | sizes, the step bench template | `build/study/slew/BLOCK.csv`, run folders in `build/study/slew/BLOCK/POINT/` |
+| Study report | `adasize study report -data doc/slew_study -doc doc` | `doc/slew_study/*.csv`, `signoff/pending` | `doc/slew_study.rst`, `doc/slew_study/rise.svg` and `fall.svg` |
 
 The sizing of `cmult_ota` checks itself in ngspice at every corner of the spec. It runs the operating point in unity feedback (with twice the tuning current too), the tail current on the slewing edge with `vinp` at 0.9 V, `vinn` at 0.4 V and node X held, and the multiplier's AC under the node-X load at the least, nominal, twice the nominal and greatest tuning current. It grows the sense units until K reaches 105 at `itune_min`, and stops when C_p (1 + K) at `itune_max` exceeds 0.4 C_L or the multiplier's bandwidth falls under 200 kHz. It then grows C_m in 0.5 um steps until the loop bench's closed-loop peak is at most 0.8 dB at both ends of the tuning range, checks phase margin and UGF there, and runs the step bench at `itune_max`. A slew under 1.1 times the spec row stops it. A settling time over 5 us stops it unless `signoff/pending` lists the miss as `adasize:schematic:cmult_ota:settling`, and it then prints a note. The least saturation margins, the peak, the settling time and the feedback bound are written to `build/size/cmult_ota.dict`.
 
@@ -54,9 +58,11 @@ The layout writer draws a cell from its block description in `lib/adasize/layout
 
 The predictions come from the gm/ID tables and the equations of `lib/adasize/equations.tcl`, each cited there by document title and equation. The datasheet step runs the loop, step and supply benches and a C_c run on the schematic at every corner of the spec, one ngspice run for each bench and corner, as many at once as there are cores. A prediction more than 25 % from its measurement at any corner is a miss. The step writes the datasheet and then fails if a miss is not listed as `adasize:prediction:BLOCK:ROW` in `signoff/pending`, or if a listed miss is now met.
 
+The slew study sizes a copy of the block at each point, with I_2 of 1 to 16 uA set by the sink units and C_c (C_m in the central block) of 0.1 to 4 pF, and for `cmult_ota` also at 0.25 to 2 times its tuning current. Each point has three ngspice runs at tt 27 C in its own folders: the operating point in unity feedback, the tail current on each edge with node X held, and the step bench. The prediction takes I_1 on each edge from that operating point. The reference's falling edge follows I_1/C_c where I_2 > (1 + C_L/C_c) I_1 and equation (24) of the slewing-model paper otherwise, and the central block is compared with both the multiplier paper's coded rule and the starved rule (I_1 - I_tune)/C_m. A gap over 25 % is a miss, and the command writes its data file and then fails on a miss that is not listed as `adasize:prediction:slew:BLOCK:POINT:EDGE` (with `:MODEL` for the central block) in `signoff/pending`, on a listed miss that is met, and on any point whose run failed. `make study` runs every point of both blocks, copies the data files to `doc/slew_study/` and writes the report from them.
+
 ## 4. Tests
 
-`make test` runs the tcltest suites in `tests/` (`tclsh tests/all.tcl`), rebuilds every netlist, bench and layout into `build/`, runs the guard-ring check on every drawn cell, prints the compensation areas, runs `signoff run` whole on each signed-off configuration, and rebuilds each datasheet into `build/doc/`. The datasheet check fails on an unlisted or a met miss, and when the rebuilt datasheet differs from the committed one. `.ci/run` installs what is missing, calls `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`.
+`make test` runs the tcltest suites in `tests/` (`tclsh tests/all.tcl`), rebuilds every netlist, bench and layout into `build/`, runs the guard-ring check on every drawn cell, prints the compensation areas, runs six points of the slew study on the reference and rebuilds its report from the committed data into `build/doc/` (`make slew`), runs `signoff run` whole on each signed-off configuration, and rebuilds each datasheet into `build/doc/`. The datasheet and slew checks fail on an unlisted or a met miss, and when the rebuilt document differs from the committed one. The fault `slew_model` of `signoff/miller_ota.toml` runs the same six points on a copy whose negative edge keeps I_1/C_c where equation (24) applies. `.ci/run` installs what is missing, calls `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`.
 
 The run times below were taken on 2026-12-25 (2026-12-26 for commit 8435089) on a clean clone, with an empty HOME, each command held to two cores of an 8-core machine by `taskset -c 0,1`. The first two rows were timed before the central block was added, the next three in one `.ci/run` of commit c3064b5, the next three in one `.ci/run` of commit 56d4b38, which added the offset, psrr and startup benches and the mismatch rows of `cmult_ota`, and the next four in one `.ci/run` of commit 607aef7, whose sizing of `cmult_ota` runs the loop bench at both ends of the tuning range and the step bench at `itune_max` at every corner. During that run the other six cores carried a second `.ci/run` of the same commit. The last three rows come from one `.ci/run` of commit 8435089, the first to sign off `cmult_ota` after extraction, with seven fault entries. Some helper simulations ran on the other cores at the time.
 
