@@ -927,7 +927,7 @@ proc ::adasize::study::render {rows sources reasons plots} {
 
     lappend lines {*}[::adasize::datasheet::Title "2. Models" =]
     lappend lines {*}[Paragraphs models]
-    lappend lines {*}[::adasize::datasheet::Table "The predicted slew of each edge is listed below, in V/s with currents in A and capacitances in F." \
+    lappend lines {*}[::adasize::datasheet::Table "The prediction of each model and edge is given below." \
         "16 10 44 30" {Model Edge Prediction Source} {
             {Reference rise {I_1,rise/C_c} {Analytical Model for the Slewing Behavior, section 1}}
             {Reference fall {I_1,fall/C_c where I_2 > (1 + C_L/C_c) I_1,fall, otherwise SR_N^- of equation (24)} {same, equation (7) and section 2}}
@@ -1005,6 +1005,7 @@ proc ::adasize::study::render {rows sources reasons plots} {
         }
         set key [Key [dict get $row block] [dict get $row point] [dict get $row edge] [dict get $row model]]
         set reason [expr {[dict exists $reasons $key] ? [dict get $reasons $key] : "not listed"}]
+        regsub {^[+-]?[0-9.]+ %; } $reason {} reason
         lappend table [list "\`\`$key\`\`" [dict get $row gap_pct] $reason]
     }
     if {$table eq {}} {
