@@ -399,9 +399,24 @@ namespace eval ::adasize::sizing {
     variable step_beta 0.5
 }
 
-proc ::adasize::sizing::predict {spec sizes} {
+# Inputs of the triode-limited falling edge at a tail current i1, from the
+# unit sizes of the pair and of M4: g_m1 of the balanced pair for the
+# slewing swing, and k_4 V_eff4 and V_THP of M4 carrying the whole current.
+# V_THP is V_SG less the square-law overdrive 2/(gm/ID).
+proc ::adasize::sizing::triode_inputs {pair load corner i1} {
     variable step_size
     variable step_beta
+    set pair_width [expr {[dict get $pair w] * [dict get $pair units]}]
+    set load_width [expr {[dict get $load w] * [dict get $load units]}]
+    set gmid1 [gmid_at nfet_01v8 $corner [dict get $pair l] [expr {$i1 / 2.0 / $pair_width}]]
+    set gmid4 [gmid_at pfet_01v8 $corner [dict get $load l] [expr {$i1 / $load_width}]]
+    set vsg4 [::adasize::tables::lookup pfet_01v8 $corner [dict get $load l] $gmid4 vgs]
+    set gm1 [expr {$gmid1 * $i1 / 2.0}]
+    return [dict create gm4 [expr {$gmid4 * $i1}] vth [expr {-($vsg4 - 2.0 / $gmid4)}] \
+        swing [::adasize::equations::slewing_swing $step_size $i1 $gm1 $step_beta]]
+}
+
+proc ::adasize::sizing::predict {spec sizes} {
     if {![dict exists $sizes design inputs]} {
         return -code error "adasize: the sizes of [dict get $sizes cell] hold no design inputs to predict from"
     }
@@ -417,15 +432,9 @@ proc ::adasize::sizing::predict {spec sizes} {
         set rise [::adasize::equations::slew_first $i1 $cc]
         set inputs [dict create i1 $i1 i2 $i2 cl $cload cc $cc]
         if {![::adasize::equations::classic_valid $i1 $i2 $cload $cc]} {
-            # M4 carries the whole tail current on the falling edge. Its
-            # threshold is V_SG less the square-law overdrive 2/(gm/ID).
-            set density [expr {$i1 / ($tail_units * $load_w)}]
-            set gmid4 [gmid_at pfet_01v8 $corner $load_l $density]
-            set vsg4 [::adasize::tables::lookup pfet_01v8 $corner $load_l $gmid4 vgs]
-            dict set inputs rc $rz
-            dict set inputs gm4 [expr {$gmid4 * $i1}]
-            dict set inputs vth [expr {-($vsg4 - 2.0 / $gmid4)}]
-            dict set inputs swing [::adasize::equations::slewing_swing $step_size $i1 [dict get $figure gm1] $step_beta]
+            set pair [dict create w $pair_w l $pair_l units $pair_units]
+            set load [dict create w $load_w l $load_l units $tail_units]
+            set inputs [dict merge $inputs [triode_inputs $pair $load $corner $i1] [dict create rc $rz]]
         }
         set fall [::adasize::equations::slew_fall $inputs]
         dict set result $corner [dict create \

@@ -19,10 +19,6 @@ namespace eval ::adasize::study {
         {2e-6 4e-12} {4e-6 4e-12}
     }
 
-    # Step bench: 1 V in inverting unity gain, feedback factor 1/2
-    variable step_size 1.0
-    variable step_beta 0.5
-
     variable models {
         miller_ota {two_stage}
         cmult_ota  {coded starved}
@@ -181,7 +177,7 @@ proc ::adasize::study::step_deck {spec block cells} {
 # in review finding T3.
 proc ::adasize::study::op_deck {spec block cells itune vx} {
     variable corner
-    variable step_size
+    set step_size $::adasize::sizing::step_size
     lassign $cells top subcells
     set vref [dict get $spec vref]
     set lines [list "$block operating point of the slew study at $corner" \
@@ -231,28 +227,16 @@ proc ::adasize::study::op_deck {spec block cells itune vx} {
 # Predictions
 # ============================================================================
 
-# Table terms of the first stage at a tail current: g_m1 of the balanced
-# pair for the slewing swing, and k_4 V_eff4 and V_THP of M4 carrying the
-# whole current, as the sizing takes them.
+# Inputs of equation (24) at a tail current, from the copy's pair and M4
 proc ::adasize::study::terms {sizes i1} {
     variable corner
-    variable step_size
-    variable step_beta
     foreach name {M1 M4} {
         if {![dict exists $sizes devices $name]} {
             return -code error "adasize: the sizes of [dict get $sizes cell] have no $name"
         }
     }
-    set pair [dict get $sizes devices M1]
-    set load [dict get $sizes devices M4]
-    set pair_width [expr {[dict get $pair w] * [dict get $pair units]}]
-    set load_width [expr {[dict get $load w] * [dict get $load units]}]
-    set gmid1 [::adasize::sizing::gmid_at nfet_01v8 $corner [dict get $pair l] [expr {$i1 / 2.0 / $pair_width}]]
-    set gmid4 [::adasize::sizing::gmid_at pfet_01v8 $corner [dict get $load l] [expr {$i1 / $load_width}]]
-    set vsg4 [::adasize::tables::lookup pfet_01v8 $corner [dict get $load l] $gmid4 vgs]
-    set gm1 [expr {$gmid1 * $i1 / 2.0}]
-    return [dict create gm4 [expr {$gmid4 * $i1}] vth [expr {-($vsg4 - 2.0 / $gmid4)}] \
-        swing [::adasize::equations::slewing_swing $step_size $i1 $gm1 $step_beta]]
+    return [::adasize::sizing::triode_inputs [dict get $sizes devices M1] \
+        [dict get $sizes devices M4] $corner $i1]
 }
 
 # Both edges of the two-stage model with the first stage's current on each
@@ -813,7 +797,7 @@ proc ::adasize::study::plot {rows edge path note} {
     return $path
 }
 
-proc ::adasize::study::Rows {rows block args} {
+proc ::adasize::study::Select {rows block args} {
     set result {}
     foreach row $rows {
         if {[dict get $row block] ne $block} {
@@ -852,12 +836,12 @@ proc ::adasize::study::Counts {rows block model} {
         }
     }
     set sides {}
-    foreach row [Rows $rows $block model $model edge fall] {
+    foreach row [Select $rows $block model $model edge fall] {
         if {[dict get $row validity] ne ""} {
             dict set sides [dict get $row point] [expr {[dict get $row validity] > 1.0 ? "classic" : "triode"}]
         }
     }
-    foreach row [Rows $rows $block model $model] {
+    foreach row [Select $rows $block model $model] {
         set point [dict get $row point]
         if {![dict exists $sides $point]} {
             continue
@@ -875,7 +859,6 @@ proc ::adasize::study::Counts {rows block model} {
 
 proc ::adasize::study::report {data doc {pending ""}} {
     variable blocks
-    variable prefix
     if {$pending eq ""} {
         set pending [file join [::adasize::util::root] signoff pending]
     }
@@ -886,13 +869,7 @@ proc ::adasize::study::report {data doc {pending ""}} {
         lappend rows {*}[read_csv $path]
         dict set sources $block [list [::adasize::flow::relative $path] [Source $path]]
     }
-    set reasons {}
-    foreach line [split [::adasize::util::read_text $pending] \n] {
-        set key [lindex [regexp -inline {^\S+} $line] 0]
-        if {[string match "$prefix:*" $key]} {
-            dict set reasons $key [string trim [string range $line [string length $key] end]]
-        }
-    }
+    set reasons [listed $pending "" {}]
 
     set target [file join $doc slew_study.rst]
     set plots {}
@@ -938,9 +915,9 @@ proc ::adasize::study::render {rows sources reasons plots} {
     # reference
     lappend lines {*}[::adasize::datasheet::Title "3. Reference OTA" =]
     set table {}
-    foreach rise [Rows $rows miller_ota edge rise] {
+    foreach rise [Select $rows miller_ota edge rise] {
         set point [dict get $rise point]
-        set fall [lindex [Rows $rows miller_ota edge fall point $point] 0]
+        set fall [lindex [Select $rows miller_ota edge fall point $point] 0]
         lappend table [list [dict get $rise i2_ua] [dict get $rise cap_pf] [dict get $fall validity] \
             [dict get $rise i1_rise_ua] [dict get $rise i1_fall_ua] \
             {*}[lrange [Shown $rise] 1 end] {*}[Shown $fall]]
@@ -955,9 +932,9 @@ proc ::adasize::study::render {rows sources reasons plots} {
     lappend lines {*}[Paragraphs central]
     foreach {model name} {coded "coded rule" starved "starved rule"} {
         set table {}
-        foreach rise [Rows $rows cmult_ota edge rise model $model] {
+        foreach rise [Select $rows cmult_ota edge rise model $model] {
             set point [dict get $rise point]
-            set fall [lindex [Rows $rows cmult_ota edge fall point $point model $model] 0]
+            set fall [lindex [Select $rows cmult_ota edge fall point $point model $model] 0]
             lappend table [list [dict get $rise i2_ua] [dict get $rise cap_pf] [dict get $rise itune_ua] \
                 [dict get $fall validity] {*}[lrange [Shown $rise] 1 end] {*}[Shown $fall]]
         }
