@@ -9,8 +9,10 @@ This file holds the findings of the reviews of the plan: R1 to R9 of the
 plan review, the cases C1 to C5 of a second reading with the findings S1 and
 S2 of the reference block's first landing and S3 and S4 of the central
 block's, T1 to T5 of the review of the revised plan, U1 to U5 of the
-review of the S3 revision, V1 to V6 of the central block's layout, and
-W1 to W3 of the slew-model study. Each row gives the failing case, its
+review of the S3 revision, V1 to V6 of the central block's layout,
+W1 to W3 of the slew-model study, Y1, Y4 and Y5 of the review of the
+central block after extraction, Z1 of the review of the revision after
+extraction, and Q1 and Q2 of the output stage's sizing. Each row gives the failing case, its
 severity, the fix that the revised plan carries or the reason for none,
 and the test or run that covers it. Where the part is not built yet, the row names its
 entries in ``signoff/pending`` and the project row of the plan, section 9,
@@ -328,21 +330,25 @@ The findings of the second review are listed below.
        side of C_p swept. An earlier run, on the cells before the catch of
        U1 (K 173, C_X 140 fF, C_m 22.88 um), found sides of 2.5 to 3.5 um
        decaying and 4 to 6 um swinging, a boundary of 30.3 fF against
-       33.5 fF from the equation (ratio 0.90). On the present cells (K 165.7,
-       C_m 1.215 pF) the boundary lies between 2.5 and 3 um, 16.7 fF
-       measured against 34.5 fF predicted (ratio 0.48), and the 3 um copy
-       keeps swinging by about 11 mV near 2 MHz. In that copy node A swings by
-       125 mV and G by 34 mV at 1.96 MHz, and it swings the same with the
-       catch of G held off, so the loop of MK9 and MK6 that holds S is the
-       likely mechanism. The equation therefore overestimates the critical
-       C_eq by about a factor of 2 on these cells, and feedback-1.1 (knownBug) is the listed miss
-       ``adasize:miss:feedback-1.1``. The sizing's ``feedback_check`` gives
-       C_eq of 1.93 pF (0.386 C_L) with C_p 11.2 fF at high passives and
-       k_max 170.7 at 0.55 uA, against about 0.56 C_L where the 10 mV step
-       stopped decaying. The signoff
-       run reads ``closed_loop_peaking`` at most 0.30 dB and
+       33.5 fF from the equation (ratio 0.90). On the cells with the catch
+       and 10 sink units (K 165.7, C_m 1.215 pF) the boundary lay between
+       2.5 and 3 um, 16.7 fF measured against 34.5 fF predicted (ratio
+       0.48), and the 3 um copy kept swinging by about 11 mV near 2 MHz.
+       In that copy node A swung by 125 mV and G by 34 mV at 1.96 MHz, the
+       same with the catch of G held off, so the loop of MK9 and MK6 that
+       holds S is the likely mechanism. With 18 sink units (Y1; K 169.5,
+       C_X 133.6 fF) the boundary lies between 3 and 3.5 um, 23.0 fF
+       measured against 33.5 fF predicted (ratio 0.69), within the factor
+       of 1.6 of feedback-1.1, which now passes; its listed miss is
+       removed. The sizing's ``feedback_check`` gives C_eq of 1.96 pF
+       (0.392 C_L) with C_p 11.2 fF at high passives and k_max 173.4 at
+       0.55 uA, against about 0.78 C_L where the 10 mV step stopped
+       decaying. Before the layout the signoff run read
+       ``closed_loop_peaking`` at most 0.30 dB and
        ``closed_loop_peaking_itune_max`` 0.40 dB, both at ff_125, and
-       ``startup`` at most 7.0 us at ss_m40 against 100 us. ``settling`` is
+       ``startup`` at most 7.0 us at ss_m40 against 100 us. After
+       extraction with 18 sink units they read 0.65 dB, 0.69 dB and 15.6
+       us (ss_27). ``settling`` is
        given under U1. cmult-5.1 of ``tests/cmult_bench.test`` checks that
        a 10 mV step leaves no lasting swing.
    * - S4
@@ -767,20 +773,21 @@ below.
        is not monotonic in the capacitance of A: it is least near 10 fF
        and levels off near 50 degrees above 40 fF.
      - blocks the binding row ``phase_margin``
-     - Not met. The loop of MK9 and MK6 that holds S has too little margin
-       of its own for any drawn node A, the same loop that finding S3 names
-       as the likely mechanism of ``adasize:miss:feedback-1.1``. It must be
-       compensated or re-biased in the design. Doubling or quadrupling
-       MK10's current on the extracted netlist lowered the margin to 47.3
-       and 46.8 degrees. A larger C_m does restore it (52.1, 54.6 and 56.9
-       degrees at sides of 26, 27.5 and 29 um at ff_125, with a peak of
-       0.79 dB at 29 um), but the falling slew at ss_m40 then drops to 0.52
-       V/us at 28 um and 0.48 V/us at 29 um, under the sizing's margin and
-       then under the row, and settling stays at 14.4 us.
-     - ``cmult_ota:spec:phase_margin`` (49.46 at ff_125),
-       ``closed_loop_peaking`` (1.69 dB), ``phase_margin_mismatch``,
+     - Met by the output stage (Y1), not by the layout. The loop of MK9
+       and MK6 that holds S still costs the margin, and it is the same
+       loop that finding S3 named as the likely mechanism of the 10 mV
+       step that stopped decaying. Doubling or quadrupling MK10's
+       current on the extracted netlist lowered the margin to 47.3 and
+       46.8 degrees. A larger C_m raised it to 52.1, 54.6 and 56.9 degrees
+       at sides of 26, 27.5 and 29 um at ff_125, but the falling slew at
+       ss_m40 then dropped to 0.52 V/us at 28 um and 0.48 V/us at 29 um.
+       With 18 sink units of M6 (I_2 = 9 uA) extraction still takes 13.9
+       degrees at ff_125, against 11.0 degrees with 10 units (Q2).
+     - ``signoff run signoff/cmult_ota.toml``: ``phase_margin`` 59.49
+       degrees and ``closed_loop_peaking`` 0.65 dB at ff_125 after
+       extraction, met, with ``phase_margin_mismatch``,
        ``phase_margin_itune_max`` and ``closed_loop_peaking_itune_max``
-       in ``signoff/pending``.
+       (section 8, Y1).
    * - V3
      - Settling after extraction takes 10.5 to 14.3 us at every corner,
        against 3.1 to 5.8 us on the schematic, even at ss -40 C where the
@@ -885,3 +892,170 @@ are listed below.
        The misses are listed with their reason.
      - ``make study``, the rows ``...:i2_*_cc_0.1p:...`` and
        ``...:i2_*_cm_0.1p:...`` in ``signoff/pending``.
+
+8. Review of the central block after extraction
+===============================================
+
+The review ran copies of the extracted netlist of the landed central block
+with device widths or currents changed. Y2 and Y3 belong to the settling
+search and to the sizing with the layout's parasitics, which are not built
+yet. The findings covered so far are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - Y1
+     - The sizing held the output stage at 10 sink units (I_2 = 5 uA) and
+       left 5.3 uA of the supply row unused. After extraction the margin
+       was 49.5 degrees at ff_125 and the closed-loop peak 1.69 dB.
+     - blocks the specification
+     - I_2 is a knob of the sizing. It takes the least number of sink
+       units of M6 whose margin on the schematic reaches the spec's 55
+       degrees plus an allowance of 18 degrees for extraction (Q2), at
+       every corner and both ends of the tuning range, within the supply
+       row (Z1). From the plan's first cut of 15 units the search read
+       69.3, 74.6, 72.1 and 73.4 degrees at 15, 19, 17 and 18 units and
+       chose 18 units (9 uA). The block of 10 units read 59.8 degrees. M5
+       keeps 9 units (Q1).
+     - ``signoff run signoff/cmult_ota.toml``: ``phase_margin`` 59.49
+       degrees and ``closed_loop_peaking`` 0.65 dB at ff_125,
+       ``phase_margin_itune_max`` 59.33 degrees and
+       ``closed_loop_peaking_itune_max`` 0.69 dB at ff_125, and
+       ``phase_margin_mismatch`` 64.42 degrees at its worst sample, all
+       after extraction. multiplier-9.1 to 9.9 of
+       ``tests/multiplier.test`` (the least margin in either order, a
+       margin just under and at the target, the search's steps and its
+       end on a margin curve from three starts).
+   * - Y4
+     - A random draw scaled M5's unit width in the reference's sizing
+       output from 0.73 to 0.51 um, and ``signoff run`` passed. The
+       change moves node X and gives a systematic offset, which no row
+       measured.
+     - minor
+     - Both configurations print the offset without mismatch at every
+       corner as the stretch row ``offset_systematic``, with no limit, and
+       the reference's datasheet gives it.
+     - ``offset_systematic`` after extraction: -0.077 mV at tt_27 in
+       ``miller_ota`` (its datasheet, section 3) and -1.12 mV in
+       ``cmult_ota`` (-2.99 to +0.39 mV over the corners). A copy of the
+       reference's schematic with the mutated M5 reads -0.125 mV in the
+       offset deck at tt 27 C against -0.077 mV unchanged, a shift of
+       0.049 mV, a quarter of the review's hand estimate of 0.2 mV
+       (offset-4.1 and 4.2 of ``tests/offset_bench.test``).
+   * - Y5
+     - With I_2 at 7.5 uA and the cascode MK13 removed from the extracted
+       netlist the margin is 57.5 to 70.4 degrees at six corners. K still
+       collapses, so ``k_loaded`` catches the fault, but
+       ``spec:phase_margin`` cannot.
+     - minor
+     - ``cascode_removed_pm`` stays a listed miss with its figures on the
+       block that meets its margin. The design is not weakened to make it
+       catch.
+     - The fault entries of ``signoff/cmult_ota.toml`` on the block with
+       18 sink units: ``cascode_removed_pm`` reads 59.7 to 71.4 degrees
+       after extraction (59.5 at ff_125 without the fault) and stands as
+       ``cmult_ota:faults:cascode_removed_pm``, and
+       ``cascode_removed_k`` catches the fault with ``k_loaded`` at 1.36
+       at ff_125. ``cp_shorted_pm`` reads 83.9 to 89.8 degrees (U5).
+
+9. Review of the revision after extraction
+==========================================
+
+One reviewer read the plan as revised after extraction. Z2 to Z5 belong
+to the settling search, the sizing with the layout's parasitics and the
+area row, which are not built yet. The finding covered so far is listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - Z1
+     - The tuning current costs about 3.8 times its value in supply,
+       because ``itune`` is copied into MK8 and into the cascode-bias
+       branches. The sizing's guard summed I_ref (1 + tail + sink units),
+       7.0 uA for a block that draws 9.65 uA, and no bench measured the
+       supply at ``itune_max``.
+     - blocks the specification
+     - The sizing's guard takes the greatest supply current over the
+       corners from operating points at ``itune_min``, the nominal
+       ``itune`` and ``itune_max``, and stops past the spec's ``idd``. The
+       row ``supply_current_itune_max`` runs the supply bench at
+       ``itune_max`` at every corner. The copies of ``itune`` in the bias
+       branches still carry the whole tuning current; running them at a
+       fraction belongs to the settling search.
+     - ``supply_current`` 13.83 uA and ``supply_current_itune_max`` 14.03
+       uA at ff_m40 after extraction; the sizing's guard read 14.03 uA at
+       ff_m40 at ``itune_max``. multiplier-8.1 to 8.5 of
+       ``tests/multiplier.test`` (a supply just inside and just past 15
+       uA, the greatest over corners and tuning ends in either order, a
+       missing or garbled operating point) and multiplier-8.6 (the
+       sizing's operating point against the supply bench at tt_27, within
+       0.1 %, at the nominal and the greatest tuning current).
+
+10. Output stage of the central block
+=====================================
+
+Sizing I_2 for the margin (Y1) brought two findings of its own. They come
+from runs of the sizing and of ``signoff sim`` on copies of the block with
+10, 15 and 18 sink units, and from copies of the sizing's AC check of the
+multiplier at ss_m40 with C_X changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - Q1
+     - With M5 following M6 (15 units each), the gates of M5 raise C_X
+       from 0.148 to 0.221 pF at ss_m40. K under the node-X load at 100
+       kHz then rises, because the multiplier's output resistance is not
+       far above R_X: at ``itune_max`` k_max reads 170.6, 176.1, 180.5,
+       186.3 and 196.5 at C_X of 0.148, 0.17, 0.19, 0.221 and 0.3 pF.
+       C_p (1 + k_max) reaches 0.43 C_L (k_max 191.5 at ff_m40), and the
+       sizing stops at the capacitive-feedback bound, where the block of
+       10 units already sat at 0.397 C_L.
+     - blocks the sizing
+     - M5 keeps 9 units while M6 grows, so at 18 sink units M5 runs at
+       twice its former density and C_X stays near its former value. The
+       cost is a lower node X (67 mV at tt_27), a DC gain of 72.6 dB at
+       ss_m40 against 75.2 dB, and a systematic offset of -1.12 mV at
+       tt_27 against -0.47 mV. A multiplier whose output resistance is far
+       above R_X would let M5 follow M6 again.
+     - The sizing's feedback bound in ``build/size/cmult_ota.dict``
+       (0.392 C_L), ``offset_systematic`` and ``dc_gain`` of ``signoff
+       run signoff/cmult_ota.toml``.
+   * - Q2
+     - On the schematic the margin at ff_125 moves by about 5 degrees for
+       each 0.5 um of C_m near 24.5 um (69.5, 74.3 and 82.6 degrees at
+       24, 24.5 and 25.5 um with 18 sink units and M5 at 10), while after
+       extraction it moved by about 1.7 degrees for each um (V2).
+       Extraction takes 11.0 degrees at 10 sink units, 13.2 at 15 and
+       13.9 at 18. A sizing that started C_m at 24 um held the peak there
+       and needed 22 units, 16.1 uA, for the schematic target.
+     - degrades a figure (the sizing's margin)
+     - The sizing starts C_m at the 24.5 um that the peak needed at 5 uA
+       and buys the margin with I_2. Its allowance of 18 degrees is 4
+       degrees over the loss measured at 18 units, because the extracted
+       peak passes 1 dB when the extracted margin falls under about 57.5
+       degrees (57.0 degrees read 1.05 dB at ``itune_max`` with 15 units).
+       The sizing with the layout's parasitics (Y3) is to replace the
+       allowance.
+     - The sizing's margin of 73.4 degrees at ff_125 on the schematic
+       against 59.49 degrees after extraction, in ``signoff run
+       signoff/cmult_ota.toml``.

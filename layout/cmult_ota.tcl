@@ -19,13 +19,13 @@ layout::begin cmult_ota {gr sr ar br hr ibias isense itune vinp vinn tail n1 nb 
 
 layout::mos M8  sky130_fd_pr__nfet_01v8     0.45       2   1   1 {d ibias g ibias s vss}
 layout::mos M7  sky130_fd_pr__nfet_01v8     0.45       2   1   3 {d tail g ibias s vss}
-layout::mos M6  sky130_fd_pr__nfet_01v8     0.45       2   1  10 {d vout g ibias s vss}
+layout::mos M6  sky130_fd_pr__nfet_01v8     0.45       2   1  18 {d vout g ibias s vss}
 layout::mos MS  sky130_fd_pr__nfet_01v8     0.45       2   1   1 {d isense g ibias s vss}
 layout::mos M1  sky130_fd_pr__nfet_01v8    0.525       4   1   4 {d n1 g vinn s tail}
 layout::mos M2  sky130_fd_pr__nfet_01v8    0.525       4   1   4 {d x g vinp s tail}
 layout::mos M3  sky130_fd_pr__pfet_01v8     0.73       2   1   3 {d n1 g n1 s vdd}
 layout::mos M4  sky130_fd_pr__pfet_01v8     0.73       2   1   3 {d x g n1 s vdd}
-layout::mos M5  sky130_fd_pr__pfet_01v8     0.73       2   2  10 {d vout g x s vdd}
+layout::mos M5  sky130_fd_pr__pfet_01v8     0.73       2   2   9 {d vout g x s vdd}
 layout::mos MKB1 sky130_fd_pr__pfet_01v8     0.42       4   1  16 {d isense g isense s vdd}
 layout::mos MKB2 sky130_fd_pr__pfet_01v8     0.42       4   1   1 {d nb g isense s vdd}
 layout::mos MKB3 sky130_fd_pr__nfet_01v8     0.42       8   1  21 {d nb g nb s vss}
@@ -69,7 +69,8 @@ layout::mos MKT4B sky130_fd_pr__pfet_01v8     0.42       8   1   1 {d c4 g vcp s
 # ----------------------------------------------------------------------------
 
 layout::group bias ptap vss {
-    {dummy M6 M6 M6 M6 M6 M7 M7 MS M8 M7 M6 M6 M6 M6 M6 dummy}
+    {dummy M6 M6 M6 M6 M6 M6 M6 M6 M6 M7 M7 MS dummy}
+    {dummy M8 M7 M6 M6 M6 M6 M6 M6 M6 M6 M6 dummy}
 }
 
 layout::group pair ptap vss {
@@ -78,9 +79,8 @@ layout::group pair ptap vss {
 } column right
 
 layout::group load ntap vdd {
-    {dummy M3 M4 M3 M4 M3 M4 dummy MK13 dummy}
-    {dummy M5 M5 M5 M5 M5 dummy}
-    {dummy M5 M5 M5 M5 M5 dummy}
+    {dummy M3 M4 M3 M4 M3 M4 dummy M5 M5 M5 M5 dummy}
+    {dummy M5 M5 M5 M5 M5 dummy MK13 dummy}
 } column right
 
 layout::group kcopy ntap vdd {

@@ -19,6 +19,14 @@ XM6_7    vout ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
 XM6_8    vout ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
 XM6_9    vout ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
 XM6_10   vout ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
+XM6_11   vout ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
+XM6_12   vout ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
+XM6_13   vout ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
+XM6_14   vout ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
+XM6_15   vout ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
+XM6_16   vout ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
+XM6_17   vout ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
+XM6_18   vout ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
 XMS_1    isense ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
 XM1_1    n1 vinn tail vss sky130_fd_pr__nfet_01v8 w=0.525 l=4 nf=1
 XM1_2    n1 vinn tail vss sky130_fd_pr__nfet_01v8 w=0.525 l=4 nf=1
@@ -43,7 +51,6 @@ XM5_6    vout x vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=2 nf=2
 XM5_7    vout x vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=2 nf=2
 XM5_8    vout x vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=2 nf=2
 XM5_9    vout x vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=2 nf=2
-XM5_10   vout x vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=2 nf=2
 XRZ_1    x nc vss sky130_fd_pr__res_xhigh_po_0p35 l=4.095
 XCM_1    nc vout sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 XMUL     vout x itune isense vdd vss cap_multiplier

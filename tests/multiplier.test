@@ -54,9 +54,10 @@ test multiplier-1.3 {each least margin names a corner of the spec} -body {
     set where
 } -result {tail 1 mk8 1 mk8_double 1}
 
-# Listed miss: with MK7 at W 2/L 1 um the AC run gives 1.34 to 1.53 times
-# the hand f_K at five corners. At tt 27 C the hand C_G is 10.2 fF (cgg of
-# MK7 4.43 fF, of MK1 5.72 fF) and the AC corner fits 7.6 fF. The pair's
+# Listed miss: with MK7 at W 2/L 1 um the AC run gives 1.48 to 1.83 times
+# the hand f_K at every corner (844 against 518 kHz at tt 27 C). An earlier
+# sizing gave a hand C_G of 10.2 fF at tt 27 C (cgg of MK7 4.43 fF, of MK1
+# 5.72 fF) where the AC corner fits 7.6 fF. The pair's
 # common source follows G by about half, so part of MK1's gate-source
 # capacitance is bootstrapped, which the hand sum leaves out; that reason
 # has not been checked by a run.
@@ -221,6 +222,139 @@ test multiplier-4.5 {the reference's tail margin from its sized netlist} -body {
     lassign [dict get $verdict tail] margin corner
     list [expr {$margin > 0 && $margin < 0.2}] $corner
 } -result {1 ss_m40}
+
+# ----------------------------------------------------------------------------
+# Supply guard from the operating points
+# ----------------------------------------------------------------------------
+
+proc supplies {args} {
+    set checks {}
+    foreach {corner least nominal greatest} $args {
+        dict set checks $corner [dict create idd_least $least idd $nominal idd_greatest $greatest]
+    }
+    return $checks
+}
+
+test multiplier-8.1 {a supply just inside 15 uA passes and names its corner and tuning end} -body {
+    ::adasize::multiplier::supply_check [supplies tt_27 14.2e-6 14.5e-6 14.9999e-6] 15e-6
+} -result {14.9999e-6 tt_27/itune_max}
+
+test multiplier-8.2 {a supply just past 15 uA stops the sizing} -body {
+    ::adasize::multiplier::supply_check [supplies tt_27 14.2e-6 14.5e-6 14.9e-6 ff_m40 14.3e-6 14.6e-6 15.0001e-6] 15e-6
+} -returnCodes error -result {adasize: cmult_ota cannot meet spec row idd: the supply current is 15 uA at ff_m40/itune_max, over 15 uA}
+
+test multiplier-8.3 {the greatest supply over corners and tuning ends is taken, in either order} -body {
+    list [::adasize::multiplier::supply_check [supplies tt_27 12.0e-6 12.2e-6 12.4e-6 ff_m40 12.1e-6 12.3e-6 12.5e-6] 15e-6] \
+         [::adasize::multiplier::supply_check [supplies ff_m40 12.1e-6 12.3e-6 12.5e-6 tt_27 12.0e-6 12.2e-6 12.4e-6] 15e-6] \
+         [::adasize::multiplier::supply_check [supplies ss_m40 12.6e-6 12.3e-6 12.5e-6] 15e-6] \
+         [::adasize::multiplier::supply_check [supplies ss_m40 12.1e-6 12.7e-6 12.5e-6] 15e-6]
+} -result {{12.5e-6 ff_m40/itune_max} {12.5e-6 ff_m40/itune_max} {12.6e-6 ss_m40/itune_min} {12.7e-6 ss_m40/itune}}
+
+test multiplier-8.4 {a missing or garbled operating point fails} -body {
+    list [catch {::adasize::multiplier::supply_check {tt_27 {idd 12e-6 idd_least 12e-6}} 15e-6} one] $one \
+         [catch {::adasize::multiplier::supply_check {tt_27 {idd 12e-6 idd_least 12e-6 idd_greatest 1.2.3}} 15e-6} two] $two \
+         [catch {::adasize::multiplier::supply_check {} 15e-6} three] $three
+} -result {1 {adasize: the operating points of cmult_ota at tt_27 hold no idd_greatest} 1 {adasize: the operating points of cmult_ota at tt_27 hold no idd_greatest} 1 {adasize: the operating points of cmult_ota hold no corner}}
+
+test multiplier-8.5 {an operating point that printed no supply current stops the checks} -body {
+    ::adasize::multiplier::Require {vx 0.7 idd 12e-6} {vx idd idd_greatest} "the operating point of cmult_ota at tt_27"
+} -returnCodes error -result {adasize: the operating point of cmult_ota at tt_27 printed no idd_greatest}
+
+# The sizing's operating point and the supply bench are two decks of the
+# same circuit, so at tt_27 their supply currents must agree at the nominal
+# and at the greatest tuning current.
+test multiplier-8.6 {the sizing's supply agrees with the supply bench at tt_27} -body {
+    set cells "[committed cap_multiplier]\n[committed cmult_ota]"
+    set body [::adasize::multiplier::Body [committed cmult_ota]]
+    set op [::adasize::ngspice::figures [::adasize::ngspice::run \
+        [::adasize::multiplier::op_deck tt_27 $spec [committed cap_multiplier] $body ""] \
+        [file join $::adasize::multiplier::rundir supply op]]]
+    set result {}
+    foreach {key current} [list idd [dict get $spec itune] idd_greatest [dict get $spec itune_max]] {
+        set tuned [dict replace $spec itune $current]
+        set bench [::adasize::ngspice::figure [::adasize::ngspice::run \
+            [::adasize::multiplier::bench_deck supply tt_27 $tuned $cells] \
+            [file join $::adasize::multiplier::rundir supply $key]] idd_ua]
+        lappend result $key [expr {abs([dict get $op $key] * 1e6 - $bench) < 1e-3 * $bench}]
+    }
+    lappend result [expr {[dict get $op idd_greatest] > [dict get $op idd] && [dict get $op idd] > [dict get $op idd_least]}]
+} -result {idd 1 idd_greatest 1 1}
+
+# ----------------------------------------------------------------------------
+# Sink units for the phase margin
+# ----------------------------------------------------------------------------
+
+test multiplier-9.1 {the least margin of the loop checks is taken, in either order} -body {
+    list [::adasize::multiplier::loop_verdict {ff_125/least {crossings 1 pm 61.0} tt_27/greatest {crossings 1 pm 70.0}}] \
+         [::adasize::multiplier::loop_verdict {tt_27/greatest {crossings 1 pm 70.0} ff_125/least {crossings 1 pm 61.0}}]
+} -result {{61.0 ff_125/least} {61.0 ff_125/least}}
+
+test multiplier-9.2 {a second unity crossing or a missing figure stops the sizing} -body {
+    list [catch {::adasize::multiplier::loop_verdict {tt_27/least {crossings 3 pm 70.0}}} one] $one \
+         [catch {::adasize::multiplier::loop_verdict {tt_27/least {crossings 1}}} two] $two \
+         [catch {::adasize::multiplier::loop_verdict {}} three] $three
+} -result {1 {adasize: cmult_ota cannot meet spec row pm: 3 unity crossings at tt_27/least} 1 {adasize: the loop checks of cmult_ota at tt_27/least hold no pm} 1 {adasize: the loop checks of cmult_ota hold no corner}}
+
+# tan(29.58 deg)/tan(17 deg) = 0.5678/0.3057 = 1.857, so 10 units become 19
+test multiplier-9.3 {the estimate follows the tangent of the second pole's lag} -body {
+    list [::adasize::multiplier::sink_estimate 10 60.42 73.0] \
+         [::adasize::multiplier::sink_estimate 18 74.4 73.0]
+} -result {19 17}
+
+test multiplier-9.4 {a margin just under the target fails and one at the target passes} -body {
+    list [::adasize::multiplier::sink_next {15 72.999 16 73.0} 73.0 28] \
+         [::adasize::multiplier::sink_next {16 73.0 15 72.999} 73.0 28]
+} -result {{done 16} {done 16}}
+
+test multiplier-9.5 {counts that all fail step up by the estimate, at least by one} -body {
+    list [::adasize::multiplier::sink_next {10 60.42} 73.0 28] \
+         [::adasize::multiplier::sink_next {10 60.42 19 72.9} 73.0 28] \
+         [::adasize::multiplier::sink_next {10 60.42} 73.0 15]
+} -result {{try 19} {try 20} {try 15}}
+
+test multiplier-9.6 {a passing start steps down, and a gap is bisected} -body {
+    list [::adasize::multiplier::sink_next {18 74.4} 73.0 28] \
+         [::adasize::multiplier::sink_next {10 60.4 19 75.5} 73.0 28] \
+         [::adasize::multiplier::sink_next {19 75.5 10 60.4} 73.0 28] \
+         [::adasize::multiplier::sink_next {1 80.0} 73.0 28]
+} -result {{try 17} {try 14} {try 14} {done 1}}
+
+test multiplier-9.7 {the greatest count allowed falling short is reported} -body {
+    ::adasize::multiplier::sink_next {10 60.4 28 70.0} 73.0 28
+} -result {short 28}
+
+test multiplier-9.8 {a margin that falls as I_2 grows, or a garbled entry, fails} -body {
+    list [catch {::adasize::multiplier::sink_next {14 74.0 16 72.0} 73.0 28} one] $one \
+         [catch {::adasize::multiplier::sink_next {14 abc} 73.0 28} two] $two \
+         [catch {::adasize::multiplier::sink_next {} 73.0 28} three] $three
+} -result {1 {adasize: the phase margin of cmult_ota falls as I_2 grows: 14 sink units reach 73.0 degrees and 16 do not} 1 {adasize: the sink-unit search holds a garbled entry: 14 abc} 1 {adasize: the sink-unit search has tried no count}}
+
+# A margin curve that rises slower than the estimate expects, searched from
+# three starts; each search must end on the least count that reaches the
+# target, within a few loop runs.
+proc searched {start curve target} {
+    set tried {}
+    set count $start
+    for {set step 0} {$step < 12} {incr step} {
+        dict set tried $count [{*}$curve $count]
+        lassign [::adasize::multiplier::sink_next $tried $target 28] verdict count
+        if {$verdict ne "try"} {
+            return [list $verdict $count [dict size $tried]]
+        }
+    }
+    return [list unfinished $count [dict size $tried]]
+}
+proc slowCurve {units} {
+    return [expr {90.0 - 180.0 / acos(-1.0) * atan(1.94 / sqrt($units))}]
+}
+
+test multiplier-9.9 {the search ends on the least count that reaches the target} -body {
+    set least 1
+    while {[slowCurve $least] < 66.0} {
+        incr least
+    }
+    list $least [searched 10 slowCurve 66.0] [searched 5 slowCurve 66.0] [searched 25 slowCurve 66.0]
+} -result {19 {done 19 5} {done 19 6} {done 19 6}}
 
 # ----------------------------------------------------------------------------
 # Specs that cannot be met

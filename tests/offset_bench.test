@@ -291,6 +291,35 @@ test offset-3.5 {offset sigma of 40 samples within 30 % of the Pelgrom estimate}
 } -result 1
 
 # ----------------------------------------------------------------------------
+# Offset without mismatch
+# ----------------------------------------------------------------------------
+# Finding Y4: M5's unit width scaled from 0.73 to 0.51 um passed every row.
+# It moves node X, which only the offset without mismatch shows. The deck
+# runs at tt 27 C on the committed netlist and on a copy with the narrower
+# M5, both without a mismatch section.
+
+namespace eval ::offsetBench {
+    set plain [benchkit::readFile [file join $benchkit::root netlists miller_ota.spice]]
+    set narrow [regsub -all -line {^(XM5_\S+ .*) w=1\.46 } $plain {\1 w=1.02 }]
+    benchkit::writeFile [file join $benchkit::runs m5_narrow.spice] $narrow
+    benchkit::runBatch [dict create \
+        plain_m5  [benchkit::cornerDeck [benchkit::benchDeck offset] tt_27 [list [file join $benchkit::root netlists miller_ota.spice]]] \
+        narrow_m5 [benchkit::cornerDeck [benchkit::benchDeck offset] tt_27 [list [file join $benchkit::runs m5_narrow.spice]]]] 2
+}
+
+test offset-4.1 {the narrower M5 of finding Y4 is a copy of every M5 unit} -body {
+    list [regexp -all -line {^XM5_\S+ .* w=1\.02 } $offsetBench::narrow] \
+         [regexp -all -line {^XM5_} $offsetBench::plain] \
+         [expr {[string length $offsetBench::narrow] == [string length $offsetBench::plain]}]
+} -result {15 15 1}
+
+test offset-4.2 {the offset without mismatch moves by more than 20 uV with the narrower M5} -body {
+    set plain [benchkit::figure plain_m5 vos_mv]
+    set narrow [benchkit::figure narrow_m5 vos_mv]
+    list [expr {abs($plain) < 1.0}] [expr {$narrow - $plain < -0.02}]
+} -result {1 1}
+
+# ----------------------------------------------------------------------------
 # Cleanup
 # ----------------------------------------------------------------------------
 

@@ -291,6 +291,28 @@ test tables-4.13 {a folder that holds no earlier run is not cleared} -body {
         [string match {*holds files but no deck.sp*} $message] [file exists [file join $folder .notes]]
 } -result {1 1 1}
 
+# CI exports OMP_NUM_THREADS=1, which nproc would report as one core, so
+# every parallel run would go one at a time. The count must be the CPU
+# affinity, read here a second way.
+test tables-4.14 {the core count is the CPU affinity, whatever OMP_NUM_THREADS says} -setup {
+    set had [info exists ::env(OMP_NUM_THREADS)]
+    if {$had} {
+        set saved $::env(OMP_NUM_THREADS)
+    }
+    set ::env(OMP_NUM_THREADS) 1
+    unset -nocomplain ::adasize::ngspice::cores
+} -body {
+    set affinity [exec python3 -c {import os; print(len(os.sched_getaffinity(0)))}]
+    expr {[::adasize::ngspice::cores] == $affinity}
+} -cleanup {
+    if {$had} {
+        set ::env(OMP_NUM_THREADS) $saved
+    } else {
+        unset ::env(OMP_NUM_THREADS)
+    }
+    unset -nocomplain ::adasize::ngspice::cores
+} -result 1
+
 # ============================================================================
 # Second simulation and kit notes
 # ============================================================================

@@ -50,31 +50,51 @@ namespace eval ::adasize::multiplier {
     # The sense current is I_isense/16 divided by the sense units, so K grows
     # with them. C_p starts at the least MiM side, because a smaller C_p
     # settles faster; the capacitive-feedback bound then only checks it.
-    # C_m grows in side steps until the closed-loop peak is under its target
-    # at every corner and both ends of the tuning range. It starts from a
-    # 24 um side, just under the 25 um that review finding U2 found to pass,
-    # because each step costs 18 loop runs.
+    #
+    # C_m grows in side steps until the closed-loop peak is under its
+    # target at every corner and both ends of the tuning range. It starts
+    # from the 24.5 um side that the peak needed with I_2 at 5 uA, because
+    # the schematic's margin falls by about 5 degrees for each 0.5 um less
+    # while the extracted margin hardly moves with C_m (finding V2), so a
+    # smaller side would only mislead the search for I_2.
+    #
+    # I_2 is the number of sink units of M6, each carrying I_ref. It starts
+    # from the plan's first cut of 15 units and settles on the least count
+    # whose phase margin clears the spec's by pm_margin at every corner and
+    # both ends of the tuning range. The margin covers what extraction
+    # takes from the schematic's, 13 to 14 degrees at ff 125 C with 15 to 18
+    # units, and keeps the extracted peak under 1 dB. M5 keeps drive_units
+    # units and runs at a higher density as I_2 grows, because its gates
+    # are most of C_X, and each femtofarad at X raises K at 100 kHz, which
+    # the capacitive-feedback bound holds (finding Q1).
     variable rules {
         cp_side          2.0
         k_target         105
-        sense_units      12
+        sense_units      20
         most_sense_units 24
         fk_least         200e3
         feedback_ratio   0.4
-        cm_side          24.0
+        cm_side          24.5
         cm_step          0.5
         most_cm_side     40.0
+        pm_margin        18.0
         peak_target      0.8
         settle_limit     5e-6
         slew_margin      1.1
         tail_units       3
-        sink_units       10
-        most_rounds      5
+        sink_units       15
+        most_sink_units  28
+        drive_units      9
+        most_rounds      8
         ugf_margin       1.1
     }
 
     # Run folder of the sizing's ngspice checks; empty takes build/run
     variable rundir ""
+
+    # Loop checks already run in this sizing, by the netlists they ran on,
+    # because the search for I_2 comes back to counts it has tried
+    variable loops_seen {}
 }
 
 # ----------------------------------------------------------------------------
@@ -97,7 +117,7 @@ proc ::adasize::multiplier::devices {sense_units cp_side} {
 
 # The core takes the reference's lengths and unit widths, so the two blocks
 # differ only in their compensation and their currents.
-proc ::adasize::multiplier::core {tail_units sink_units cm_side rz_l} {
+proc ::adasize::multiplier::core {tail_units sink_units drive_units cm_side rz_l} {
     set mirror_w 0.45
     set pair_w   0.525
     set load_w   0.73
@@ -110,7 +130,7 @@ proc ::adasize::multiplier::core {tail_units sink_units cm_side rz_l} {
     dict set devices M2 [::adasize::sizing::unit nfet $pair_w 4 4]
     dict set devices M3 [::adasize::sizing::unit pfet $load_w 2 $tail_units]
     dict set devices M4 [::adasize::sizing::unit pfet $load_w 2 $tail_units]
-    dict set devices M5 [::adasize::sizing::unit pfet $load_w 2 $sink_units 2]
+    dict set devices M5 [::adasize::sizing::unit pfet $load_w 2 $drive_units 2]
     dict set devices RZ [dict create model sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l $rz_l units 1]
     dict set devices CM [dict create model sky130_fd_pr__cap_mim_m3_1 w $cm_side l $cm_side units 1]
     return $devices
@@ -182,6 +202,12 @@ proc ::adasize::multiplier::op_deck {corner spec netlists body vx} {
         lappend lines "let mk8_vds_double = @m.xmul.xmk8_1.msky130_fd_pr__nfet_01v8\[vds\]"
         lappend lines "let mk8_vdsat_double = @m.xmul.xmk8_1.msky130_fd_pr__nfet_01v8\[vdsat\]"
         lappend lines {echo "mk8_vds_double = $&mk8_vds_double"} {echo "mk8_vdsat_double = $&mk8_vdsat_double"}
+
+        # supply at both ends of the tuning range
+        foreach {label key} {idd_least itune_min idd_greatest itune_max} {
+            lappend lines "alter itn = [::adasize::util::format_number [dict get $spec $key]]" "op"
+            lappend lines "let $label = -i(vsup)" "echo \"$label = \$&$label\""
+        }
     }
     lappend lines ".endc" ".end" ""
     return [join $lines \n]
@@ -248,12 +274,14 @@ proc ::adasize::multiplier::ac_deck {corner spec netlist load cp_side} {
 # Sizing
 # ----------------------------------------------------------------------------
 
-# The sizing runs in three stages. The operating points and the multiplier's
-# AC runs at every corner set the sense units until K under load reaches its
-# target at itune_min. The loop bench at both ends of the tuning range then
-# grows C_m until the closed-loop peak is under its target, and the step
-# bench at itune_max measures slew and settling. A short UGF adds a tail
-# unit and starts again.
+# The sizing runs in stages, each round from fresh operating points. The
+# operating points give the supply current, which must stay within the
+# spec's at every corner and tuning current. The multiplier's AC runs at
+# every corner set the sense units until K under load reaches its target at
+# itune_min. The loop bench at both ends of the tuning range then grows C_m
+# until the closed-loop peak is under its target, and I_2 until the phase
+# margin holds with its allowance for extraction. The step bench at
+# itune_max measures slew and settling. A short UGF adds a tail unit.
 proc ::adasize::multiplier::cmult_ota {spec} {
     variable rules
     dict with rules {}
@@ -262,20 +290,35 @@ proc ::adasize::multiplier::cmult_ota {spec} {
             return -code error "adasize: cmult_ota needs the tuning current, spec key $key"
         }
     }
+    variable loops_seen {}
     set cload [dict get $spec cload]
-    set iref  [dict get $spec iref]
     set rz_l [::adasize::sizing::xhigh_length 30e3]
+    set pm_target [expr {[dict get $spec pm] + $pm_margin}]
     set sense $sense_units
     set history {}
+    set grown ""
     for {set round 1} {$round <= $most_rounds} {incr round} {
-        set sizes [Sizes $tail_units $sink_units $cm_side $rz_l $sense $cp_side]
+        set sizes [Sizes $tail_units $sink_units $drive_units $cm_side $rz_l $sense $cp_side]
         set checks [Check $spec $sizes]
+        set entry [dict create round $round sense_units $sense tail_units $tail_units \
+            sink_units $sink_units cm_side $cm_side]
+
+        # supply from the operating points
+        if {[catch {supply_check $checks [dict get $spec idd]} supply]} {
+            if {$grown ne ""} {
+                append supply ", with $sink_units sink units for $grown"
+            }
+            return -code error $supply
+        }
+        lassign $supply idd_greatest idd_where
+        dict set entry idd [list [format %.4g $idd_greatest] $idd_where]
 
         # K at itune_min under load
         lassign [::adasize::sizing::worst $checks k_min] k_least k_where
+        dict set entry k_min $k_least
+        dict set entry k_corner $k_where
         if {$k_least < $k_target} {
-            lappend history [dict create round $round sense_units $sense tail_units $tail_units \
-                cm_side $cm_side k_min $k_least k_corner $k_where]
+            lappend history $entry
             set sense [expr {int(ceil($sense * $k_target / $k_least))}]
             if {$sense > $most_sense_units} {
                 return -code error [format "adasize: cmult_ota cannot meet spec row k: K under load is %.1f at %s at itune_min and the sense current cannot fall further" $k_least $k_where]
@@ -293,7 +336,7 @@ proc ::adasize::multiplier::cmult_ota {spec} {
 
         # C_m for the closed-loop peak
         while 1 {
-            set sizes [Sizes $tail_units $sink_units $cm_side $rz_l $sense $cp_side]
+            set sizes [Sizes $tail_units $sink_units $drive_units $cm_side $rz_l $sense $cp_side]
             set loops [Loops $spec $sizes]
             lassign [::adasize::sizing::worst $loops peaking_db max] peak peak_where
             if {$peak <= $peak_target} {
@@ -305,21 +348,37 @@ proc ::adasize::multiplier::cmult_ota {spec} {
                     $peak $peak_where $most_cm_side]
             }
         }
-        dict for {where figure} $loops {
-            if {[dict get $figure crossings] != 1 || [dict get $figure pm] < [dict get $spec pm]} {
-                return -code error [format "adasize: cmult_ota cannot meet spec row pm: %s unity crossings and %.1f degrees at %s" \
-                    [dict get $figure crossings] [dict get $figure pm] $where]
+
+        # I_2: the least sink units whose loops reach pm_target, C_m held
+        set tried {}
+        set count $sink_units
+        while 1 {
+            set loops [Loops $spec [Sizes $tail_units $count $drive_units $cm_side $rz_l $sense $cp_side]]
+            dict set tried $count [lindex [loop_verdict $loops] 0]
+            lassign [sink_next $tried $pm_target $most_sink_units] verdict count
+            if {$verdict eq "done"} {
+                break
+            }
+            if {$verdict eq "short"} {
+                return -code error [format "adasize: cmult_ota cannot meet spec row pm: %.1f degrees with %d sink units, under %.1f with its allowance for extraction" \
+                    [dict get $tried $count] $count $pm_target]
             }
         }
+        dict set entry sink_tried $tried
+        if {$count != $sink_units} {
+            set grown [format "a phase margin of %.1f degrees on the schematic" $pm_target]
+            set sink_units $count
+            lappend history [dict merge $entry [dict create cm_side $cm_side]]
+            continue
+        }
+        set sizes [Sizes $tail_units $sink_units $drive_units $cm_side $rz_l $sense $cp_side]
+        set loops [Loops $spec $sizes]
+        lassign [loop_verdict $loops] pm_least pm_where
         lassign [::adasize::sizing::worst $loops ugf] ugf_least ugf_where
-        lappend history [dict create round $round sense_units $sense tail_units $tail_units \
-            cm_side $cm_side k_min $k_least k_corner $k_where peak $peak peak_corner $peak_where \
-            ugf $ugf_least ugf_corner $ugf_where]
+        lappend history [dict merge $entry [dict create cm_side $cm_side pm [list [format %.2f $pm_least] $pm_where] \
+            peak $peak peak_corner $peak_where ugf $ugf_least ugf_corner $ugf_where]]
         if {$ugf_least < $ugf_margin * [dict get $spec ugf]} {
             incr tail_units
-            if {[expr {$iref * (1 + $tail_units + $sink_units)}] > [dict get $spec idd]} {
-                return -code error [format "adasize: cmult_ota cannot meet spec row ugf: %.3g Hz at %s and the tail cannot grow within idd" $ugf_least $ugf_where]
-            }
             continue
         }
 
@@ -356,10 +415,122 @@ proc ::adasize::multiplier::cmult_ota {spec} {
     dict set sizes design [dict create \
         itune [dict get $spec itune] itune_min [dict get $spec itune_min] itune_max [dict get $spec itune_max] \
         cp [::adasize::sizing::mim_capacitance $cp_side $cp_side] cm $cm \
-        sense_units $sense tail_units $tail_units feedback $bound \
+        sense_units $sense tail_units $tail_units sink_units $sink_units drive_units $drive_units \
+        i2 [expr {$sink_units * [dict get $spec iref]}] supply [list [format %.4g $idd_greatest] $idd_where] \
+        pm [list [format %.3f $pm_least] $pm_where] pm_target $pm_target feedback $bound \
         peak [list [format %.3f $peak] $peak_where] settle [list [format %.3f [expr {$settle * 1e6}]] $settle_where] \
         misses $misses margins $margins rounds $history corners $checks]
     return $sizes
+}
+
+# The greatest supply current over the corners, each at its least, nominal
+# and greatest tuning current, with where it lies. The figures come from
+# operating points, because the bias branches copy the tuning current, so
+# a sum of nominal currents is short by several times itune (finding Z1).
+# A supply past the limit stops the sizing.
+proc ::adasize::multiplier::supply_check {checks limit} {
+    set greatest ""
+    dict for {corner figure} $checks {
+        foreach {key end} {idd_least itune_min idd itune idd_greatest itune_max} {
+            if {![dict exists $figure $key] || ![string is double -strict [dict get $figure $key]]} {
+                return -code error "adasize: the operating points of cmult_ota at $corner hold no $key"
+            }
+            set value [dict get $figure $key]
+            if {$greatest eq "" || $value > $greatest} {
+                set greatest $value
+                set where $corner/$end
+            }
+        }
+    }
+    if {$greatest eq ""} {
+        return -code error "adasize: the operating points of cmult_ota hold no corner"
+    }
+    if {$greatest > $limit} {
+        return -code error [format "adasize: cmult_ota cannot meet spec row idd: the supply current is %.4g uA at %s, over %.4g uA" \
+            [expr {$greatest * 1e6}] $where [expr {$limit * 1e6}]]
+    }
+    return [list $greatest $where]
+}
+
+# The least phase margin of the loop checks and where it lies. A loop
+# with more than one unity crossing stops the sizing, since I_2 alone
+# does not mend it.
+proc ::adasize::multiplier::loop_verdict {loops} {
+    set least ""
+    dict for {where figure} $loops {
+        foreach key {crossings pm} {
+            if {![dict exists $figure $key] || ![string is double -strict [dict get $figure $key]]} {
+                return -code error "adasize: the loop checks of cmult_ota at $where hold no $key"
+            }
+        }
+        if {[dict get $figure crossings] != 1} {
+            return -code error [format "adasize: cmult_ota cannot meet spec row pm: %s unity crossings at %s" \
+                [dict get $figure crossings] $where]
+        }
+        if {$least eq "" || [dict get $figure pm] < $least} {
+            set least [dict get $figure pm]
+            set place $where
+        }
+    }
+    if {$least eq ""} {
+        return -code error "adasize: the loop checks of cmult_ota hold no corner"
+    }
+    return [list $least $place]
+}
+
+# Sink units that would bring the least margin pm to pm_target. The lag of
+# the second pole, 90 degrees less the margin, goes as UGF/p2 through its
+# tangent, and p2 follows g_m5.
+proc ::adasize::multiplier::sink_estimate {units pm pm_target} {
+    set pi [expr {acos(-1.0)}]
+    set lag [expr {min(89.0, max(1.0, 90.0 - $pm))}]
+    set wanted [expr {min(89.0, max(1.0, 90.0 - $pm_target))}]
+    set ratio [expr {tan($lag * $pi / 180.0) / tan($wanted * $pi / 180.0)}]
+    return [expr {int(ceil($units * $ratio - 1e-9))}]
+}
+
+# The next step of the search for the least sink units that reach
+# pm_target, from the counts tried so far and their least margins. It
+# returns {try N}, {done N} once N reaches the target and N - 1 does not
+# (or N is 1), or {short N} when the greatest count allowed falls short.
+# Between a failing and a passing count it bisects. The estimate steers
+# only the first steps, because g_m5 grows slower than I_2 with M5 held.
+proc ::adasize::multiplier::sink_next {tried pm_target most} {
+    set fail ""
+    set pass ""
+    dict for {units pm} $tried {
+        if {![string is integer -strict $units] || $units < 1 || ![string is double -strict $pm]} {
+            return -code error "adasize: the sink-unit search holds a garbled entry: $units $pm"
+        }
+        if {$pm >= $pm_target} {
+            if {$pass eq "" || $units < $pass} {
+                set pass $units
+            }
+        } elseif {$fail eq "" || $units > $fail} {
+            set fail $units
+        }
+    }
+    if {$pass eq "" && $fail eq ""} {
+        return -code error "adasize: the sink-unit search has tried no count"
+    }
+    if {$pass ne "" && $fail ne "" && $fail > $pass} {
+        return -code error "adasize: the phase margin of cmult_ota falls as I_2 grows: $pass sink units reach [format %.1f $pm_target] degrees and $fail do not"
+    }
+    if {$pass eq ""} {
+        if {$fail >= $most} {
+            return [list short $fail]
+        }
+        set next [sink_estimate $fail [dict get $tried $fail] $pm_target]
+        return [list try [expr {min($most, max($fail + 1, $next))}]]
+    }
+    if {$pass == 1 || ($fail ne "" && $pass - $fail == 1)} {
+        return [list done $pass]
+    }
+    if {$fail eq ""} {
+        set next [sink_estimate $pass [dict get $tried $pass] $pm_target]
+        return [list try [expr {max(1, min($pass - 1, $next))}]]
+    }
+    return [list try [expr {($fail + $pass) / 2}]]
 }
 
 # Slew and settling of the step checks. A slew under its least stops the
@@ -419,9 +590,9 @@ proc ::adasize::multiplier::bandwidth_short {checks least} {
     return ""
 }
 
-proc ::adasize::multiplier::Sizes {tail_units sink_units cm_side rz_l sense cp_side} {
+proc ::adasize::multiplier::Sizes {tail_units sink_units drive_units cm_side rz_l sense cp_side} {
     return [dict create cell cmult_ota \
-        devices [core $tail_units $sink_units $cm_side $rz_l] \
+        devices [core $tail_units $sink_units $drive_units $cm_side $rz_l] \
         subcells [dict create cap_multiplier [devices $sense $cp_side]]]
 }
 
@@ -449,9 +620,13 @@ proc ::adasize::multiplier::Check {spec sizes} {
     set jobs {}
     foreach corner [dict get $spec corners] {
         set figures [::adasize::ngspice::figures [dict get $results $corner/op]]
+        Require $figures {vx gds_x cx gm5 idd idd_least idd_greatest gm_mk1 gm_mk7 gds_mk7 gm_pair
+            cgg_mk7 cdd_mk7 cgg_mk1 cdd_mk6 tail_vds tail_vdsat mk8_vds mk8_vdsat mk8_vds_double mk8_vdsat_double} \
+            "the operating point of cmult_ota at $corner"
         set figure [dict create \
             vx [dict get $figures vx] rx [expr {1.0 / [dict get $figures gds_x]}] \
             cx [dict get $figures cx] gm5 [dict get $figures gm5] idd [dict get $figures idd] \
+            idd_least [dict get $figures idd_least] idd_greatest [dict get $figures idd_greatest] \
             k_ratio_op [expr {$mk1_units * [dict get $figures gm_mk1] / ([dict get $figures gm_mk7] + [dict get $figures gds_mk7])}] \
             gm1 [expr {4 * [dict get $figures gm_pair]}] \
             f_k_op [::adasize::equations::multiplier_bandwidth [dict get $figures gm_mk7] \
@@ -480,7 +655,11 @@ proc ::adasize::multiplier::Check {spec sizes} {
 # The loop bench at every corner at itune_min and itune_max, keyed
 # CORNER/least and CORNER/greatest.
 proc ::adasize::multiplier::Loops {spec sizes} {
+    variable loops_seen
     set cells [Cells $sizes]
+    if {[dict exists $loops_seen $cells]} {
+        return [dict get $loops_seen $cells]
+    }
     set jobs {}
     foreach corner [dict get $spec corners] {
         foreach {end key} {least itune_min greatest itune_max} {
@@ -497,6 +676,7 @@ proc ::adasize::multiplier::Loops {spec sizes} {
         dict set loops $name [dict create ugf [dict get $figures ugf_hz] pm [dict get $figures phase_margin_deg] \
             crossings [dict get $figures unity_crossings] peaking_db [dict get $figures peaking_db]]
     }
+    dict set loops_seen $cells $loops
     return $loops
 }
 

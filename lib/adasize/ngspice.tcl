@@ -177,7 +177,11 @@ proc ::adasize::ngspice::run {deck rundir} {
 proc ::adasize::ngspice::cores {} {
     variable cores
     if {![info exists cores]} {
-        if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        # nproc answers OMP_NUM_THREADS where it is set, and CI sets it to 1
+        # for every ngspice run, so nproc is asked without it. The CPU
+        # affinity (taskset) still counts.
+        if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]
+                || ![string is integer -strict $count] || $count < 1} {
             return -code error "adasize: cannot read the core count from nproc: $count"
         }
         set cores $count

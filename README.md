@@ -2,7 +2,7 @@
 
 adasize is a Tcl sizing tool for small-area compensated amplifiers on SKY130. It reads a specification as a Tcl dict, sizes a block from gm/ID and intrinsic-gain tables that it builds from ngspice DC sweeps, and writes the sized SPICE subcircuit, the Magic Tcl that draws the block and the LEF that Magic writes. The benches are plain ngspice decks, and every binding figure is measured on the extracted layout at nine corners by `signoff`.
 
-The first block is the reference two-stage Miller OTA `miller_ota` (NMOS input pair, PMOS mirror, PMOS common-source output, C_c on cap_mim_m3_1 with a res_xhigh_po nulling resistor). Its datasheet, `doc/miller_ota_datasheet.rst`, compares every predicted figure with ngspice on the schematic at nine corners and gives the worst case after extraction. The central block `cmult_ota` is the same OTA compensated by a direct MiM capacitor C_m (24.5 um square, 1.2 pF) with its nulling resistor, in parallel with `cap_multiplier`, a cascoded Gm-based capacitance multiplier whose C_p is the least MiM square of 2 um (9 fF). K is about 110 to 170 over the tuning range, and C_eq = C_p (1 + K) is held under 0.4 C_L, because a larger C_eq gives the second stage a right-half-plane pole and the block oscillates. A catch of node G holds the multiplier's diode on the rising edge, where C_p would otherwise cut its sense branch off. The block is drawn whole and measured after extraction at nine corners (loop, step, supply, kfactor, psrr and startup benches), at the greatest tuning current at ss -40 C and ff 125 C, and on mismatch samples (offset, kfactor and loop benches). The slew-model study, `doc/slew_study.rst`, compares the slew that the tool predicts for each edge with the step bench over a sweep of I_2 and C_c (C_m) in both blocks. The ramp integrator of a 10-bit single-slope ADC follows after it. What is not built yet, and every prediction that misses its measurement by more than 25 %, stands in `signoff/pending`.
+The first block is the reference two-stage Miller OTA `miller_ota` (NMOS input pair, PMOS mirror, PMOS common-source output, C_c on cap_mim_m3_1 with a res_xhigh_po nulling resistor). Its datasheet, `doc/miller_ota_datasheet.rst`, compares every predicted figure with ngspice on the schematic at nine corners and gives the worst case after extraction. The central block `cmult_ota` is the same OTA compensated by a direct MiM capacitor C_m (24.5 um square, 1.2 pF) with its nulling resistor, in parallel with `cap_multiplier`, a cascoded Gm-based capacitance multiplier whose C_p is the least MiM square of 2 um (9 fF). K is about 110 to 170 over the tuning range, and C_eq = C_p (1 + K) is held under 0.4 C_L, because a larger C_eq gives the second stage a right-half-plane pole and the block oscillates. Its output stage sinks I_2 = 9 uA in 18 units of M6, driven by 9 units of M5, a current that the sizing chooses for the phase margin within the supply row. A catch of node G holds the multiplier's diode on the rising edge, where C_p would otherwise cut its sense branch off. The block is drawn whole and measured after extraction at nine corners (loop, step, supply, kfactor, psrr and startup benches), at the greatest tuning current at ss -40 C and ff 125 C, and on mismatch samples (offset, kfactor and loop benches). The slew-model study, `doc/slew_study.rst`, compares the slew that the tool predicts for each edge with the step bench over a sweep of I_2 and C_c (C_m) in both blocks. The ramp integrator of a 10-bit single-slope ADC follows after it. What is not built yet, and every prediction that misses its measurement by more than 25 %, stands in `signoff/pending`.
 
 ## 1. Set-up
 
@@ -52,7 +52,7 @@ Each step writes only its own folder. Generated files are committed beside their
 | Slew study | `adasize study slew SPEC -points full -out build` | sizes, the step bench template | `build/study/slew/BLOCK.csv`, run folders in `build/study/slew/BLOCK/POINT/` |
 | Study report | `adasize study report -data doc/slew_study -doc doc` | `doc/slew_study/*.csv`, `signoff/pending` | `doc/slew_study.rst`, `doc/slew_study/rise.svg` and `fall.svg` |
 
-The sizing of `cmult_ota` checks itself in ngspice at every corner of the spec. It runs the operating point in unity feedback (with twice the tuning current too), the tail current on the slewing edge with `vinp` at 0.9 V, `vinn` at 0.4 V and node X held, and the multiplier's AC under the node-X load at the least, nominal, twice the nominal and greatest tuning current. It grows the sense units until K reaches 105 at `itune_min`, and stops when C_p (1 + K) at `itune_max` exceeds 0.4 C_L or the multiplier's bandwidth falls under 200 kHz. It then grows C_m in 0.5 um steps until the loop bench's closed-loop peak is at most 0.8 dB at both ends of the tuning range, checks phase margin and UGF there, and runs the step bench at `itune_max`. A slew under 1.1 times the spec row stops it. A settling time over 5 us stops it unless `signoff/pending` lists the miss as `adasize:schematic:cmult_ota:settling`, and it then prints a note. The least saturation margins, the peak, the settling time and the feedback bound are written to `build/size/cmult_ota.dict`.
+The sizing of `cmult_ota` checks itself in ngspice at every corner of the spec. It runs the operating point in unity feedback at the least, nominal and greatest tuning current (with twice the tuning current too), the tail current on the slewing edge with `vinp` at 0.9 V, `vinn` at 0.4 V and node X held, and the multiplier's AC under the node-X load at the least, nominal, twice the nominal and greatest tuning current. The supply current is taken from those operating points, and a supply over the spec's `idd` at any corner and tuning current stops the sizing, because the bias branches copy the tuning current and a sum of nominal currents falls short. The sizing grows the sense units until K reaches 105 at `itune_min`, and stops when C_p (1 + K) at `itune_max` exceeds 0.4 C_L or the multiplier's bandwidth falls under 200 kHz. It then grows C_m in 0.5 um steps from 24.5 um until the loop bench's closed-loop peak is at most 0.8 dB at both ends of the tuning range, and searches the least number of sink units of M6 (I_2 = units x I_ref) whose least phase margin there reaches the spec's 55 degrees plus 18 degrees, an allowance for what extraction takes. M5 keeps 9 units whatever I_2 is, because its gates are most of the node-X capacitance, which raises K at 100 kHz against the capacitive-feedback bound. It checks the UGF and runs the step bench at `itune_max`. A slew under 1.1 times the spec row stops it. A settling time over 5 us stops it unless `signoff/pending` lists the miss as `adasize:schematic:cmult_ota:settling`, and it then prints a note. The least saturation margins, the supply current, the sink units tried with their margins, the peak, the settling time and the feedback bound are written to `build/size/cmult_ota.dict`.
 
 The layout writer draws a cell from its block description in `lib/adasize/layout.tcl`: the bus order of its nets, the order of the metal 3 trunks in the channel, and its device groups, each with its tap type, its place (the column left of the channel, or across the top of the cell) and its unit sequences (common centroid, interleaved, nested with a device kept in the middle, or listed). A packed group shares rows between short sequences, with a dummy between them, and a group aligned right stands against the channel so that the buses of its last units are short. `cmult_ota` is drawn flat, with the devices of `cap_multiplier` in groups of their own (the sense branch beside its replica, the copy of G, the multiplier's mirrors and bias), and `cap_multiplier` is drawn again on its own, because the kfactor and offset benches instantiate it alone. Both are drawn by the same procedures as `miller_ota`. `make rings` runs the project's guard-ring check, `lib/adasize/guard_rings.py` under the KLayout Python at `$PYTHON_EXE`, on every drawn cell: each transistor must lie inside a hole of a closed tap ring of its type, and each n+ ring inside its well.
 
@@ -87,9 +87,9 @@ The run times below were taken on 2026-12-25 (2026-12-26 for commits 8435089 and
 | spec and fault checks of `signoff/cmult_ota.toml` within `.ci/run` | 9722e21 | 10 min 5 s |
 | `.ci/run` | 9722e21 | 34 min 45 s |
 
-`cmult_ota` ends with `SIGNOFF OPEN`. Its layout is clean in DRC and LVS and every row is measured after extraction, but the phase margin (49.5 degrees at ff 125 C), the closed-loop peak (1.69 dB), settling (14.3 us) and area (13,938 um2) are missed and stand in `signoff/pending` with their reasons (design review, section 6). Its faults are run on copies whose patch changes the committed layout script, and are drawn again with `adasize draw`.
+`cmult_ota` ends with `SIGNOFF OPEN`. Its layout is clean in DRC and LVS and every row is measured after extraction. The phase margin (59.5 degrees at ff 125 C), the closed-loop peak (0.65 dB) and the supply current (14.0 uA at `itune_max` at ff -40 C) are met, but settling (14.2 us) and area (14,128 um2) are missed and stand in `signoff/pending` with their reasons (design review, section 6). The stretch row `offset_systematic` of both blocks prints the offset without mismatch, with no limit. Its faults are run on copies whose patch changes the committed layout script, and are drawn again with `adasize draw`.
 
-The compensation areas below were printed by `make areas` after `make build` of the commit that drew the central block. Where a group holds devices of the multiplier and of the OTA (MK14 beside the input pair, MK13 beside the load), the multiplier takes the share of that group's ring that the outline area of its units gives it.
+The compensation areas below were printed by `make areas` within the `.ci/run` of the commit that sized the output stage for the phase margin (18 sink units). Where a group holds devices of the multiplier and of the OTA (MK14 beside the input pair, MK13 beside the load), the multiplier takes the share of that group's ring that the outline area of its units gives it.
 
 | Area (um2) | `miller_ota` | `cmult_ota` |
 |---|---|---|
@@ -97,8 +97,8 @@ The compensation areas below were printed by `make areas` after `make build` of 
 | C_c or C_m, drawn cell | 804.3 | 656.4 |
 | R_z, drawn cell | 3.0 | 2.9 |
 | C_p, drawn cell | | 9.3 |
-| Multiplier devices, dummies and rings | | 7,281.7 |
-| Compensation network | 807.4 | 7,950.3 |
-| Block (Magic's bounding box) | 3,851.4 | 13,924.0 |
+| Multiplier devices, dummies and rings | | 7,275.7 |
+| Compensation network | 807.4 | 7,944.2 |
+| Block (Magic's bounding box) | 3,851.4 | 14,114.4 |
 
 A test case that fails for a known reason carries the tcltest constraint `knownBug`, is counted as skipped, and stands as an `adasize:miss:` row in `signoff/pending`.
