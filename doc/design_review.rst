@@ -1053,7 +1053,7 @@ multiplier at ss_m40 with C_X changed.
        and buys the margin with I_2. Its allowance of 18 degrees is 4
        degrees over the loss measured at 18 units, because the extracted
        peak passes 1 dB when the extracted margin falls under about 57.5
-       degrees (57.0 degrees read 1.05 dB at ``itune_max`` with 15 units).
+       degrees (15 units read 56.8 degrees and 1.05 dB at ``itune_max``).
        The sizing with the layout's parasitics (Y3) is to replace the
        allowance.
      - The sizing's margin of 73.4 degrees at ff_125 on the schematic
