@@ -92,8 +92,8 @@ namespace eval ::adasize::multiplier {
     # Run folder of the sizing's ngspice checks; empty takes build/run
     variable rundir ""
 
-    # Loop checks already run in this sizing, by the netlists they ran on,
-    # because the search for I_2 comes back to counts it has tried
+    # Loop checks already run in this sizing, by spec and netlists, because
+    # the search for I_2 comes back to counts it has tried
     variable loops_seen {}
 }
 
@@ -657,8 +657,9 @@ proc ::adasize::multiplier::Check {spec sizes} {
 proc ::adasize::multiplier::Loops {spec sizes} {
     variable loops_seen
     set cells [Cells $sizes]
-    if {[dict exists $loops_seen $cells]} {
-        return [dict get $loops_seen $cells]
+    set key [list $spec $cells]
+    if {[dict exists $loops_seen $key]} {
+        return [dict get $loops_seen $key]
     }
     set jobs {}
     foreach corner [dict get $spec corners] {
@@ -676,7 +677,7 @@ proc ::adasize::multiplier::Loops {spec sizes} {
         dict set loops $name [dict create ugf [dict get $figures ugf_hz] pm [dict get $figures phase_margin_deg] \
             crossings [dict get $figures unity_crossings] peaking_db [dict get $figures peaking_db]]
     }
-    dict set loops_seen $cells $loops
+    dict set loops_seen $key $loops
     return $loops
 }
 
