@@ -295,6 +295,24 @@ test multiplier-9.2 {a second unity crossing or a missing figure stops the sizin
          [catch {::adasize::multiplier::loop_verdict {}} three] $three
 } -result {1 {adasize: cmult_ota cannot meet spec row pm: 3 unity crossings at tt_27/least} 1 {adasize: the loop checks of cmult_ota at tt_27/least hold no pm} 1 {adasize: the loop checks of cmult_ota hold no corner}}
 
+# One corner keeps the run short: the first call runs its two loop checks
+# and stores them under the spec and netlists, and the second is served
+# from the store without a run, even with its run folders gone.
+test multiplier-9.10 {loop checks already run are stored and taken again by spec and netlists} -setup {
+    set saved $::adasize::multiplier::loops_seen
+    set ::adasize::multiplier::loops_seen {}
+} -body {
+    set one [dict replace $spec corners tt_27]
+    set first [::adasize::multiplier::Loops $one $sized]
+    file delete -force [file join $::adasize::multiplier::rundir tt_27]
+    set second [::adasize::multiplier::Loops $one $sized]
+    list [dict keys $first] [expr {$first eq $second}] \
+         [dict exists $::adasize::multiplier::loops_seen [list $one [::adasize::multiplier::Cells $sized]]] \
+         [file exists [file join $::adasize::multiplier::rundir tt_27]]
+} -cleanup {
+    set ::adasize::multiplier::loops_seen $saved
+} -result {{tt_27/least tt_27/greatest} 1 1 0}
+
 # tan(29.58 deg)/tan(17 deg) = 0.5678/0.3057 = 1.857, so 10 units become 19
 test multiplier-9.3 {the estimate follows the tangent of the second pole's lag} -body {
     list [::adasize::multiplier::sink_estimate 10 60.42 73.0] \

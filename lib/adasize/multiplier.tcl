@@ -456,7 +456,9 @@ proc ::adasize::multiplier::supply_check {checks limit} {
 # with more than one unity crossing stops the sizing, since I_2 alone
 # does not mend it.
 proc ::adasize::multiplier::loop_verdict {loops} {
-    set least ""
+    if {[dict size $loops] == 0} {
+        return -code error "adasize: the loop checks of cmult_ota hold no corner"
+    }
     dict for {where figure} $loops {
         foreach key {crossings pm} {
             if {![dict exists $figure $key] || ![string is double -strict [dict get $figure $key]]} {
@@ -467,15 +469,8 @@ proc ::adasize::multiplier::loop_verdict {loops} {
             return -code error [format "adasize: cmult_ota cannot meet spec row pm: %s unity crossings at %s" \
                 [dict get $figure crossings] $where]
         }
-        if {$least eq "" || [dict get $figure pm] < $least} {
-            set least [dict get $figure pm]
-            set place $where
-        }
     }
-    if {$least eq ""} {
-        return -code error "adasize: the loop checks of cmult_ota hold no corner"
-    }
-    return [list $least $place]
+    return [::adasize::sizing::worst $loops pm]
 }
 
 # Sink units that would bring the least margin pm to pm_target. The lag of
@@ -657,9 +652,9 @@ proc ::adasize::multiplier::Check {spec sizes} {
 proc ::adasize::multiplier::Loops {spec sizes} {
     variable loops_seen
     set cells [Cells $sizes]
-    set key [list $spec $cells]
-    if {[dict exists $loops_seen $key]} {
-        return [dict get $loops_seen $key]
+    set seen [list $spec $cells]
+    if {[dict exists $loops_seen $seen]} {
+        return [dict get $loops_seen $seen]
     }
     set jobs {}
     foreach corner [dict get $spec corners] {
@@ -677,7 +672,7 @@ proc ::adasize::multiplier::Loops {spec sizes} {
         dict set loops $name [dict create ugf [dict get $figures ugf_hz] pm [dict get $figures phase_margin_deg] \
             crossings [dict get $figures unity_crossings] peaking_db [dict get $figures peaking_db]]
     }
-    dict set loops_seen $key $loops
+    dict set loops_seen $seen $loops
     return $loops
 }
 
