@@ -9,6 +9,7 @@ SIGNED  := miller_ota cmult_ota
 LAID    := miller_ota cmult_ota
 SHEETS  := miller_ota
 STUDIED := miller_ota
+COMPARED := cmult_ota
 BUILD   := build
 PYTHON  ?= $(PYTHON_EXE)
 
@@ -17,7 +18,7 @@ PYTHON  ?= $(PYTHON_EXE)
 CELLS_miller_ota := miller_ota
 CELLS_cmult_ota  := cmult_ota cap_multiplier
 
-.PHONY: all tables size layout benches install datasheet study build unit rings areas slew signoff datasheets test clean
+.PHONY: all tables size layout converge benches install views datasheet study build unit rings areas slew signoff compare datasheets test clean
 
 # ----------------------------------------------------------------------------
 # Flow on one spec, committed views updated
@@ -39,16 +40,27 @@ layout: size
 
 # The sizing writes the netlist of every cell of the block (cmult_ota also
 # writes cap_multiplier), and each of them is installed.
-install: size benches layout
+install: size benches layout views
+
+# Copies the built views of one block over the committed ones
+views:
 	mkdir -p benches/$(BLOCK)
 	cp $(BUILD)/netlists/*.spice netlists/
 	cp $(BUILD)/benches/$(BLOCK)/*.sp benches/$(BLOCK)/
 	if echo " $(LAID) " | grep -q " $(BLOCK) "; then \
 	    for cell in $(CELLS_$(BLOCK)); do \
 	        cp $(BUILD)/layout/$$cell.tcl layout/$$cell.tcl && \
+	        cp $(BUILD)/layout/$$cell.parasitics layout/$$cell.parasitics && \
 	        cp $(BUILD)/lef/$$cell.lef lef/$$cell.lef || exit 1; \
 	    done; \
 	fi
+
+# Outside CI: the block sized and drawn until its sizes and its
+# parasitics reports stop changing, and its views kept
+converge:
+	$(ADASIZE) converge $(SPEC) -out $(BUILD)
+	$(ADASIZE) benches $(SPEC) -out $(BUILD)
+	$(MAKE) views SPEC=$(SPEC)
 
 # The datasheet reads the worst case after extraction from the sign-off
 # report, so the block is signed off on the installed views first.
@@ -123,7 +135,14 @@ datasheets:
 	    fi; \
 	done
 
-test: unit build rings areas slew signoff datasheets
+# The sizing's figures of each block sized on its drawing's parasitics,
+# beside the signed-off figures at the worst corner of each row
+compare:
+	for block in $(COMPARED); do \
+	    $(ADASIZE) compare specs/$$block.tcl -out $(BUILD) || exit 1; \
+	done
+
+test: unit build rings areas slew signoff compare datasheets
 
 clean:
 	rm -rf $(BUILD)

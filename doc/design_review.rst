@@ -897,9 +897,8 @@ are listed below.
 ===============================================
 
 The review ran copies of the extracted netlist of the landed central block
-with device widths or currents changed. Y2 and Y3 belong to the settling
-search and to the sizing with the layout's parasitics, which are not built
-yet. The findings covered so far are listed below.
+with device widths or currents changed. Y2 belongs to the settling search,
+which is not built yet. The findings covered so far are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -932,6 +931,31 @@ yet. The findings covered so far are listed below.
        ``tests/multiplier.test`` (the least margin in either order, a
        margin just under and at the target, the search's steps and its
        end on a margin curve from three starts).
+   * - Y3
+     - The sizing checked the schematic, which has no junction areas and
+       no wiring. Its 60.5 degrees at ff_125 became 49.5 degrees after
+       extraction and its 5.4 us of settling 10.5 to 14.3 us. With 18
+       sink units the schematic read 73.4 degrees against 59.49 after
+       extraction.
+     - blocks the specification
+     - The layout build writes a parasitics report for each drawn cell
+       (wiring capacitance of every net from the drawn conductors with the
+       kit's extraction values, and the junctions of one unit of each
+       device), and every ngspice check of the sizing runs on the sized
+       netlists with the committed reports. The allowance on the margin
+       falls from 18 to 1.5 degrees. The block is sized and drawn again
+       until neither changes (Z4).
+     - ``signoff run signoff/cmult_ota.toml`` on the block sized on its
+       reports, beside the sizing's figures at the same corner (``make
+       compare``): ``phase_margin`` 58.63 against 59.07 degrees and
+       ``closed_loop_peaking`` 0.682 against 0.677 dB at ff_125,
+       ``k_loaded`` 109.3 against 107.6, and the supply rows equal; the
+       gaps of every row that the sizing runs are under 2 %, and 5.5 % on
+       ``settling_itune_max``. wiring-1.1 to 3.7 of ``tests/wiring.test``
+       (hand calculations of a lone wire, two wires side by side and a
+       crossing), wiring-4.1 (node A: 40.2 fF in the report against 37.0
+       fF in Magic's extraction of the same drawing), and
+       ``tests/parasitics.test``.
    * - Y4
      - A random draw scaled M5's unit width in the reference's sizing
        output from 0.73 to 0.51 um, and ``signoff run`` passed. The
@@ -967,10 +991,9 @@ yet. The findings covered so far are listed below.
 9. Review of the revision after extraction
 ==========================================
 
-One reviewer read the plan as revised after extraction. Z2 to Z5 belong
-to the settling search, the sizing with the layout's parasitics and the
-area row, which are not built yet. The finding covered so far is listed
-below.
+One reviewer read the plan as revised after extraction. Z2, Z3 and Z5
+belong to the settling search and the area row, which are not built yet.
+The findings covered so far are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1003,6 +1026,33 @@ below.
        missing or garbled operating point) and multiplier-8.6 (the
        sizing's operating point against the supply bench at tt_27, within
        0.1 %, at the nominal and the greatest tuning current).
+   * - Z4
+     - With 15 sink units the writer re-wrapped the output stage and the
+       multiplier's bias rows, so the wiring changed although no device of
+       the multiplier did. A commit holding the report of an earlier
+       drawing passed every ``[[rebuilt]]`` entry, and so would a loop that
+       alternates between two layouts.
+     - degrades a figure
+     - Each report has its own ``[[rebuilt]]`` entry. The loop (``make
+       converge``) keeps the floorplan of its first round (the column width
+       and the place of each group, written into the script and the
+       report), stops only when the devices and the reports are both
+       unchanged, and fails at its round limit naming the devices and nets
+       that still change between the last two layouts. The first loop run
+       swung between 17 and 16 sink units: on the drawing of 17 units 16
+       read 0.796 dB, under the 0.8 dB target, and on its own drawing
+       0.817 dB, because one unit less moves MS and M8 between the rows of
+       the bias group and the buses of ``isense``, ``ibias`` and ``tail``
+       with them. A count under the drawn one must now clear the targets
+       by 0.5 degrees and 0.05 dB.
+     - ``make converge`` from the schematic took 3 rounds: 18 sink
+       units and 21 sense units on the schematic, 17 and 23 on the
+       reports of that drawing, and no change in round 3. The
+       ``[[rebuilt]]`` entries of both reports in CI. converge-1.1 to 2.3
+       of ``tests/converge.test`` (a loop that settles in its last round
+       and one just past it, two layouts that alternate, a garbled round
+       limit) and multiplier-10.1 to 10.7 (the band just inside and just
+       past each target, in either order of figures).
 
 10. Output stage of the central block
 =====================================
@@ -1054,8 +1104,9 @@ multiplier at ss_m40 with C_X changed.
        degrees over the loss measured at 18 units, because the extracted
        peak passes 1 dB when the extracted margin falls under about 57.5
        degrees (15 units read 56.8 degrees and 1.05 dB at ``itune_max``).
-       The sizing with the layout's parasitics (Y3) is to replace the
-       allowance.
+       The sizing with the layout's parasitics (Y3) replaced the
+       allowance with 1.5 degrees on the reports, and keeps 18 degrees for
+       the schematic, which the first round of the loop sizes.
      - The sizing's margin of 73.4 degrees at ff_125 on the schematic
        against 59.49 degrees after extraction, in ``signoff run
        signoff/cmult_ota.toml``.

@@ -12,6 +12,7 @@ foreach part {geometry devices groups route} {
 }
 
 layout::begin cap_multiplier {gr sr ar br hr s isense itune nb c4 vcp vtp t d1 f a b h vss g vdd out top}
+layout::floorplan 65.02 {ksense column kcopy column kpmos column kbias column}
 
 # ----------------------------------------------------------------------------
 # Transistors (w per finger and l in um)
@@ -19,7 +20,7 @@ layout::begin cap_multiplier {gr sr ar br hr s isense itune nb c4 vcp vtp t d1 f
 
 layout::mos MKB1 sky130_fd_pr__pfet_01v8     0.42       4   1  16 {d isense g isense s vdd}
 layout::mos MKB2 sky130_fd_pr__pfet_01v8     0.42       4   1   1 {d nb g isense s vdd}
-layout::mos MKB3 sky130_fd_pr__nfet_01v8     0.42       8   1  21 {d nb g nb s vss}
+layout::mos MKB3 sky130_fd_pr__nfet_01v8     0.42       8   1  23 {d nb g nb s vss}
 layout::mos MK5 sky130_fd_pr__nfet_01v8     0.42       8   1   1 {d s g nb s vss}
 layout::mos MK6 sky130_fd_pr__nfet_01v8     0.42       1   1   1 {d g g a s s}
 layout::mos MK9 sky130_fd_pr__nfet_01v8     1.26       1   1   1 {d a g s s vss}
@@ -79,9 +80,9 @@ layout::group kbias ptap vss {
     {dummy MK5R MK5 MK5R MK5R dummy}
     {dummy MKB3 MKB3 MKB3 MKB3 MKB3 dummy}
     {dummy MKB3 MKB3 MKB3 MKB3 MKB3 dummy}
-    {dummy MKB3 MK16R MK16 MKB3 MKB3 dummy}
-    {dummy MKB3 MKB3 MKB3 MKB3 dummy}
-    {dummy MKB3 MKB3 MKB3 MKB3 dummy}
+    {dummy MKB3 MKB3 MK16 MK16R MKB3 dummy}
+    {dummy MKB3 MKB3 MKB3 MKB3 MKB3 dummy}
+    {dummy MKB3 MKB3 MKB3 MKB3 MKB3 dummy}
     {dummy MKT1 MK8 MKT1 MK8 MKT1 MK8 MKT1 MK8 dummy MKT2 MKT5 MK14 MKT2 MKT5 MK14 dummy}
     {dummy MKT2 MKT5 MK14 MKT2 MKT5 MK14 dummy}
 }

@@ -12,6 +12,7 @@ foreach part {geometry devices groups route} {
 }
 
 layout::begin cmult_ota {gr sr ar br hr ibias isense itune vinp vinn tail n1 nb c4 vcp vtp t d1 f s a b h vss g vdd x vout}
+layout::floorplan 55.88 {bias column pair column load column kcopy column ksense column kpmos top kbias top}
 
 # ----------------------------------------------------------------------------
 # Transistors (w per finger and l in um)
@@ -19,7 +20,7 @@ layout::begin cmult_ota {gr sr ar br hr ibias isense itune vinp vinn tail n1 nb 
 
 layout::mos M8  sky130_fd_pr__nfet_01v8     0.45       2   1   1 {d ibias g ibias s vss}
 layout::mos M7  sky130_fd_pr__nfet_01v8     0.45       2   1   3 {d tail g ibias s vss}
-layout::mos M6  sky130_fd_pr__nfet_01v8     0.45       2   1  18 {d vout g ibias s vss}
+layout::mos M6  sky130_fd_pr__nfet_01v8     0.45       2   1  17 {d vout g ibias s vss}
 layout::mos MS  sky130_fd_pr__nfet_01v8     0.45       2   1   1 {d isense g ibias s vss}
 layout::mos M1  sky130_fd_pr__nfet_01v8    0.525       4   1   4 {d n1 g vinn s tail}
 layout::mos M2  sky130_fd_pr__nfet_01v8    0.525       4   1   4 {d x g vinp s tail}
@@ -28,7 +29,7 @@ layout::mos M4  sky130_fd_pr__pfet_01v8     0.73       2   1   3 {d x g n1 s vdd
 layout::mos M5  sky130_fd_pr__pfet_01v8     0.73       2   2   9 {d vout g x s vdd}
 layout::mos MKB1 sky130_fd_pr__pfet_01v8     0.42       4   1  16 {d isense g isense s vdd}
 layout::mos MKB2 sky130_fd_pr__pfet_01v8     0.42       4   1   1 {d nb g isense s vdd}
-layout::mos MKB3 sky130_fd_pr__nfet_01v8     0.42       8   1  21 {d nb g nb s vss}
+layout::mos MKB3 sky130_fd_pr__nfet_01v8     0.42       8   1  23 {d nb g nb s vss}
 layout::mos MK5 sky130_fd_pr__nfet_01v8     0.42       8   1   1 {d s g nb s vss}
 layout::mos MK6 sky130_fd_pr__nfet_01v8     0.42       1   1   1 {d g g a s s}
 layout::mos MK9 sky130_fd_pr__nfet_01v8     1.26       1   1   1 {d a g s s vss}
@@ -69,8 +70,8 @@ layout::mos MKT4B sky130_fd_pr__pfet_01v8     0.42       8   1   1 {d c4 g vcp s
 # ----------------------------------------------------------------------------
 
 layout::group bias ptap vss {
-    {dummy M6 M6 M6 M6 M6 M6 M6 M6 M6 M7 M7 MS dummy}
-    {dummy M8 M7 M6 M6 M6 M6 M6 M6 M6 M6 M6 dummy}
+    {dummy M6 M6 M6 M6 M6 M6 M6 M6 M6 M7 M7 dummy}
+    {dummy MS M8 M7 M6 M6 M6 M6 M6 M6 M6 M6 dummy}
 }
 
 layout::group pair ptap vss {
@@ -116,9 +117,9 @@ layout::group kpmos ntap vdd {
 
 layout::group kbias ptap vss {
     {dummy MK5R MK5R MK5R MK5R MK5 MK5R MK5R MK5R MK5R dummy}
-    {dummy MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 dummy}
+    {dummy MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 dummy}
     {dummy MKB3 MKB3 MKB3 MK16 MK16R MKB3 MKB3 MKB3 dummy}
-    {dummy MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 dummy}
+    {dummy MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 dummy}
     {dummy MKT1 MK8 MKT1 MK8 MKT1 MK8 MKT1 MK8 dummy MKT2 MKT5 MKT2 MKT5 MKT2 MKT5 MKT2 MKT5 dummy}
 } top
 

@@ -12,6 +12,7 @@ foreach part {geometry devices groups route} {
 }
 
 layout::begin miller_ota {vss vdd ibias vinp vinn tail n1 x vout}
+layout::floorplan 35.88 {bias column pair column load top}
 
 # ----------------------------------------------------------------------------
 # Transistors (w per finger and l in um)

@@ -43,6 +43,8 @@ XMKB3_18 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMKB3_19 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMKB3_20 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMKB3_21 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+XMKB3_22 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+XMKB3_23 nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMK5_1   s nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMK6_1   g a s vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
 XMK9_1   a s vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=1 nf=1

@@ -26,7 +26,6 @@ XM6_14   vout ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
 XM6_15   vout ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
 XM6_16   vout ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
 XM6_17   vout ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
-XM6_18   vout ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
 XMS_1    isense ibias vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=2 nf=1
 XM1_1    n1 vinn tail vss sky130_fd_pr__nfet_01v8 w=0.525 l=4 nf=1
 XM1_2    n1 vinn tail vss sky130_fd_pr__nfet_01v8 w=0.525 l=4 nf=1

@@ -113,7 +113,7 @@ test benches-3.2 {the kfactor deck takes the node-X load of the typical corner} 
     set extra [::adasize::benches::load $tuned_sizes]
     set text [::adasize::benches::render [file join $templates kfactor.sp] cmult_ota $tuned specs/cmult_ota.tcl $extra]
     regexp -all -inline -line {^\.param (?:vx|rx|cx|itune)=\S+$} $text
-} -result {{.param itune=5e-07} {.param vx=0.663} {.param rx=1.44e+07} {.param cx=1.34e-13}}
+} -result {{.param itune=5e-07} {.param vx=0.669} {.param rx=1.45e+07} {.param cx=1.33e-13}}
 
 test benches-3.3 {the kfactor deck without the sizes fails} -body {
     ::adasize::benches::load {}

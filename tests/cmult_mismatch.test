@@ -571,9 +571,9 @@ test cmult-mismatch-7.1 {the committed block starts up at tt -40 C} -body {
     expr {[benchkit::figure startup_block startup_us] > 1}
 } -result 1
 
-# Listed misses on the committed block: it starts in 6.46 us at tt -40 C,
-# while the bias network's tau is 0.48 us and the loop's 1/(2 pi f_u) is
-# 0.11 us, so the estimate is 2.79 us. The model leaves out the slow return
+# Listed misses on the committed block: it starts in 7.02 us at tt -40 C,
+# while the bias network's tau is 0.51 us and the loop's 1/(2 pi f_u) is
+# 0.10 us, so the estimate is 2.89 us. The model leaves out the slow return
 # of node G that also sets the settling tail after a step (review finding
 # U1). Before this issue it ran on a copy with C_m of 4.5 pF.
 test cmult-mismatch-7.2 {the bias network's slowest time constant is under the loop's} -constraints knownBug -body {

@@ -206,6 +206,14 @@ test datasheet-4.5 {a spec row that cannot be read fails} -body {
     ::adasize::datasheet::read_report [write_case garbled.json $text]
 } -returnCodes error -match glob -result {adasize: sign-off report *: cannot read row dc_gain from 'about 79 dB*}
 
+test datasheet-4.6 {a row without a unit, as K has, reads with an empty unit} -body {
+    ::adasize::datasheet::ReportFigure report.json k_loaded {109.3058 (at least 100) at ff_125; 9 values from 109.31 to 126.16}
+} -result {value 109.3058 unit {} limit {at least 100} where ff_125}
+
+test datasheet-4.7 {a row run at its own tuning current keeps the condition in where} -body {
+    dict get [::adasize::datasheet::ReportFigure report.json supply_current_itune_max {13.52 uA (at most 15) at ff_m40 itune=550n; 9 values from 12.1 to 13.52}] where
+} -result {ff_m40 itune=550n}
+
 # ============================================================================
 # Bench output and decks
 # ============================================================================

@@ -322,5 +322,46 @@ test layout-3.4 {a build without its script fails} -body {
     ::adasize::layout::build miller_ota [file join $scratch empty]
 } -returnCodes error -match glob -result {adasize: layout script */empty/layout/miller_ota.tcl is missing}
 
+# ----------------------------------------------------------------------------
+# Floorplan kept from an earlier drawing
+# ----------------------------------------------------------------------------
+
+proc floorplan_of {text} {
+    regexp -line {^layout::floorplan .*$} $text line
+    return [lrange $line 1 2]
+}
+
+test layout-9.1 {the chosen floorplan is written into the script, and keeping it draws the same script} -body {
+    set sizes [central]
+    set chosen [::adasize::layout::render $sizes cmult_ota]
+    set kept [::adasize::layout::render $sizes cmult_ota [floorplan_of $chosen]]
+    list [llength [lindex [floorplan_of $chosen] 1]] [expr {$chosen eq $kept}]
+} -result {14 1}
+
+test layout-9.2 {a kept floorplan holds its width when a device grows} -body {
+    set sizes [central]
+    set floorplan [floorplan_of [::adasize::layout::render $sizes cmult_ota]]
+    dict set sizes devices M6 units 28
+    set text [::adasize::layout::render $sizes cmult_ota $floorplan]
+    expr {[floorplan_of $text] eq $floorplan}
+} -result 1
+
+test layout-9.3 {a floorplan that misses a group fails} -body {
+    set floorplan [floorplan_of [::adasize::layout::render [central] cmult_ota]]
+    lset floorplan 1 [dict remove [lindex $floorplan 1] kbias]
+    ::adasize::layout::render [central] cmult_ota $floorplan
+} -returnCodes error -match glob -result {adasize: the floorplan places *, but cmult_ota has groups *}
+
+test layout-9.4 {a floorplan that puts a column group on top fails} -body {
+    set floorplan [floorplan_of [::adasize::layout::render [central] cmult_ota]]
+    lset floorplan 1 [dict replace [lindex $floorplan 1] bias top]
+    ::adasize::layout::render [central] cmult_ota $floorplan
+} -returnCodes error -result {adasize: the floorplan places group bias at 'top', which its plan does not allow}
+
+test layout-9.5 {a garbled floorplan fails} -body {
+    list [catch {::adasize::layout::render [central] cmult_ota {wide {bias column}}} one] $one \
+        [catch {::adasize::layout::render [central] cmult_ota {55.88}} two] $two
+} -result {1 {adasize: floorplan width 'wide' is not a positive number} 1 {adasize: floorplan '55.88' is not a width and the places}}
+
 file delete -force $scratch
 cleanupTests

@@ -136,7 +136,7 @@ test multiplier-6.1 {settling just past 5 us is a miss at its corner, in either 
         ss_125 {slew_rise 0.9e6 slew_fall 0.8e6 settle 5.001e-6}
         tt_27  {slew_rise 0.9e6 slew_fall 0.8e6 settle 4.2e-6}} 0.55e6 5e-6]
     list [lindex $one 2] [lindex $two 2]
-} -result {{settling {{5.001 us} ss_125}} {settling {{5.001 us} ss_125}}}
+} -result {{settling {5.001 us ss_125}} {settling {5.001 us ss_125}}}
 
 test multiplier-6.2 {settling just under 5 us is no miss} -body {
     lindex [::adasize::multiplier::step_verdict {tt_27 {slew_rise 0.9e6 slew_fall 0.8e6 settle 4.999e-6}} 0.55e6 5e-6] 2
@@ -171,19 +171,26 @@ proc pendingCopy {text} {
 }
 
 test multiplier-7.1 {a listed miss gives a note} -body {
-    set path [pendingCopy "# comment\nadasize:schematic:cmult_ota:settling   5.66 us at ss_125\n"]
-    ::adasize::flow::listed_misses cmult_ota {design {misses {settling {{5.661 us} ss_125}}}} $path
-} -result {{adasize: cmult_ota misses row settling (5.661 us at ss_125), listed in signoff/pending as adasize:schematic:cmult_ota:settling}}
+    set path [pendingCopy "# comment\nadasize:sizing:cmult_ota:settling   5.66 us at ss_125\n"]
+    ::adasize::flow::listed_misses cmult_ota {design {misses {settling {5.661 us ss_125}}}} $path
+} -result {{adasize: cmult_ota misses row settling (5.661 us at ss_125), listed in signoff/pending as adasize:sizing:cmult_ota:settling}}
 
 test multiplier-7.2 {an unlisted miss stops the sizing} -body {
-    set path [pendingCopy "adasize:schematic:cmult_ota:startup   another row\n"]
-    ::adasize::flow::listed_misses cmult_ota {design {misses {settling {{5.661 us} ss_125}}}} $path
-} -returnCodes error -match glob -result {adasize: cmult_ota cannot meet row settling: 5.661 us at ss_125, and * does not list adasize:schematic:cmult_ota:settling}
+    set path [pendingCopy "adasize:sizing:cmult_ota:startup   another row\n"]
+    ::adasize::flow::listed_misses cmult_ota {design {misses {settling {5.661 us ss_125}}}} $path
+} -returnCodes error -match glob -result {adasize: cmult_ota cannot meet row settling: 5.661 us at ss_125, and * does not list adasize:sizing:cmult_ota:settling}
 
 test multiplier-7.3 {no miss needs no pending list, a miss needs one} -body {
     list [::adasize::flow::listed_misses cmult_ota {design {misses {}}} /nonexistent/pending] \
-         [catch {::adasize::flow::listed_misses cmult_ota {design {misses {settling {{5.661 us} ss_125}}}} /nonexistent/pending} two] $two
+         [catch {::adasize::flow::listed_misses cmult_ota {design {misses {settling {5.661 us ss_125}}}} /nonexistent/pending} two] $two
 } -result {{} 1 {adasize: the pending list /nonexistent/pending is missing}}
+
+# The sizes file once wrote a miss as {{5.661 us} ss_125}, which reads
+# back as three words; a miss of any other length is refused.
+test multiplier-7.4 {a garbled miss in the sizes fails} -body {
+    set path [pendingCopy "adasize:sizing:cmult_ota:settling   5.66 us at ss_125\n"]
+    ::adasize::flow::listed_misses cmult_ota {design {misses {settling {{5.661 us} ss_125}}}} $path
+} -returnCodes error -result {adasize: the miss of row settling in the sizes is not a value, a unit and a corner: {5.661 us} ss_125}
 
 # ----------------------------------------------------------------------------
 # Tail margins of the reference
@@ -311,7 +318,7 @@ test multiplier-9.10 {loop checks already run are stored and taken again by spec
          [file exists [file join $::adasize::multiplier::rundir tt_27]]
 } -cleanup {
     set ::adasize::multiplier::loops_seen $saved
-} -result {{tt_27/least tt_27/greatest} 1 1 0}
+} -result {{tt_27/least tt_27/nominal tt_27/greatest} 1 1 0}
 
 # tan(29.58 deg)/tan(17 deg) = 0.5678/0.3057 = 1.857, so 10 units become 19
 test multiplier-9.3 {the estimate follows the tangent of the second pole's lag} -body {
@@ -373,6 +380,54 @@ test multiplier-9.9 {the search ends on the least count that reaches the target}
     }
     list $least [searched 10 slowCurve 66.0] [searched 5 slowCurve 66.0] [searched 25 slowCurve 66.0]
 } -result {19 {done 19 5} {done 19 6} {done 19 6}}
+
+test multiplier-10.8 {the wiring of a net is its ground and every coupling it takes part in} -body {
+    set report {ground {g 2.0 a 9.0} couple {{a g} 1.0 {g vss} 0.5 {a s} 4.0}}
+    list [format %.3g [::adasize::multiplier::Wiring $report g]] [::adasize::multiplier::Wiring $report h]
+} -result {3.5e-15 0.0}
+
+# ----------------------------------------------------------------------------
+# Band under the drawn count
+# ----------------------------------------------------------------------------
+# Targets 56.5 degrees and 0.8 dB, bands 0.5 degrees and 0.05 dB. The
+# figures are those of the loop that swung between 16 and 17 units: on the
+# drawing of 17 units, 16 units read 57.9 degrees and 0.796 dB.
+
+set bandLimits {56.5 0.8 0.5 0.05}
+
+test multiplier-10.1 {a count under the drawn one inside the band is refused} -body {
+    ::adasize::multiplier::band_pick 16 17 {16 {57.885 0.796}} $bandLimits
+} -result 17
+
+test multiplier-10.2 {a count that clears both bands is kept} -body {
+    ::adasize::multiplier::band_pick 16 17 {16 {57.885 0.749}} $bandLimits
+} -result 16
+
+test multiplier-10.3 {a margin just under its band is refused, one at it is kept} -body {
+    list [::adasize::multiplier::band_pick 16 17 {16 {56.999 0.7}} $bandLimits] \
+        [::adasize::multiplier::band_pick 16 17 {16 {57.0 0.7}} $bandLimits]
+} -result {17 16}
+
+test multiplier-10.4 {a peak just over its band is refused, one at it is kept} -body {
+    list [::adasize::multiplier::band_pick 16 17 {16 {60.0 0.7501}} $bandLimits] \
+        [::adasize::multiplier::band_pick 16 17 {16 {60.0 0.75}} $bandLimits]
+} -result {17 16}
+
+test multiplier-10.5 {the least count that clears the band is taken, the figures in either order} -body {
+    list [::adasize::multiplier::band_pick 14 17 {14 {56.6 0.9} 15 {57.2 0.74} 16 {58.0 0.7}} $bandLimits] \
+        [::adasize::multiplier::band_pick 14 17 {16 {58.0 0.7} 15 {57.2 0.74} 14 {56.6 0.9}} $bandLimits]
+} -result {15 15}
+
+test multiplier-10.6 {a count at or over the drawn one needs no band} -body {
+    list [::adasize::multiplier::band_pick 17 17 {} $bandLimits] \
+        [::adasize::multiplier::band_pick 18 17 {} $bandLimits] \
+        [::adasize::multiplier::band_pick 5 0 {} $bandLimits]
+} -result {17 18 5}
+
+test multiplier-10.7 {missing or garbled figures fail} -body {
+    list [catch {::adasize::multiplier::band_pick 15 17 {15 {56.6 0.9}} $bandLimits} one] $one \
+        [catch {::adasize::multiplier::band_pick 16 17 {16 {high 0.7}} $bandLimits} two] $two
+} -result {1 {adasize: the loop checks of 16 sink units are missing} 1 {adasize: the loop checks of 16 sink units are garbled: high 0.7}}
 
 # ----------------------------------------------------------------------------
 # Specs that cannot be met

@@ -71,7 +71,47 @@ proc ::layout::mos_unit {instance spec x y} {
             lassign [placed $def $instance $x $y] dx dy
         }
     }
-    return [mos_terminals $def $dx $dy]
+    return [dict merge [mos_terminals $def $dx $dy] [dict create junction [junction $def]]]
+}
+
+# Drain and source areas and perimeters of one unit in um2 and um, taken
+# from the generated cell: each diffusion strip runs from a gate edge to the
+# next gate or to the diffusion's end, and the strips alternate from the
+# drain at the left. A strip's perimeter is counted whole, gate edges
+# included, as Magic counts it.
+proc ::layout::junction {def} {
+    set rects [cell_rects $def]
+    set gates [lsort -integer -index 0 [concat [layer_rects $rects nmos] [layer_rects $rects pmos]]]
+    set diffusion [union [concat [layer_rects $rects ndiff] [layer_rects $rects ndiffc] \
+        [layer_rects $rects pdiff] [layer_rects $rects pdiffc]]]
+    if {$gates eq {} || $diffusion eq {}} {
+        fail "cell $def has no gate or no diffusion"
+    }
+    lassign $diffusion left -> right
+    lassign [lindex $gates 0] -> low -> high
+    set height [expr {($high - $low) * 0.005}]
+    set edges [list $left]
+    foreach gate $gates {
+        lappend edges [lindex $gate 0] [lindex $gate 2]
+    }
+    lappend edges $right
+    set sums {ad 0.0 as 0.0 pd 0.0 ps 0.0}
+    set k 0
+    foreach {start end} $edges {
+        set width [expr {($end - $start) * 0.005}]
+        if {$width <= 0} {
+            fail "cell $def has a diffusion strip of width $width um"
+        }
+        if {$k % 2 == 0} {
+            lassign {ad pd} area perimeter
+        } else {
+            lassign {as ps} area perimeter
+        }
+        dict set sums $area [expr {[dict get $sums $area] + $width * $height}]
+        dict set sums $perimeter [expr {[dict get $sums $perimeter] + 2.0 * ($width + $height)}]
+        incr k
+    }
+    return $sums
 }
 
 # ----------------------------------------------------------------------------
@@ -237,9 +277,20 @@ proc ::layout::capacitor {instance model w l x y} {
     set drawn [dict create top [shift [lindex $plates 0] $dx $dy] \
         bottom [shift [union [layer_rects $rects metal3]] $dx $dy] \
         outline [shift [lindex [dict get $rects bbox] 0] $dx $dy] \
-        plate [shift [union [layer_rects $rects mimcap]] $dx $dy]]
+        plate [shift [union [layer_rects $rects mimcap]] $dx $dy] \
+        contact [shift [union [layer_rects $rects metal4]] $dx $dy]]
     passive $instance capacitor [dict get $drawn outline] [dict get $drawn plate]
     return $drawn
+}
+
+# The plates' own metal, for the parasitics report
+proc ::layout::plates {drawn top bottom} {
+    on $bottom {
+        note m3 {*}[dict get $drawn bottom]
+    }
+    on $top {
+        note m4 {*}[dict get $drawn contact]
+    }
 }
 
 # Passives drawn so far, for the area report

@@ -6,6 +6,11 @@
 
 namespace eval ::layout {
     variable cells [dict create]
+
+    # Wiring is recorded with its net for the parasitics report
+    variable net ""
+    variable shapes {}
+    variable junctions [dict create]
 }
 
 proc ::layout::u {um} {
@@ -30,6 +35,29 @@ proc ::layout::rect {layer x1 y1 x2 y2} {
     if {[info exists captured]} {
         lappend captured [list $layer $x1 $y1 $x2 $y2]
     }
+    note $layer $x1 $y1 $x2 $y2
+}
+
+# Records a conductor of the net being wired, painted or not
+proc ::layout::note {layer x1 y1 x2 y2} {
+    variable net
+    variable shapes
+    if {$net eq "" || $layer ni {li m1 m2 m3 m4}} {
+        return
+    }
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    lappend shapes [list $net $layer $x1 $y1 $x2 $y2]
+}
+
+# Runs script with its wiring recorded on net name
+proc ::layout::on {name script} {
+    variable net
+    set outer $net
+    set net $name
+    catch {uplevel 1 $script} message options
+    set net $outer
+    return -options $options $message
 }
 
 # centred on (x, y); width and height must be even

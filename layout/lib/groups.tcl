@@ -157,6 +157,9 @@ proc ::layout::row {tokens rail yb} {
     }
 
     # wiring of each unit
+    variable shapes
+    variable junctions
+    set first_shape [llength $shapes]
     set sd_x [dict create]
     set gate_x [dict create]
     foreach unit $placed {
@@ -164,24 +167,36 @@ proc ::layout::row {tokens rail yb} {
         set top [union [dict get $unit top]]
         set outline [dict get $unit outline]
         set alternate [expr {[dict get $unit bottom] ne {}}]
-        if {$alternate} {
-            set link_x2 [expr {[lindex $outline 0] - 28}]
-            set link_x1 [expr {$link_x2 - 52}]
-            set bottom [union [dict get $unit bottom]]
-            lset top 0 $link_x1
-            lset bottom 0 $link_x1
-            rect m1 {*}$bottom
-            rect m1 $link_x1 [lindex $bottom 1] $link_x2 [lindex $top 3]
+        if {![string match XDUMMY_* [dict get $unit instance]]} {
+            set name [regsub {^X(.*)_\d+$} [dict get $unit instance] {\1}]
+            if {[dict exists $junctions $name] && [dict get $junctions $name] ne [dict get $unit junction]} {
+                fail "units of $name differ in their diffusion"
+            }
+            dict set junctions $name [dict get $unit junction]
         }
-        rect m1 {*}$top
 
-        # gate stub to its bus
-        lassign [lindex [dict get $unit top] 0] px1 -> px2
-        set gx [expr {($px1 + $px2) / 2}]
-        set gy [dict get $gate_y [dict get $nets g]]
-        rect m1 [expr {$gx - 26}] [expr {([lindex $top 1] + [lindex $top 3]) / 2}] \
-            [expr {$gx + 26}] [expr {$gy + 36}]
-        via1 $gx $gy v h
+        # gate pads, stub and via to its bus
+        on [dict get $nets g] {
+            foreach pad [concat [dict get $unit top] [dict get $unit bottom]] {
+                note li {*}$pad
+            }
+            if {$alternate} {
+                set link_x2 [expr {[lindex $outline 0] - 28}]
+                set link_x1 [expr {$link_x2 - 52}]
+                set bottom [union [dict get $unit bottom]]
+                lset top 0 $link_x1
+                lset bottom 0 $link_x1
+                rect m1 {*}$bottom
+                rect m1 $link_x1 [lindex $bottom 1] $link_x2 [lindex $top 3]
+            }
+            rect m1 {*}$top
+            lassign [lindex [dict get $unit top] 0] px1 -> px2
+            set gx [expr {($px1 + $px2) / 2}]
+            set gy [dict get $gate_y [dict get $nets g]]
+            rect m1 [expr {$gx - 26}] [expr {([lindex $top 1] + [lindex $top 3]) / 2}] \
+                [expr {$gx + 26}] [expr {$gy + 36}]
+            via1 $gx $gy v h
+        }
         dict lappend gate_x [dict get $nets g] $gx
 
         # source and drain strips to their buses
@@ -191,19 +206,23 @@ proc ::layout::row {tokens rail yb} {
             set net [dict get $nets [expr {$k % 2 == 0 ? "d" : "s"}]]
             set by [dict get $sd_y $net]
             set sx [expr {($sx1 + $sx2) / 2}]
-            if {$alternate} {
-                # Bottom gate contacts block the strip, so it hops over
-                # them on metal 2 and comes back down to metal 1.
-                set sy [expr {($sy1 + $sy2) / 2}]
-                set land [expr {$yd - 70}]
-                via1 $sx $sy v v
-                rect m2 [expr {$sx - 26}] $land [expr {$sx + 26}] $sy
-                via1 $sx $land v v
-                rect m1 $sx1 [expr {$by - 36}] $sx2 $land
-            } else {
-                rect m1 $sx1 [expr {$by - 36}] $sx2 [expr {$sy1 + 10}]
+            on $net {
+                note li {*}$strip
+                note m1 {*}$strip
+                if {$alternate} {
+                    # Bottom gate contacts block the strip, so it hops over
+                    # them on metal 2 and comes back down to metal 1.
+                    set sy [expr {($sy1 + $sy2) / 2}]
+                    set land [expr {$yd - 70}]
+                    via1 $sx $sy v v
+                    rect m2 [expr {$sx - 26}] $land [expr {$sx + 26}] $sy
+                    via1 $sx $land v v
+                    rect m1 $sx1 [expr {$by - 36}] $sx2 $land
+                } else {
+                    rect m1 $sx1 [expr {$by - 36}] $sx2 [expr {$sy1 + 10}]
+                }
+                via1 $sx $by v h
             }
-            via1 $sx $by v h
             dict lappend sd_x $net $sx
             incr k
         }
@@ -220,7 +239,8 @@ proc ::layout::row {tokens rail yb} {
     variable last_row [dict create x2 [expr {$x - $unit_gap}] rects $captured \
         devices [unit_areas $placed] \
         instances [lmap unit $placed {dict get $unit instance}] \
-        buses [lrange [lsearch -all $buses *] $first end]]
+        buses [lrange [lsearch -all $buses *] $first end] \
+        shapes [list $first_shape [expr {[llength $shapes] - 1}]]]
     unset captured
     return $top
 }

@@ -79,8 +79,10 @@ proc ::layout::guard {name} {
     variable ring_left
     foreach group $groups {
         if {[dict get $group name] eq $name} {
-            ring [dict get $group tap] $ring_left [dict get $group bottom] \
-                [dict get $group right] [dict get $group top] [dict get $group rungs]
+            on [dict get $group rail] {
+                ring [dict get $group tap] $ring_left [dict get $group bottom] \
+                    [dict get $group right] [dict get $group top] [dict get $group rungs]
+            }
             return
         }
     }
@@ -98,14 +100,18 @@ proc ::layout::draw_buses {} {
         set xs [dict get $bus xs]
         if {[dict get $bus rail]} {
             set x1 [expr {$ring_left - 36}]
-            via1 $ring_left $y v h
         } else {
             set x1 [expr {min([tcl::mathfunc::min {*}$xs] - 36, $tx - 38)}]
         }
         set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 36, $tx + 38)}]
         set half [expr {$bus_height / 2}]
-        rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-        via2 $tx $y h
+        on $net {
+            if {[dict get $bus rail]} {
+                via1 $ring_left $y v h
+            }
+            rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+            via2 $tx $y h
+        }
         trunk_add $net $y
     }
 }
@@ -133,7 +139,10 @@ proc ::layout::compensation {resistor capacitor from plate_net} {
         [dict get $capacitor l] [expr {$edge + 280}] $floor]
     lassign [dict get $cap bottom] bx1 by1 bx2 by2
     lassign [dict get $cap top] tx1 ty1 tx2 ty2
-    rect m3 [expr {$edge - $trunk_width}] [expr {$by1 + 100}] [expr {$bx1 + 100}] [expr {$by1 + 500}]
+    plates $cap $plate_net $bottom_net
+    on $bottom_net {
+        rect m3 [expr {$edge - $trunk_width}] [expr {$by1 + 100}] [expr {$bx1 + 100}] [expr {$by1 + 500}]
+    }
     trunk_add $bottom_net [expr {$by1 + 100}] [expr {$by1 + 500}]
 
     # resistor
@@ -147,26 +156,32 @@ proc ::layout::compensation {resistor capacitor from plate_net} {
     set hy [expr {($hy1 + $hy2) / 2}]
     set track [expr {$by1 - 120 - $bus_height / 2}]
     set half [expr {$bus_height / 2}]
-    via1 $hx $hy v v
-    rect m2 [expr {$hx - 26}] [expr {$track - $half}] [expr {$hx + 26}] $hy
     set fx [trunk_x $from]
-    rect m2 [expr {$fx - 38}] [expr {$track - $half}] [expr {$hx + 26}] [expr {$track + $half}]
-    via2 $fx $track h
+    on $from {
+        note li $hx1 $hy1 $hx2 $hy2
+        via1 $hx $hy v v
+        rect m2 [expr {$hx - 26}] [expr {$track - $half}] [expr {$hx + 26}] $hy
+        rect m2 [expr {$fx - 38}] [expr {$track - $half}] [expr {$hx + 26}] [expr {$track + $half}]
+        via2 $fx $track h
+    }
     trunk_add $from $track
 
     # upper head to the top plate
     lassign [dict get $res top] hx1 hy1 hx2 hy2
     set hx [expr {($hx1 + $hx2) / 2}]
     set hy [expr {($hy1 + $hy2) / 2}]
-    via1 $hx [expr {$hy + 60}] v v
-    rect m2 [expr {$hx - 26}] [expr {$hy - 60}] [expr {$hx + 26}] [expr {$hy + 60}]
-    via2 $hx [expr {$hy - 60}] v
     set level [expr {max($by2 + 320, $hy - 60)}]
-    rect m3 [expr {$hx - 40}] [expr {$hy - 60}] [expr {$hx + 40}] $level
     set vx [expr {$tx2 - 200}]
-    rect m3 [expr {$vx - 42}] [expr {$level - 40}] [expr {$hx + 40}] [expr {$level + 40}]
-    via3 $vx $level
-    rect m4 [expr {$vx - 60}] [expr {$ty2 - 20}] [expr {$vx + 60}] [expr {$level + 40}]
+    on $plate_net {
+        note li $hx1 $hy1 $hx2 $hy2
+        via1 $hx [expr {$hy + 60}] v v
+        rect m2 [expr {$hx - 26}] [expr {$hy - 60}] [expr {$hx + 26}] [expr {$hy + 60}]
+        via2 $hx [expr {$hy - 60}] v
+        rect m3 [expr {$hx - 40}] [expr {$hy - 60}] [expr {$hx + 40}] $level
+        rect m3 [expr {$vx - 42}] [expr {$level - 40}] [expr {$hx + 40}] [expr {$level + 40}]
+        via3 $vx $level
+        rect m4 [expr {$vx - 60}] [expr {$ty2 - 20}] [expr {$vx + 60}] [expr {$level + 40}]
+    }
 
     # clearance for the top group
     variable top_floor
@@ -212,22 +227,27 @@ proc ::layout::plate {instance capacitor top bottom near} {
         [dict get $capacitor l] [expr {$edge + 560}] $y]
     lassign [dict get $cap bottom] bx1 by1 bx2 by2
     lassign [dict get $cap top] tx1 ty1 tx2 ty2
+    plates $cap $top $bottom
 
     # bottom plate: a metal 3 tab out of its left side
     set yb [expr {$by1 + 50}]
     set vx [expr {$bx1 - 180}]
-    rect m3 [expr {$vx - 70}] $by1 [expr {$bx1 + 20}] [expr {$by1 + 100}]
-    via3 $vx $yb
     set sx [trunk_x $bottom]
-    rect m4 [expr {$sx - 40}] [expr {$yb - 40}] [expr {$vx + 40}] [expr {$yb + 40}]
-    via3 $sx $yb
+    on $bottom {
+        rect m3 [expr {$vx - 70}] $by1 [expr {$bx1 + 20}] [expr {$by1 + 100}]
+        via3 $vx $yb
+        rect m4 [expr {$sx - 40}] [expr {$yb - 40}] [expr {$vx + 40}] [expr {$yb + 40}]
+        via3 $sx $yb
+    }
     trunk_add $bottom $yb
 
     # top plate
     set yt [expr {($ty1 + $ty2) / 2}]
     set px [trunk_x $top]
-    rect m4 [expr {$px - 40}] [expr {$yt - 40}] [expr {$tx1 + 40}] [expr {$yt + 40}]
-    via3 $px $yt
+    on $top {
+        rect m4 [expr {$px - 40}] [expr {$yt - 40}] [expr {$tx1 + 40}] [expr {$yt + 40}]
+        via3 $px $yt
+    }
     trunk_add $top $yt
 
     lassign [dict get $cap outline] -> -> cx2 cy2
@@ -287,6 +307,12 @@ proc ::layout::align_rows {rows right} {
             move e ${dx}i
         }
         select clear
+        variable shapes
+        lassign [dict get $row shapes] first last
+        for {set i $first} {$i <= $last} {incr i} {
+            lassign [lindex $shapes $i] net layer x1 y1 x2 y2
+            lset shapes $i [list $net $layer [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
+        }
         foreach index [dict get $row buses] {
             set bus [lindex $buses $index]
             dict set bus xs [lmap x [dict get $bus xs] {expr {$x + $dx}}]
@@ -311,7 +337,9 @@ proc ::layout::draw_trunks {} {
         set low [expr {[tcl::mathfunc::min {*}$ys] - 50}]
         set high [expr {max([tcl::mathfunc::max {*}$ys] + 50, $low + 160)}]
         set r [list [expr {$x - $half}] $low [expr {$x + $half}] $high]
-        rect m3 {*}$r
+        on $net {
+            rect m3 {*}$r
+        }
         dict set trunks $net $r
     }
 }
@@ -388,6 +416,41 @@ proc ::layout::report {path} {
     foreach passive $passives {
         lassign $passive instance kind outline body
         lappend lines "passive $instance $kind [{*}$um $outline] [{*}$um $body]"
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# ----------------------------------------------------------------------------
+# Parasitics record
+# ----------------------------------------------------------------------------
+# The floorplan the script was written with, the units placed of each
+# device with the junctions of one unit (um2, um), and every conductor
+# drawn on a net (internal units).
+# adasize turns the record into the parasitics report.
+
+proc ::layout::floorplan {width places} {
+    variable plan_record [list $width $places]
+}
+
+proc ::layout::record {path} {
+    variable plan_record
+    variable junctions
+    variable shapes
+    if {![info exists plan_record]} {
+        fail "the script sets no floorplan"
+    }
+    set lines [list [list floorplan {*}$plan_record]]
+    variable devices
+    foreach name [lsort [dict keys $junctions]] {
+        set values [dict get $junctions $name]
+        lappend lines [list junction $name [dict get $devices $name placed] {*}[lmap key {ad as pd ps} {
+            format %.6f [dict get $values $key]
+        }]]
+    }
+    foreach shape $shapes {
+        lappend lines [list shape {*}$shape]
     }
     set channel [open $path w]
     puts $channel [join $lines \n]

@@ -223,9 +223,10 @@ proc ::adasize::datasheet::read_report {path} {
     return [dict create version [dict get $report version] verdict [dict get $report verdict] rows $rows]
 }
 
-# "78.89703 dB (at least 70) at ss_125; 9 values from ..." and the like
+# "78.89703 dB (at least 70) at ss_125; 9 values from ..." and the like;
+# a row without a unit, such as K, has none
 proc ::adasize::datasheet::ReportFigure {path name text} {
-    if {![regexp {^(\S+)\s+(\S+)\s+\(([^)]*)\)\s+at\s+([^;]+)} $text -> value unit limit where]} {
+    if {![regexp {^(\S+)\s+(?:([^\s(]+)\s+)?\(([^)]*)\)\s+at\s+([^;]+)} $text -> value unit limit where]} {
         return -code error "adasize: sign-off report $path: cannot read row $name from '$text'"
     }
     if {![string is double -strict $value]} {

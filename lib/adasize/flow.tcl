@@ -7,6 +7,12 @@ namespace eval ::adasize::flow {
         miller_ota  ::adasize::sizing::miller_ota
         cmult_ota   ::adasize::multiplier::cmult_ota
     }
+
+    # Blocks whose sizing runs on the parasitics of their own drawing, with
+    # the cells drawn for each
+    variable drawn {
+        cmult_ota {cmult_ota cap_multiplier}
+    }
 }
 
 proc ::adasize::flow::relative {path} {
@@ -112,14 +118,49 @@ proc ::adasize::flow::read_sizes {path} {
 # Steps
 # ----------------------------------------------------------------------------
 
-proc ::adasize::flow::size {spec_path out} {
+# Parasitics reports of the cells drawn for block, read from folder (the
+# committed layout folder when empty). Returns an empty dict for a block
+# sized on its schematic, or when folder is none.
+proc ::adasize::flow::reports {block folder} {
+    variable drawn
+    if {![dict exists $drawn $block] || $folder eq "none"} {
+        return [dict create]
+    }
+    if {$folder eq ""} {
+        set folder [file join [::adasize::util::root] layout]
+    }
+    set reports [dict create]
+    foreach cell [dict get $drawn $block] {
+        dict set reports $cell [::adasize::parasitics::read [file join $folder $cell.parasitics]]
+    }
+    return $reports
+}
+
+proc ::adasize::flow::size {spec_path out {parasitics ""}} {
     variable sizers
+    variable drawn
     set spec [::adasize::spec::read $spec_path]
     set block [dict get $spec block]
     if {![dict exists $sizers $block]} {
         return -code error "adasize: block $block has no sizing yet"
     }
-    set sizes [[dict get $sizers $block] $spec]
+    set reports [reports $block $parasitics]
+    set ::adasize::multiplier::reports $reports
+    try {
+        set sizes [[dict get $sizers $block] $spec]
+    } finally {
+        set ::adasize::multiplier::reports [dict create]
+    }
+    if {[dict exists $drawn $block]} {
+        if {[dict size $reports] == 0} {
+            dict set sizes design parasitics none
+        } else {
+            set folder [expr {$parasitics eq "" ? [file join [::adasize::util::root] layout] : $parasitics}]
+            dict set sizes design parasitics [lmap cell [dict keys $reports] {
+                relative [file join $folder $cell.parasitics]
+            }]
+        }
+    }
     set notes [listed_misses $block $sizes [file join [::adasize::util::root] signoff pending]]
 
     set netlists [::adasize::netlist::render_cells $sizes [relative $spec_path]]
@@ -142,7 +183,7 @@ proc ::adasize::flow::size {spec_path out} {
 }
 
 # A row that the sizing measured and could not meet stops it, unless the
-# pending list holds adasize:schematic:BLOCK:ROW with its reason. Returns one
+# pending list holds adasize:sizing:BLOCK:ROW with its reason. Returns one
 # note for each listed miss.
 proc ::adasize::flow::listed_misses {block sizes pending} {
     if {![dict exists $sizes design misses] || [dict get $sizes design misses] eq {}} {
@@ -159,8 +200,12 @@ proc ::adasize::flow::listed_misses {block sizes pending} {
     }
     set notes {}
     dict for {row entry} [dict get $sizes design misses] {
-        lassign $entry value where
-        set key "adasize:schematic:$block:$row"
+        if {[llength $entry] != 3} {
+            return -code error "adasize: the miss of row $row in the sizes is not a value, a unit and a corner: $entry"
+        }
+        lassign $entry number unit where
+        set value "$number $unit"
+        set key "adasize:sizing:$block:$row"
         if {$key ni $keys} {
             return -code error "adasize: $block cannot meet row $row: $value at $where, and $pending does not list $key"
         }
@@ -169,15 +214,168 @@ proc ::adasize::flow::listed_misses {block sizes pending} {
     return $notes
 }
 
-proc ::adasize::flow::layout {spec_path out} {
+# Each cell keeps the floorplan of its committed parasitics report when
+# there is one. floorplans is free to choose anew, or a dict of cell to
+# {width places}.
+proc ::adasize::flow::layout {spec_path out {floorplans ""}} {
     set spec [::adasize::spec::read $spec_path]
     set block [dict get $spec block]
     set sizes [read_sizes [file join $out size $block.dict]]
     foreach cell [::adasize::layout::cells $sizes] {
-        ::adasize::layout::write $sizes [file join $out layout $cell.tcl] $cell
+        set floorplan {}
+        if {$floorplans eq ""} {
+            set committed [file join [::adasize::util::root] layout $cell.parasitics]
+            if {[file exists $committed]} {
+                set kept [dict get [::adasize::parasitics::read $committed] floorplan]
+                set floorplan [list [dict get $kept width] [dict get $kept places]]
+            }
+        } elseif {$floorplans ne "free"} {
+            if {![dict exists $floorplans $cell]} {
+                return -code error "adasize: no floorplan is given for $cell"
+            }
+            set floorplan [dict get $floorplans $cell]
+        }
+        ::adasize::layout::write $sizes [file join $out layout $cell.tcl] $cell $floorplan
         ::adasize::layout::build $cell $out
     }
     return $block
+}
+
+# ----------------------------------------------------------------------------
+# Parasitic loop
+# ----------------------------------------------------------------------------
+# The block is sized, drawn and sized again on the parasitics of its last
+# drawing. The first round sizes the schematic and chooses the floorplan,
+# and later rounds keep that floorplan, so that a change of size cannot
+# move whole groups. Each round's sizes, scripts and reports are kept in
+# OUT/converge/round_N.
+
+proc ::adasize::flow::converge {spec_path out rounds} {
+    variable drawn
+    set spec [::adasize::spec::read $spec_path]
+    set block [dict get $spec block]
+    if {![dict exists $drawn $block]} {
+        return -code error "adasize: block $block is not sized on its drawing's parasitics"
+    }
+    file delete -force [file join $out converge]
+    set result [iterate \
+        [list ::adasize::flow::Round_size $spec_path $out] \
+        [list ::adasize::flow::Round_draw $spec_path $out [dict get $drawn $block]] $rounds]
+    return $result
+}
+
+proc ::adasize::flow::Round_size {spec_path out round reports} {
+    set block [dict get [::adasize::spec::read $spec_path] block]
+    set folder [expr {$round == 1 ? "none" : [file join $out converge round_[expr {$round - 1}]]}]
+    size $spec_path $out $folder
+    set sizes [read_sizes [file join $out size $block.dict]]
+    set keep [file join $out converge round_$round]
+    file mkdir $keep
+    file copy -force [file join $out size $block.dict] $keep
+    return $sizes
+}
+
+proc ::adasize::flow::Round_draw {spec_path out cells round sizes floorplans} {
+    if {$floorplans eq {}} {
+        set floorplans free
+    }
+    layout $spec_path $out $floorplans
+    set keep [file join $out converge round_$round]
+    set reports [dict create]
+    foreach cell $cells {
+        foreach name [list $cell.tcl $cell.parasitics] {
+            file copy -force [file join $out layout $name] $keep
+        }
+        dict set reports $cell [::adasize::parasitics::read [file join $keep $cell.parasitics]]
+    }
+    return $reports
+}
+
+# The loop itself. size is called with the round and the reports of the
+# last drawing (none in round 1) and returns the sizes; draw is called with
+# the round, the sizes and the floorplans to keep (none in round 1) and
+# returns the report of each drawn cell. Returns the rounds taken and what
+# changed in each.
+proc ::adasize::flow::iterate {size draw rounds} {
+    if {![string is integer -strict $rounds] || $rounds < 2} {
+        return -code error "adasize: the parasitic loop needs at least 2 rounds, not '$rounds'"
+    }
+    set reports [dict create]
+    set floorplans [dict create]
+    set history {}
+    for {set round 1} {$round <= $rounds} {incr round} {
+        set sizes [{*}$size $round $reports]
+        set drawn [{*}$draw $round $sizes $floorplans]
+        if {$round == 1} {
+            dict for {cell report} $drawn {
+                set kept [dict get $report floorplan]
+                dict set floorplans $cell [list [dict get $kept width] [dict get $kept places]]
+            }
+            lappend history [dict create round 1 devices {} nets {} greatest {}]
+        } else {
+            set devices [changed_devices $last $sizes]
+            set nets {}
+            set greatest {}
+            dict for {cell report} $drawn {
+                if {![dict exists $reports $cell]} {
+                    return -code error "adasize: round $round drew $cell, which round [expr {$round - 1}] did not"
+                }
+                set change [::adasize::parasitics::changes [dict get $reports $cell] $report]
+                foreach net [dict get $change nets] {
+                    lappend nets $cell/$net
+                }
+                foreach device [dict get $change devices] {
+                    lappend devices $device
+                }
+                if {[dict get $change floorplan]} {
+                    lappend nets $cell/floorplan
+                }
+                lassign [dict get $change greatest] name ratio
+                if {$name ne "" && ($greatest eq {} || $ratio > [lindex $greatest 1])} {
+                    set greatest [list $cell/$name $ratio]
+                }
+            }
+            set devices [lsort -unique $devices]
+            lappend history [dict create round $round devices $devices nets $nets greatest $greatest]
+            if {$devices eq {} && $nets eq {}} {
+                return [dict create rounds $round sizes $sizes reports $drawn history $history]
+            }
+        }
+        set last $sizes
+        set reports $drawn
+    }
+    set final [lindex $history end]
+    return -code error [format "adasize: the parasitic loop did not converge in %d rounds: between the layouts of rounds %d and %d, devices {%s} and nets {%s} still change (greatest %s)" \
+        $rounds [expr {$rounds - 1}] $rounds [dict get $final devices] [dict get $final nets] \
+        [expr {[dict get $final greatest] eq {} ? "none" : [format "%s by %.1f %%" [lindex [dict get $final greatest] 0] [expr {100.0 * [lindex [dict get $final greatest] 1]}]]}]]
+}
+
+# Devices whose size differs between two sizes dicts, the subcells' too
+proc ::adasize::flow::changed_devices {old new} {
+    set changed {}
+    set tables {}
+    foreach sizes [list $old $new] {
+        set devices [dict get $sizes devices]
+        if {[dict exists $sizes subcells]} {
+            dict for {subcell inner} [dict get $sizes subcells] {
+                set devices [dict merge $devices $inner]
+            }
+        }
+        lappend tables $devices
+    }
+    lassign $tables before after
+    foreach name [lsort -unique [concat [dict keys $before] [dict keys $after]]] {
+        if {![dict exists $before $name] || ![dict exists $after $name]} {
+            lappend changed $name
+            continue
+        }
+        set a [dict get $before $name]
+        set b [dict get $after $name]
+        if {[lsort -stride 2 $a] ne [lsort -stride 2 $b]} {
+            lappend changed $name
+        }
+    }
+    return $changed
 }
 
 # Draws a cell from its committed script, as a fault planted in that

@@ -761,7 +761,7 @@ proc ::adasize::layout::estimate {plan width places groups} {
 }
 
 # Every way of placing the groups marked either, and for each the column
-# width of least estimated area. Returns the places and the rows.
+# width of least estimated area. Returns the places, the rows and the width.
 proc ::adasize::layout::choose {plan} {
     set sized [dict get $plan sized]
     set fixed [dict create]
@@ -823,7 +823,7 @@ proc ::adasize::layout::choose {plan} {
             set groups [arrange $plan $width $places]
             set area [estimate $plan $width $places $groups]
             if {$best eq {} || $area < $best_area - 1e-9} {
-                set best [list $places $groups]
+                set best [list $places $groups $width]
                 set best_area $area
             }
         }
@@ -835,11 +835,17 @@ proc ::adasize::layout::choose {plan} {
 # Writer
 # ----------------------------------------------------------------------------
 
-proc ::adasize::layout::render {sizes {cell ""}} {
+# A floorplan {width places} given keeps the column width and the place of
+# every group, so that a change of size does not move whole groups.
+proc ::adasize::layout::render {sizes {cell ""} {floorplan {}}} {
     set plan [checked $sizes $cell]
     set cell [dict get $plan cell]
     set sized [dict get $plan sized]
-    lassign [choose $plan] places groups
+    if {$floorplan eq {}} {
+        lassign [choose $plan] places groups width
+    } else {
+        lassign [kept $plan $floorplan] places groups width
+    }
     set source [dict get $plan source]
     if {$source eq ""} {
         set source "sizes without a spec"
@@ -861,7 +867,8 @@ foreach part {geometry devices groups route} {
     source [file join $::layout_lib $part.tcl]
 }
 }] \n] "" \
-        "layout::begin $cell [list [dict get $plan nets]]" ""
+        "layout::begin $cell [list [dict get $plan nets]]" \
+        "layout::floorplan [expr {double($width)}] [list $places]" ""
 
     lappend lines $thin "# Transistors (w per finger and l in um)" $thin ""
     dict for {name entry} [dict get $plan mos] {
@@ -931,6 +938,31 @@ foreach part {geometry devices groups route} {
     return [join $lines \n]
 }
 
+# The rows of a floorplan kept from an earlier drawing
+proc ::adasize::layout::kept {plan floorplan} {
+    if {[llength $floorplan] != 2} {
+        return -code error "adasize: floorplan '$floorplan' is not a width and the places"
+    }
+    lassign $floorplan width places
+    if {![string is double -strict $width] || $width <= 0} {
+        return -code error "adasize: floorplan width '$width' is not a positive number"
+    }
+    if {[catch {dict size $places}]} {
+        return -code error "adasize: floorplan places '$places' are not a dict"
+    }
+    set groups [dict keys [dict get $plan groups]]
+    if {[lsort [dict keys $places]] ne [lsort $groups]} {
+        return -code error "adasize: the floorplan places [lsort [dict keys $places]], but [dict get $plan cell] has groups [lsort $groups]"
+    }
+    dict for {name place} $places {
+        set wanted [lindex [dict get $plan groups $name] 2]
+        if {$place ni {column top} || ($wanted ne "either" && $wanted ne $place)} {
+            return -code error "adasize: the floorplan places group $name at '$place', which its plan does not allow"
+        }
+    }
+    return [list $places [arrange $plan $width $places] $width]
+}
+
 proc ::adasize::layout::group_lines {groups name tap rail {where ""}} {
     set head "layout::group $name $tap $rail \{"
     set lines [list $head]
@@ -960,8 +992,8 @@ proc ::adasize::layout::cells {sizes} {
     return $cells
 }
 
-proc ::adasize::layout::write {sizes out_tcl {cell ""}} {
-    set text [render $sizes $cell]
+proc ::adasize::layout::write {sizes out_tcl {cell ""} {floorplan {}}} {
+    set text [render $sizes $cell $floorplan]
     ::adasize::util::write_atomic $out_tcl $text
     return $out_tcl
 }
@@ -1004,6 +1036,7 @@ proc ::adasize::layout::build {block {outdir ""}} {
         "    puts stderr \"adasize-layout-error: \$message\"" \
         "} elseif {\[catch {" \
         "    layout::report [list [file join $run $block.areas]]" \
+        "    layout::record [list [file join $run $block.shapes]]" \
         "    gds write [list [file join $run $block.gds]]" \
         "    lef write [list [file join $run $block]]" \
         "} message\]} {" \
@@ -1060,6 +1093,16 @@ proc ::adasize::layout::build {block {outdir ""}} {
     }
     variable plans
     if {[dict exists $plans $block]} {
+        set rails {}
+        foreach port [dict get $plans $block ports] {
+            if {[lindex $port 2] in {power ground}} {
+                lappend rails [lindex $port 0]
+            }
+        }
+        set record [::adasize::wiring::read_record [file join $run $block.shapes]]
+        set target [file join $outdir layout $block.parasitics]
+        ::adasize::util::write_atomic $target [::adasize::wiring::report $block $record $rails]
+        lappend outputs parasitics $target
         set lef [::adasize::util::read_text [dict get $outputs lef]]
         foreach port [dict get $plans $block ports] {
             set name [lindex $port 0]

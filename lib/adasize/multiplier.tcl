@@ -51,19 +51,21 @@ namespace eval ::adasize::multiplier {
     # with them. C_p starts at the least MiM side, because a smaller C_p
     # settles faster; the capacitive-feedback bound then only checks it.
     #
-    # C_m grows in side steps until the closed-loop peak is under its
-    # target at every corner and both ends of the tuning range. It starts
-    # from the 24.5 um side that the peak needed with I_2 at 5 uA, because
-    # the schematic's margin falls by about 5 degrees for each 0.5 um less
-    # while the extracted margin hardly moves with C_m (finding V2), so a
-    # smaller side would only mislead the search for I_2.
+    # C_m starts from the 24.5 um side that the peak needed with I_2 at
+    # 5 uA, because the schematic's margin falls by about 5 degrees for each
+    # 0.5 um less while the extracted margin hardly moves with C_m (finding
+    # V2), so a smaller side would only mislead the search for I_2. It
+    # grows in side steps only when the most sink units leave the
+    # closed-loop peak over its target.
     #
     # I_2 is the number of sink units of M6, each carrying I_ref. It starts
     # from the plan's first cut of 15 units and settles on the least count
-    # whose phase margin clears the spec's by pm_margin at every corner and
-    # both ends of the tuning range. The margin covers what extraction
-    # takes from the schematic's, 13 to 14 degrees at ff 125 C with 15 to 18
-    # units, and keeps the extracted peak under 1 dB. M5 keeps drive_units
+    # whose phase margin clears the spec's by an allowance at every corner
+    # and tuning current. With the parasitics of the block's own drawing
+    # the allowance, pm_margin_drawn, covers what the report leaves out,
+    # 0.44 degrees at ff 125 C on the block drawn with 18 units. On the
+    # schematic, pm_margin covers what extraction takes, 13 to 14 degrees
+    # at ff 125 C with 15 to 18 units (finding Q2). M5 keeps drive_units
     # units and runs at a higher density as I_2 grows, because its gates
     # are most of C_X, and each femtofarad at X raises K at 100 kHz, which
     # the capacitive-feedback bound holds (finding Q1).
@@ -78,6 +80,9 @@ namespace eval ::adasize::multiplier {
         cm_step          0.5
         most_cm_side     40.0
         pm_margin        18.0
+        pm_margin_drawn  1.5
+        pm_band          0.5
+        peak_band        0.05
         peak_target      0.8
         settle_limit     5e-6
         slew_margin      1.1
@@ -91,6 +96,10 @@ namespace eval ::adasize::multiplier {
 
     # Run folder of the sizing's ngspice checks; empty takes build/run
     variable rundir ""
+
+    # Parasitics reports of the drawn cells, by cell; the checks run on the
+    # schematic when there are none
+    variable reports [dict create]
 
     # Loop checks already run in this sizing, by spec and netlists, because
     # the search for I_2 comes back to counts it has tried
@@ -278,10 +287,10 @@ proc ::adasize::multiplier::ac_deck {corner spec netlist load cp_side} {
 # operating points give the supply current, which must stay within the
 # spec's at every corner and tuning current. The multiplier's AC runs at
 # every corner set the sense units until K under load reaches its target at
-# itune_min. The loop bench at both ends of the tuning range then grows C_m
-# until the closed-loop peak is under its target, and I_2 until the phase
-# margin holds with its allowance for extraction. The step bench at
-# itune_max measures slew and settling. A short UGF adds a tail unit.
+# itune_min. The loop bench at the ends and the middle of the tuning range
+# then sets I_2 for the phase margin with its allowance and for the
+# closed-loop peak. The step bench at itune_max measures slew and settling.
+# A short UGF adds a tail unit.
 proc ::adasize::multiplier::cmult_ota {spec} {
     variable rules
     dict with rules {}
@@ -293,7 +302,13 @@ proc ::adasize::multiplier::cmult_ota {spec} {
     variable loops_seen {}
     set cload [dict get $spec cload]
     set rz_l [::adasize::sizing::xhigh_length 30e3]
-    set pm_target [expr {[dict get $spec pm] + $pm_margin}]
+    variable reports
+    set allowance [expr {[dict size $reports] > 0 ? $pm_margin_drawn : $pm_margin}]
+    set pm_target [expr {[dict get $spec pm] + $allowance}]
+    set drawn 0
+    if {[dict exists $reports cmult_ota units M6]} {
+        set drawn [dict get $reports cmult_ota units M6]
+    }
     set sense $sense_units
     set history {}
     set grown ""
@@ -334,21 +349,6 @@ proc ::adasize::multiplier::cmult_ota {spec} {
                 [dict get $checks $short f_k] $short $fk_least]
         }
 
-        # C_m for the closed-loop peak
-        while 1 {
-            set sizes [Sizes $tail_units $sink_units $drive_units $cm_side $rz_l $sense $cp_side]
-            set loops [Loops $spec $sizes]
-            lassign [::adasize::sizing::worst $loops peaking_db max] peak peak_where
-            if {$peak <= $peak_target} {
-                break
-            }
-            set cm_side [expr {$cm_side + $cm_step}]
-            if {$cm_side > $most_cm_side} {
-                return -code error [format "adasize: cmult_ota cannot meet row closed_loop_peaking: %.2f dB at %s with C_m at its greatest side of %.1f um" \
-                    $peak $peak_where $most_cm_side]
-            }
-        }
-
         # I_2: the least sink units whose loops reach pm_target, C_m held
         set tried {}
         set count $sink_units
@@ -360,13 +360,52 @@ proc ::adasize::multiplier::cmult_ota {spec} {
                 break
             }
             if {$verdict eq "short"} {
-                return -code error [format "adasize: cmult_ota cannot meet spec row pm: %.1f degrees with %d sink units, under %.1f with its allowance for extraction" \
+                return -code error [format "adasize: cmult_ota cannot meet spec row pm: %.1f degrees with %d sink units, under %.1f with its allowance" \
                     [dict get $tried $count] $count $pm_target]
             }
         }
         dict set entry sink_tried $tried
+
+        # The closed-loop peak is bought with I_2 as well, one unit at a
+        # time, and with C_m only at the most sink units, because a larger
+        # C_m slows the rising edge.
+        set peaks {}
+        while 1 {
+            set loops [Loops $spec [Sizes $tail_units $count $drive_units $cm_side $rz_l $sense $cp_side]]
+            lassign [::adasize::sizing::worst $loops peaking_db max] peak peak_where
+            lappend peaks $count $cm_side [format %.3f $peak]
+            if {$peak <= $peak_target} {
+                break
+            }
+            if {$count < $most_sink_units} {
+                incr count
+                continue
+            }
+            set cm_side [expr {$cm_side + $cm_step}]
+            if {$cm_side > $most_cm_side} {
+                return -code error [format "adasize: cmult_ota cannot meet row closed_loop_peaking: %.2f dB at %s with %d sink units and C_m at its greatest side of %.1f um" \
+                    $peak $peak_where $count $most_cm_side]
+            }
+        }
+        dict set entry peak_tried $peaks
+
+        # A count under the one drawn is judged on a drawing with more
+        # units than its own, whose rows hold other buses, and that moves
+        # the peak by some 0.02 dB. Such a count must clear both targets by
+        # a band, or the loop of sizing and drawing swings between two
+        # counts (finding Z4).
+        if {$count < $drawn} {
+            set figures [dict create]
+            for {set fewer $count} {$fewer < $drawn} {incr fewer} {
+                set loops [Loops $spec [Sizes $tail_units $fewer $drive_units $cm_side $rz_l $sense $cp_side]]
+                dict set figures $fewer [list [lindex [loop_verdict $loops] 0] \
+                    [lindex [::adasize::sizing::worst $loops peaking_db max] 0]]
+            }
+            dict set entry band_tried $figures
+            set count [band_pick $count $drawn $figures [list $pm_target $peak_target $pm_band $peak_band]]
+        }
         if {$count != $sink_units} {
-            set grown [format "a phase margin of %.1f degrees on the schematic" $pm_target]
+            set grown [format "a phase margin of %.1f degrees and a peak of %.1f dB" $pm_target $peak_target]
             set sink_units $count
             lappend history [dict merge $entry [dict create cm_side $cm_side]]
             continue
@@ -374,6 +413,7 @@ proc ::adasize::multiplier::cmult_ota {spec} {
         set sizes [Sizes $tail_units $sink_units $drive_units $cm_side $rz_l $sense $cp_side]
         set loops [Loops $spec $sizes]
         lassign [loop_verdict $loops] pm_least pm_where
+        lassign [::adasize::sizing::worst $loops peaking_db max] peak peak_where
         lassign [::adasize::sizing::worst $loops ugf] ugf_least ugf_where
         lappend history [dict merge $entry [dict create cm_side $cm_side pm [list [format %.2f $pm_least] $pm_where] \
             peak $peak peak_corner $peak_where ugf $ugf_least ugf_corner $ugf_where]]
@@ -528,6 +568,30 @@ proc ::adasize::multiplier::sink_next {tried pm_target most} {
     return [list try [expr {($fail + $pass) / 2}]]
 }
 
+# The sink units kept when the search ends under the count drawn: the
+# least count from count up whose {pm peak} in figures clears pm_target by
+# pm_band and the peak target by peak_band, or the drawn count when none
+# does. limits is {pm_target peak_target pm_band peak_band}.
+proc ::adasize::multiplier::band_pick {count drawn figures limits} {
+    lassign $limits pm_target peak_target pm_band peak_band
+    if {$count >= $drawn} {
+        return $count
+    }
+    for {set fewer $count} {$fewer < $drawn} {incr fewer} {
+        if {![dict exists $figures $fewer] || [llength [dict get $figures $fewer]] != 2} {
+            return -code error "adasize: the loop checks of $fewer sink units are missing"
+        }
+        lassign [dict get $figures $fewer] pm peak
+        if {![string is double -strict $pm] || ![string is double -strict $peak]} {
+            return -code error "adasize: the loop checks of $fewer sink units are garbled: [dict get $figures $fewer]"
+        }
+        if {$pm >= $pm_target + $pm_band && $peak <= $peak_target - $peak_band} {
+            return $fewer
+        }
+    }
+    return $drawn
+}
+
 # Slew and settling of the step checks. A slew under its least stops the
 # sizing; settling past its limit is returned as a miss, with the slowest
 # settling and its corner.
@@ -549,7 +613,7 @@ proc ::adasize::multiplier::step_verdict {steps slew_least settle_limit} {
     lassign [::adasize::sizing::worst $steps settle max] settle where
     set misses {}
     if {$settle > $settle_limit} {
-        dict set misses settling [list [format "%.3f us" [expr {$settle * 1e6}]] $where]
+        dict set misses settling [list [format %.3f [expr {$settle * 1e6}]] us $where]
     }
     return [list $settle $where $misses]
 }
@@ -599,12 +663,18 @@ proc ::adasize::multiplier::Folder {} {
 # Runs the checks at every corner: the OTA's operating points first, then
 # the multiplier with that corner's node-X load.
 proc ::adasize::multiplier::Check {spec sizes} {
-    set netlists [::adasize::netlist::render_cells $sizes]
+    set netlists [Netlists $sizes cmult_ota]
     set subnet [dict get $netlists cap_multiplier]
+    set alone [dict get [Netlists $sizes cap_multiplier] cap_multiplier]
     set body [Body [dict get $netlists cmult_ota]]
     set out [Folder]
     set cp_side [dict get $sizes subcells cap_multiplier CP w]
     set mk1_units [dict get $sizes subcells cap_multiplier MK1 units]
+    variable reports
+    set wiring_g 0.0
+    if {[dict exists $reports cap_multiplier]} {
+        set wiring_g [Wiring [dict get $reports cap_multiplier] g]
+    }
 
     set jobs {}
     foreach corner [dict get $spec corners] {
@@ -625,13 +695,13 @@ proc ::adasize::multiplier::Check {spec sizes} {
             k_ratio_op [expr {$mk1_units * [dict get $figures gm_mk1] / ([dict get $figures gm_mk7] + [dict get $figures gds_mk7])}] \
             gm1 [expr {4 * [dict get $figures gm_pair]}] \
             f_k_op [::adasize::equations::multiplier_bandwidth [dict get $figures gm_mk7] \
-                [expr {[dict get $figures cgg_mk7] + [dict get $figures cdd_mk7] + $mk1_units * [dict get $figures cgg_mk1] + [dict get $figures cdd_mk6]}]] \
+                [expr {[dict get $figures cgg_mk7] + [dict get $figures cdd_mk7] + $mk1_units * [dict get $figures cgg_mk1] + [dict get $figures cdd_mk6] + $wiring_g}]] \
             tail_margin [expr {[dict get $figures tail_vds] - [dict get $figures tail_vdsat]}] \
             mk8_margin [expr {[dict get $figures mk8_vds] - [dict get $figures mk8_vdsat]}] \
             mk8_margin_double [expr {[dict get $figures mk8_vds_double] - [dict get $figures mk8_vdsat_double]}]]
         dict set checks $corner $figure
         lappend jobs [list $corner/edge [op_deck $corner $spec $subnet $body [dict get $figure vx]] [file join $out $corner edge]]
-        lappend jobs [list $corner/ac [ac_deck $corner $spec $subnet $figure $cp_side] [file join $out $corner ac]]
+        lappend jobs [list $corner/ac [ac_deck $corner $spec $alone $figure $cp_side] [file join $out $corner ac]]
     }
     set results [::adasize::ngspice::run_many $jobs]
     foreach corner [dict get $spec corners] {
@@ -647,8 +717,8 @@ proc ::adasize::multiplier::Check {spec sizes} {
     return $checks
 }
 
-# The loop bench at every corner at itune_min and itune_max, keyed
-# CORNER/least and CORNER/greatest.
+# The loop bench at every corner at itune_min, itune and itune_max, keyed
+# CORNER/least, CORNER/nominal and CORNER/greatest.
 proc ::adasize::multiplier::Loops {spec sizes} {
     variable loops_seen
     set cells [Cells $sizes]
@@ -658,7 +728,7 @@ proc ::adasize::multiplier::Loops {spec sizes} {
     }
     set jobs {}
     foreach corner [dict get $spec corners] {
-        foreach {end key} {least itune_min greatest itune_max} {
+        foreach {end key} {least itune_min nominal itune greatest itune_max} {
             set tuned [dict replace $spec itune [dict get $spec $key]]
             lappend jobs [list $corner/$end [bench_deck loop $corner $tuned $cells] [file join [Folder] $corner loop_$end]]
         }
@@ -707,10 +777,37 @@ proc ::adasize::multiplier::Require {figures keys what} {
     }
 }
 
+# Wiring capacitance of a net in a parasitics report, to ground and to
+# every neighbour, in F
+proc ::adasize::multiplier::Wiring {report net} {
+    set total 0.0
+    if {[dict exists $report ground $net]} {
+        set total [dict get $report ground $net]
+    }
+    dict for {pair value} [dict get $report couple] {
+        if {$net in $pair} {
+            set total [expr {$total + $value}]
+        }
+    }
+    return [expr {$total * 1e-15}]
+}
+
 # Both sized cells as one text, the subcell first
 proc ::adasize::multiplier::Cells {sizes} {
-    set netlists [::adasize::netlist::render_cells $sizes]
+    set netlists [Netlists $sizes cmult_ota]
     return "[dict get $netlists cap_multiplier]\n[dict get $netlists cmult_ota]"
+}
+
+# The sized cells with the parasitics of the drawing of cell: cmult_ota for
+# the block's own checks, and cap_multiplier for the multiplier alone, as
+# the kfactor bench places it
+proc ::adasize::multiplier::Netlists {sizes cell} {
+    variable reports
+    set netlists [::adasize::netlist::render_cells $sizes]
+    if {[dict exists $reports $cell]} {
+        set netlists [::adasize::parasitics::annotate $netlists [dict get $reports $cell] $cell]
+    }
+    return $netlists
 }
 
 # A bench of the block at one corner, with the kit's models inlined and the

@@ -2,7 +2,7 @@
 
 adasize is a Tcl sizing tool for small-area compensated amplifiers on SKY130. It reads a specification as a Tcl dict, sizes a block from gm/ID and intrinsic-gain tables that it builds from ngspice DC sweeps, and writes the sized SPICE subcircuit, the Magic Tcl that draws the block and the LEF that Magic writes. The benches are plain ngspice decks, and every binding figure is measured on the extracted layout at nine corners by `signoff`.
 
-The first block is the reference two-stage Miller OTA `miller_ota` (NMOS input pair, PMOS mirror, PMOS common-source output, C_c on cap_mim_m3_1 with a res_xhigh_po nulling resistor). Its datasheet, `doc/miller_ota_datasheet.rst`, compares every predicted figure with ngspice on the schematic at nine corners and gives the worst case after extraction. The central block `cmult_ota` is the same OTA compensated by a direct MiM capacitor C_m (24.5 um square, 1.2 pF) with its nulling resistor, in parallel with `cap_multiplier`, a cascoded Gm-based capacitance multiplier whose C_p is the least MiM square of 2 um (9 fF). K is about 110 to 170 over the tuning range, and C_eq = C_p (1 + K) is held under 0.4 C_L, because a larger C_eq gives the second stage a right-half-plane pole and the block oscillates. Its output stage sinks I_2 = 9 uA in 18 units of M6, driven by 9 units of M5, a current that the sizing chooses for the phase margin within the supply row. A catch of node G holds the multiplier's diode on the rising edge, where C_p would otherwise cut its sense branch off. The block is drawn whole and measured after extraction at nine corners (loop, step, supply, kfactor, psrr and startup benches), at the greatest tuning current at ss -40 C and ff 125 C, and on mismatch samples (offset, kfactor and loop benches). The slew-model study, `doc/slew_study.rst`, compares the slew that the tool predicts for each edge with the step bench over a sweep of I_2 and C_c (C_m) in both blocks. The ramp integrator of a 10-bit single-slope ADC follows after it. What is not built yet, and every prediction that misses its measurement by more than 25 %, stands in `signoff/pending`.
+The first block is the reference two-stage Miller OTA `miller_ota` (NMOS input pair, PMOS mirror, PMOS common-source output, C_c on cap_mim_m3_1 with a res_xhigh_po nulling resistor). Its datasheet, `doc/miller_ota_datasheet.rst`, compares every predicted figure with ngspice on the schematic at nine corners and gives the worst case after extraction. The central block `cmult_ota` is the same OTA compensated by a direct MiM capacitor C_m (24.5 um square, 1.2 pF) with its nulling resistor, in parallel with `cap_multiplier`, a cascoded Gm-based capacitance multiplier whose C_p is the least MiM square of 2 um (9 fF). K is about 110 to 170 over the tuning range, and C_eq = C_p (1 + K) is held under 0.4 C_L, because a larger C_eq gives the second stage a right-half-plane pole and the block oscillates. Its output stage sinks I_2 = 8.5 uA in 17 units of M6, driven by 9 units of M5, a current that the sizing chooses for the phase margin and the closed-loop peak within the supply row, with the parasitics of the block's own drawing. A catch of node G holds the multiplier's diode on the rising edge, where C_p would otherwise cut its sense branch off. The block is drawn whole and measured after extraction at nine corners (loop, step, supply, kfactor, psrr and startup benches), at the greatest tuning current at ss -40 C and ff 125 C, and on mismatch samples (offset, kfactor and loop benches). The slew-model study, `doc/slew_study.rst`, compares the slew that the tool predicts for each edge with the step bench over a sweep of I_2 and C_c (C_m) in both blocks. The ramp integrator of a 10-bit single-slope ADC follows after it. What is not built yet, and every prediction that misses its measurement by more than 25 %, stands in `signoff/pending`.
 
 ## 1. Set-up
 
@@ -40,21 +40,27 @@ Each step writes only its own folder. Generated files are committed beside their
 | Step | Command | Reads | Writes |
 |---|---|---|---|
 | Device tables | `adasize tables` | kit models | `tests/cases/gmid/DEVICE_CORNER.tsv` |
-| Sizing | `adasize size SPEC -out build` | spec, tables, `blocks/*.spice` | `build/size/BLOCK.dict`, `build/netlists/CELL.spice` for each cell of the block |
-| Layout | `adasize layout SPEC -out build` | sizes, `blocks/*.spice`, `layout/lib/*.tcl` | `build/layout/CELL.tcl`, `build/gds/CELL.gds`, `build/lef/CELL.lef` and `build/layout/CELL.areas` for each drawn cell |
+| Sizing | `adasize size SPEC -out build` | spec, tables, `blocks/*.spice`, for `cmult_ota` the parasitics reports `layout/CELL.parasitics` | `build/size/BLOCK.dict`, `build/netlists/CELL.spice` for each cell of the block |
+| Layout | `adasize layout SPEC -out build` | sizes, `blocks/*.spice`, `layout/lib/*.tcl`, the floorplan of `layout/CELL.parasitics` | `build/layout/CELL.tcl`, `build/gds/CELL.gds`, `build/lef/CELL.lef`, `build/layout/CELL.areas` and `build/layout/CELL.parasitics` for each drawn cell |
+| Parasitic loop | `make converge SPEC=specs/cmult_ota.tcl`, outside CI | as the sizing and the layout | the sizing and layout outputs of the last round, each round's in `build/converge/round_N/`, and the committed views |
 | Drawing alone | `adasize draw CELL ... -out build` | `layout/CELL.tcl` | as the layout step, from the committed script |
 | Guard rings | `make rings` | `build/gds/*.gds` | a line for each ring and a verdict for each cell |
 | Areas | `adasize areas -out build` | `build/layout/*.areas` | the compensation areas of both blocks, side by side |
 | Benches | `adasize benches SPEC -out build` | spec, `lib/adasize/benches/*.sp` | `build/benches/BLOCK/*.sp` |
 | Views | `make install` | `build/` | `netlists/`, `benches/`, `layout/`, `lef/` |
+| Side by side | `adasize compare SPEC -out build` | sizes, `build/signoff/BLOCK/report.json` | a table of each sign-off row's worst figure beside the sizing's at the same corner |
 | Sign-off | `signoff run signoff/BLOCK.toml` | views, `benches/BLOCK/*.sp` | `build/signoff/BLOCK/` |
 | Datasheet | `adasize datasheet SPEC -out build -doc doc` | sizes, `build/benches/`, `build/signoff/BLOCK/report.json` | `doc/BLOCK_datasheet.rst`, run folders in `build/datasheet/BLOCK/` |
 | Slew study | `adasize study slew SPEC -points full -out build` | sizes, the step bench template | `build/study/slew/BLOCK.csv`, run folders in `build/study/slew/BLOCK/POINT/` |
 | Study report | `adasize study report -data doc/slew_study -doc doc` | `doc/slew_study/*.csv`, `signoff/pending` | `doc/slew_study.rst`, `doc/slew_study/rise.svg` and `fall.svg` |
 
-The sizing of `cmult_ota` checks itself in ngspice at every corner of the spec. It runs the operating point in unity feedback at the least, nominal and greatest tuning current (with twice the tuning current too), the tail current on the slewing edge with `vinp` at 0.9 V, `vinn` at 0.4 V and node X held, and the multiplier's AC under the node-X load at the least, nominal, twice the nominal and greatest tuning current. The supply current is taken from those operating points, and a supply over the spec's `idd` at any corner and tuning current stops the sizing, because the bias branches copy the tuning current and a sum of nominal currents falls short. The sizing grows the sense units until K reaches 105 at `itune_min`, and stops when C_p (1 + K) at `itune_max` exceeds 0.4 C_L or the multiplier's bandwidth falls under 200 kHz. It then grows C_m in 0.5 um steps from 24.5 um until the loop bench's closed-loop peak is at most 0.8 dB at both ends of the tuning range, and searches the least number of sink units of M6 (I_2 = units x I_ref) whose least phase margin there reaches the spec's 55 degrees plus 18 degrees, an allowance for what extraction takes. M5 keeps 9 units whatever I_2 is, because its gates are most of the node-X capacitance, which raises K at 100 kHz against the capacitive-feedback bound. It checks the UGF and runs the step bench at `itune_max`. A slew under 1.1 times the spec row stops it. A settling time over 5 us stops it unless `signoff/pending` lists the miss as `adasize:schematic:cmult_ota:settling`, and it then prints a note. The least saturation margins, the supply current, the sink units tried with their margins, the peak, the settling time and the feedback bound are written to `build/size/cmult_ota.dict`.
+The sizing of `cmult_ota` checks itself in ngspice at every corner of the spec. It runs the operating point in unity feedback at the least, nominal and greatest tuning current (with twice the tuning current too), the tail current on the slewing edge with `vinp` at 0.9 V, `vinn` at 0.4 V and node X held, and the multiplier's AC under the node-X load at the least, nominal, twice the nominal and greatest tuning current. The supply current is taken from those operating points, and a supply over the spec's `idd` at any corner and tuning current stops the sizing, because the bias branches copy the tuning current and a sum of nominal currents falls short. The sizing grows the sense units until K reaches 105 at `itune_min`, and stops when C_p (1 + K) at `itune_max` exceeds 0.4 C_L or the multiplier's bandwidth falls under 200 kHz. It then runs the loop bench at `itune_min`, `itune` and `itune_max` with C_m at 24.5 um, searches the least number of sink units of M6 (I_2 = units x I_ref) whose least phase margin reaches the spec's 55 degrees plus an allowance, and adds sink units one at a time until the closed-loop peak is at most 0.8 dB at every corner and tuning current. C_m grows in 0.5 um steps only at the most sink units (28), because a larger C_m slows the rising edge. The allowance is 1.5 degrees on the parasitics reports, for what they leave out (0.44 degrees at ff 125 C on the block drawn with 18 units), and 18 degrees on the schematic, for what extraction takes. M5 keeps 9 units whatever I_2 is, because its gates are most of the node-X capacitance, which raises K at 100 kHz against the capacitive-feedback bound. It checks the UGF and runs the step bench at `itune_max`. A slew under 1.1 times the spec row stops it. A settling time over 5 us stops it unless `signoff/pending` lists the miss as `adasize:sizing:cmult_ota:settling`, and it then prints a note. The least saturation margins, the supply current, the sink units tried with their margins, the peak, the settling time and the feedback bound are written to `build/size/cmult_ota.dict`.
 
 The layout writer draws a cell from its block description in `lib/adasize/layout.tcl`: the bus order of its nets, the order of the metal 3 trunks in the channel, and its device groups, each with its tap type, its place (the column left of the channel, or across the top of the cell) and its unit sequences (common centroid, interleaved, nested with a device kept in the middle, or listed). A packed group shares rows between short sequences, with a dummy between them, and a group aligned right stands against the channel so that the buses of its last units are short. `cmult_ota` is drawn flat, with the devices of `cap_multiplier` in groups of their own (the sense branch beside its replica, the copy of G, the multiplier's mirrors and bias), and `cap_multiplier` is drawn again on its own, because the kfactor and offset benches instantiate it alone. Both are drawn by the same procedures as `miller_ota`. `make rings` runs the project's guard-ring check, `lib/adasize/guard_rings.py` under the KLayout Python at `$PYTHON_EXE`, on every drawn cell: each transistor must lie inside a hole of a closed tap ring of its type, and each n+ ring inside its well.
+
+The layout build also writes a parasitics report for each drawn cell, `CELL.parasitics`, which is committed beside the script and compared with the rebuilt one by its own `[[rebuilt]]` entry. While Magic draws the cell, the layout library records every conductor that it draws on a net (buses, trunks, stubs, the source and drain strips, ring metal and the plates of the MiM capacitors) and the drain and source areas and perimeters of one unit of each device, taken from the generated cell. `lib/adasize/wiring.tcl` turns the record into capacitance with the extraction values of the kit's Magic technology file (style ngspice): the area and fringe capacitance of each layer to the substrate, the sidewall coupling side/(gap + offset) of each edge to the nearest conductor in front of it within the 8 um halo, the fringe that such a neighbour leaves, (2/pi) atan(gap/H) with H the layer's height, and the overlap and edge capacitance where two layers cross. The report also holds the floorplan that the script was written with (the column width and the place of each group). `adasize layout` keeps that floorplan when the committed report exists, so that a change of size cannot re-wrap the groups; `-floorplan free` chooses it anew.
+
+The sizing of `cmult_ota` runs every ngspice check on the sized netlists with the committed reports: each transistor line carries its unit's `ad`, `as`, `pd` and `ps`, and each net its wiring capacitance to ground and to its neighbours (a coupling between a net of the multiplier and one that `cap_multiplier` has no port for goes to ground on both sides). The block's own checks use the report of `cmult_ota`, which is drawn flat, and the multiplier's AC uses that of `cap_multiplier`, as the kfactor bench places it. `make converge SPEC=specs/cmult_ota.tcl` sizes the schematic, draws it, and sizes and draws again on the last drawing's reports until neither the devices nor the reports change, keeping the floorplan of the first round, and then installs the views. At its round limit it stops with an error that names the devices and nets that still change between the last two layouts, which stay in `build/converge/round_N/`. CI sizes once from the committed reports, and the `[[rebuilt]]` entries of the reports show that the committed point is the loop's fixed point.
 
 The predictions come from the gm/ID tables and the equations of `lib/adasize/equations.tcl`, each cited there by document title and equation. The datasheet step runs the loop, step and supply benches and a C_c run on the schematic at every corner of the spec, one ngspice run for each bench and corner, as many at once as there are cores. A prediction more than 25 % from its measurement at any corner is a miss. The step writes the datasheet and then fails if a miss is not listed as `adasize:prediction:BLOCK:ROW` in `signoff/pending`, or if a listed miss is now met.
 
@@ -62,7 +68,7 @@ The slew study sizes a copy of the block at each point, with I_2 of 1 to 16 uA s
 
 ## 4. Tests
 
-`make test` runs the tcltest suites in `tests/` (`tclsh tests/all.tcl`), rebuilds every netlist, bench and layout into `build/`, runs the guard-ring check on every drawn cell, prints the compensation areas, runs six points of the slew study on the reference and rebuilds its report from the committed data into `build/doc/` (`make slew`), runs `signoff run` whole on each signed-off configuration, and rebuilds each datasheet into `build/doc/`. The datasheet and slew checks fail on an unlisted or a met miss, and when the rebuilt document differs from the committed one. The fault `slew_model` of `signoff/miller_ota.toml` runs the same six points on a copy whose negative edge keeps I_1/C_c where equation (24) applies. `.ci/run` installs what is missing, calls `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`.
+`make test` runs the tcltest suites in `tests/` (`tclsh tests/all.tcl`), rebuilds every netlist, bench and layout into `build/`, runs the guard-ring check on every drawn cell, prints the compensation areas, runs six points of the slew study on the reference and rebuilds its report from the committed data into `build/doc/` (`make slew`), runs `signoff run` whole on each signed-off configuration, prints the sizing's figures of `cmult_ota` beside the signed-off ones (`make compare`), and rebuilds each datasheet into `build/doc/`. The datasheet and slew checks fail on an unlisted or a met miss, and when the rebuilt document differs from the committed one. The fault `slew_model` of `signoff/miller_ota.toml` runs the same six points on a copy whose negative edge keeps I_1/C_c where equation (24) applies. `.ci/run` installs what is missing, calls `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`.
 
 The run times below were taken on 2026-12-25 (2026-12-26 for commits 8435089, 9722e21 and b132dd9) on a clean clone, with an empty HOME, each command held to two cores of an 8-core machine by `taskset -c 0,1`. The first two rows were timed before the central block was added, the next three in one `.ci/run` of commit c3064b5, the next three in one `.ci/run` of commit 56d4b38, which added the offset, psrr and startup benches and the mismatch rows of `cmult_ota`, and the next four in one `.ci/run` of commit 607aef7, whose sizing of `cmult_ota` runs the loop bench at both ends of the tuning range and the step bench at `itune_max` at every corner. During that run the other six cores carried a second `.ci/run` of the same commit. The next three rows come from one `.ci/run` of commit 8435089, the first to sign off `cmult_ota` after extraction, with seven fault entries. Some helper simulations ran on the other cores at the time. The last three rows come from one `.ci/run` of commit 9722e21, which added the six points of the slew study (`make slew`) and the fault `slew_model` of `signoff/miller_ota.toml`. A 22 s run of `make slew` on all eight cores overlapped its unit tests. The last four rows come from one `.ci/run` of commit b132dd9, which sizes the output stage of `cmult_ota` for the phase margin. It is the first run whose own ngspice jobs use both cores: before it `nproc` answered the `OMP_NUM_THREADS=1` that `.ci/run` exports, so the sizing, the slew study and the datasheet ran one job at a time.
 
@@ -91,7 +97,7 @@ The run times below were taken on 2026-12-25 (2026-12-26 for commits 8435089, 97
 | spec and fault checks of `signoff/cmult_ota.toml` within `.ci/run` | b132dd9 | 11 min 9 s |
 | `.ci/run` | b132dd9 | 29 min 5 s |
 
-`cmult_ota` ends with `SIGNOFF OPEN`. Its layout is clean in DRC and LVS and every row is measured after extraction. The phase margin (59.5 degrees at ff 125 C), the closed-loop peak (0.65 dB) and the supply current (14.0 uA at `itune_max` at ff -40 C) are met, but settling (14.2 us) and area (14,128 um2) are missed and stand in `signoff/pending` with their reasons (design review, section 6). The stretch row `offset_systematic` of both blocks prints the offset without mismatch, with no limit. Its faults are run on copies whose patch changes the committed layout script, and are drawn again with `adasize draw`.
+`cmult_ota` ends with `SIGNOFF OPEN`. Its layout is clean in DRC and LVS and every row is measured after extraction. The phase margin (58.6 degrees at ff 125 C), the closed-loop peak (0.68 dB, 0.72 dB at `itune_max`) and the supply current (13.5 uA at `itune_max` at ff -40 C) are met, but settling (15.6 us) and area (14,128 um2) are missed and stand in `signoff/pending` with their reasons (design review, section 6). Its sizing ran on the parasitics reports of the committed drawing, which `make converge` reached in 3 rounds from the schematic (18 sink units and 21 sense units, then 17 and 23, then no change). `make compare` prints the sizing's figures beside the signed-off ones at each row's worst corner: every row that the sizing runs agrees within 2 % (58.6 against 59.1 degrees, 0.682 against 0.677 dB and 109.3 against 107.6 for K at ff 125 C), except settling at `itune_max` (15.8 against 16.7 us at ss -40 C). The stretch row `offset_systematic` of both blocks prints the offset without mismatch, with no limit. Its faults are run on copies whose patch changes the committed layout script, and are drawn again with `adasize draw`.
 
 The compensation areas below were printed by `make areas` within the `.ci/run` of the commit that sized the output stage for the phase margin (18 sink units). Where a group holds devices of the multiplier and of the OTA (MK14 beside the input pair, MK13 beside the load), the multiplier takes the share of that group's ring that the outline area of its units gives it.
 
