@@ -30,25 +30,18 @@ namespace eval ::adasize::compare {
 
 # The sizing's least or greatest figure over its corners, with the corner
 proc ::adasize::compare::worst {corners key sense} {
-    set best ""
-    set where ""
+    if {[dict size $corners] == 0} {
+        return -code error "adasize: the sizing holds no corner"
+    }
     dict for {corner figures} $corners {
         if {![dict exists $figures $key]} {
             return -code error "adasize: the sizing's figures at $corner hold no $key"
         }
-        set value [dict get $figures $key]
-        if {![string is double -strict $value]} {
-            return -code error "adasize: the sizing's $key at $corner is not a number: '$value'"
-        }
-        if {$best eq "" || ($sense eq "min" && $value < $best) || ($sense eq "max" && $value > $best)} {
-            set best $value
-            set where $corner
+        if {![string is double -strict [dict get $figures $key]]} {
+            return -code error "adasize: the sizing's $key at $corner is not a number: '[dict get $figures $key]'"
         }
     }
-    if {$best eq ""} {
-        return -code error "adasize: the sizing holds no corner"
-    }
-    return [list $best $where]
+    return [::adasize::sizing::worst $corners $key $sense]
 }
 
 # One line for each sign-off row of the block: the signed-off worst with
