@@ -947,7 +947,7 @@ which is not built yet. The findings covered so far are listed below.
        until neither changes (Z4).
      - ``signoff run signoff/cmult_ota.toml`` on the block sized on its
        reports, beside the sizing's figures at the same corner (``make
-       compare``): ``phase_margin`` 58.63 against 59.07 degrees and
+       compare``), both in the ``.ci/run`` of commit 1a94bc9: ``phase_margin`` 58.63 against 59.07 degrees and
        ``closed_loop_peaking`` 0.682 against 0.677 dB at ff_125,
        ``k_loaded`` 109.3 against 107.6, and the supply rows equal; the
        gaps of every row that the sizing runs are under 2 %, and 5.5 % on
@@ -1045,9 +1045,12 @@ The findings covered so far are listed below.
        the bias group and the buses of ``isense``, ``ibias`` and ``tail``
        with them. A count under the drawn one must now clear the targets
        by 0.5 degrees and 0.05 dB.
-     - ``make converge`` from the schematic took 3 rounds: 18 sink
-       units and 21 sense units on the schematic, 17 and 23 on the
-       reports of that drawing, and no change in round 3. The
+     - ``adasize converge specs/cmult_ota.tcl -rounds 6`` from the
+       schematic, on a copy of the tree that became commit 1a94bc9 before
+       f_K at the operating point took G's wiring (which changes no
+       device), took 3 rounds: 18 sink units and 21 sense units on the
+       schematic, 17 and 23 on the reports of that drawing, and no change
+       in round 3. The
        ``[[rebuilt]]`` entries of both reports in CI. converge-1.1 to 2.3
        of ``tests/converge.test`` (a loop that settles in its last round
        and one just past it, two layouts that alternate, a garbled round
