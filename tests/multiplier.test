@@ -381,11 +381,6 @@ test multiplier-9.9 {the search ends on the least count that reaches the target}
     list $least [searched 10 slowCurve 66.0] [searched 5 slowCurve 66.0] [searched 25 slowCurve 66.0]
 } -result {19 {done 19 5} {done 19 6} {done 19 6}}
 
-test multiplier-10.8 {the wiring of a net is its ground and every coupling it takes part in} -body {
-    set report {ground {g 2.0 a 9.0} couple {{a g} 1.0 {g vss} 0.5 {a s} 4.0}}
-    list [format %.3g [::adasize::multiplier::Wiring $report g]] [::adasize::multiplier::Wiring $report h]
-} -result {3.5e-15 0.0}
-
 # ----------------------------------------------------------------------------
 # Band under the drawn count
 # ----------------------------------------------------------------------------

@@ -458,6 +458,11 @@ test parasitics-changes-junction {a changed junction names its device only} -bod
     changed {junctions M2 ps} 2.5
 } -result {devices M2 nets {} floorplan 0 greatest {}}
 
+test parasitics-total {the wiring of a net is its ground and every coupling it takes part in} -body {
+    set report {ground {g 2.0 a 9.0} couple {{a g} 1.0 {g vss} 0.5 {a s} 4.0}}
+    list [::adasize::parasitics::net_total $report g] [::adasize::parasitics::net_total $report h]
+} -result {3.5 0.0}
+
 test parasitics-changes-units {a device drawn with more units is named} -body {
     changed {units M2} 5
 } -result {devices M2 nets {} floorplan 0 greatest {}}

@@ -246,12 +246,7 @@ test wiring-4.1 {the estimate of node A is within 25 % of Magic's extraction} -b
     }
     set extracted [expr {[extracted_total [file join $run cmult_ota.spice] node_a] * 1e15}]
     set report [::adasize::parasitics::read [file join $out layout cmult_ota.parasitics]]
-    set estimated [dict get $report ground a]
-    dict for {pair value} [dict get $report couple] {
-        if {"a" in $pair} {
-            set estimated [expr {$estimated + $value}]
-        }
-    }
+    set estimated [::adasize::parasitics::net_total $report a]
     set ratio [expr {$estimated / $extracted}]
     list [expr {$extracted > 10.0}] [expr {$ratio >= 0.75 && $ratio <= 1.25}] [format %.2f $ratio]
 } -match glob -result {1 1 *}

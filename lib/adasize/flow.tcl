@@ -121,14 +121,19 @@ proc ::adasize::flow::read_sizes {path} {
 # Parasitics reports of the cells drawn for block, read from folder (the
 # committed layout folder when empty). Returns an empty dict for a block
 # sized on its schematic, or when folder is none.
+proc ::adasize::flow::report_folder {folder} {
+    if {$folder eq ""} {
+        return [file join [::adasize::util::root] layout]
+    }
+    return $folder
+}
+
 proc ::adasize::flow::reports {block folder} {
     variable drawn
     if {![dict exists $drawn $block] || $folder eq "none"} {
         return [dict create]
     }
-    if {$folder eq ""} {
-        set folder [file join [::adasize::util::root] layout]
-    }
+    set folder [report_folder $folder]
     set reports [dict create]
     foreach cell [dict get $drawn $block] {
         dict set reports $cell [::adasize::parasitics::read [file join $folder $cell.parasitics]]
@@ -155,7 +160,7 @@ proc ::adasize::flow::size {spec_path out {parasitics ""}} {
         if {[dict size $reports] == 0} {
             dict set sizes design parasitics none
         } else {
-            set folder [expr {$parasitics eq "" ? [file join [::adasize::util::root] layout] : $parasitics}]
+            set folder [report_folder $parasitics]
             dict set sizes design parasitics [lmap cell [dict keys $reports] {
                 relative [file join $folder $cell.parasitics]
             }]
@@ -264,6 +269,8 @@ proc ::adasize::flow::converge {spec_path out rounds} {
     return $result
 }
 
+# The sizing reads the last round's reports from that round's folder, the
+# files that reports was read from.
 proc ::adasize::flow::Round_size {spec_path out round reports} {
     set block [dict get [::adasize::spec::read $spec_path] block]
     set folder [expr {$round == 1 ? "none" : [file join $out converge round_[expr {$round - 1}]]}]

@@ -673,7 +673,7 @@ proc ::adasize::multiplier::Check {spec sizes} {
     variable reports
     set wiring_g 0.0
     if {[dict exists $reports cap_multiplier]} {
-        set wiring_g [Wiring [dict get $reports cap_multiplier] g]
+        set wiring_g [expr {[::adasize::parasitics::net_total [dict get $reports cap_multiplier] g] * 1e-15}]
     }
 
     set jobs {}
@@ -775,21 +775,6 @@ proc ::adasize::multiplier::Require {figures keys what} {
             return -code error "adasize: $what printed no $key"
         }
     }
-}
-
-# Wiring capacitance of a net in a parasitics report, to ground and to
-# every neighbour, in F
-proc ::adasize::multiplier::Wiring {report net} {
-    set total 0.0
-    if {[dict exists $report ground $net]} {
-        set total [dict get $report ground $net]
-    }
-    dict for {pair value} [dict get $report couple] {
-        if {$net in $pair} {
-            set total [expr {$total + $value}]
-        }
-    }
-    return [expr {$total * 1e-15}]
 }
 
 # Both sized cells as one text, the subcell first

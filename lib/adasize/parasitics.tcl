@@ -461,6 +461,20 @@ proc ::adasize::parasitics::annotate {netlists report cell} {
     return $netlists
 }
 
+# Wiring of a net in fF, to ground and to every neighbour
+proc ::adasize::parasitics::net_total {report net} {
+    set total 0.0
+    if {[dict exists $report ground $net]} {
+        set total [dict get $report ground $net]
+    }
+    dict for {pair value} [dict get $report couple] {
+        if {$net in $pair} {
+            set total [expr {$total + $value}]
+        }
+    }
+    return $total
+}
+
 # ============================================================================
 # Changes
 # ============================================================================
