@@ -3,6 +3,7 @@
 # ============================================================================
 
 SPEC    ?= specs/miller_ota.tcl
+START   ?= schematic
 BLOCK   := $(basename $(notdir $(SPEC)))
 ADASIZE := tclsh bin/adasize
 SIGNED  := miller_ota cmult_ota
@@ -18,7 +19,7 @@ PYTHON  ?= $(PYTHON_EXE)
 CELLS_miller_ota := miller_ota
 CELLS_cmult_ota  := cmult_ota cap_multiplier
 
-.PHONY: all tables size layout converge benches install views datasheet study build unit rings areas slew signoff compare datasheets test clean
+.PHONY: all tables size layout converge search benches install views datasheet study plot build unit rings areas slew signoff compare datasheets test clean
 
 # ----------------------------------------------------------------------------
 # Flow on one spec, committed views updated
@@ -56,11 +57,21 @@ views:
 	fi
 
 # Outside CI: the block sized and drawn until its sizes and its
-# parasitics reports stop changing, and its views kept
+# parasitics reports stop changing, and its views kept. START=drawing
+# begins from the committed reports and floorplan instead of the schematic.
 converge:
-	$(ADASIZE) converge $(SPEC) -out $(BUILD)
+	$(ADASIZE) converge $(SPEC) -out $(BUILD) -start $(START)
 	$(ADASIZE) benches $(SPEC) -out $(BUILD)
 	$(MAKE) views SPEC=$(SPEC)
+
+# Outside CI: the settling search of the central block on its committed
+# parasitics reports, from a fresh sizing. The chosen point, which the
+# sizing reads, and the search's report are kept.
+search:
+	$(ADASIZE) size specs/cmult_ota.tcl -out $(BUILD)
+	$(ADASIZE) search specs/cmult_ota.tcl -out $(BUILD)
+	cp $(BUILD)/search/cmult_ota.point specs/cmult_ota.point
+	cp $(BUILD)/search/cmult_ota.rst doc/settling_search.rst
 
 # The datasheet reads the worst case after extraction from the sign-off
 # report, so the block is signed off on the installed views first.
@@ -78,6 +89,14 @@ study: build
 	done; \
 	$(ADASIZE) study report -data doc/slew_study -doc doc || exit 1; \
 	exit $$status
+
+# Outside CI: the 1 V step of cmult_ota after extraction at one corner, from
+# the netlist that signoff run signoff/cmult_ota.toml leaves in build/
+PLOT_CORNER ?= ss_m40
+PLOT_ITUNE  ?= 550n
+
+plot:
+	tclsh doc/settling/step_plot.tcl $(PLOT_CORNER) $(PLOT_ITUNE) doc/settling/step_$(PLOT_CORNER).svg
 
 # ----------------------------------------------------------------------------
 # Tests: rebuild from source into build/ only, then sign off

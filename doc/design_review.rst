@@ -10,9 +10,10 @@ plan review, the cases C1 to C5 of a second reading with the findings S1 and
 S2 of the reference block's first landing and S3 and S4 of the central
 block's, T1 to T5 of the review of the revised plan, U1 to U5 of the
 review of the S3 revision, V1 to V6 of the central block's layout,
-W1 to W3 of the slew-model study, Y1, Y4 and Y5 of the review of the
-central block after extraction, Z1 of the review of the revision after
-extraction, and Q1 and Q2 of the output stage's sizing. Each row gives the failing case, its
+W1 to W3 of the slew-model study, Y1 to Y5 of the review of the
+central block after extraction, Z1 to Z4 of the review of the revision
+after extraction, Q1 and Q2 of the output stage's sizing, and P1 to P3 of
+the settling search. Each row gives the failing case, its
 severity, the fix that the revised plan carries or the reason for none,
 and the test or run that covers it. Where the part is not built yet, the row names its
 entries in ``signoff/pending`` and the project row of the plan, section 9,
@@ -339,8 +340,11 @@ The findings of the second review are listed below.
        holds S is the likely mechanism. With 18 sink units (Y1; K 169.5,
        C_X 133.6 fF) the boundary lies between 3 and 3.5 um, 23.0 fF
        measured against 33.5 fF predicted (ratio 0.69), within the factor
-       of 1.6 of feedback-1.1, which now passes; its listed miss is
-       removed. The sizing's ``feedback_check`` gives C_eq of 1.96 pF
+       of 1.6 of feedback-1.1. With 17 sink units and 23 sense units it
+       lay between 2.5 and 3 um (ratio 0.54) and the test stood as a
+       listed miss, and at the settling search's point (19 sink units,
+       C_m 26 um) between 3 and 3.5 um again, 23.0 fF against 30.7 fF
+       (ratio 0.75), so it passes. The sizing's ``feedback_check`` gives C_eq of 1.96 pF
        (0.392 C_L) with C_p 11.2 fF at high passives and k_max 173.4 at
        0.55 uA, against about 0.78 C_L where the 10 mV step stopped
        decaying. Before the layout the signoff run read
@@ -897,8 +901,7 @@ are listed below.
 ===============================================
 
 The review ran copies of the extracted netlist of the landed central block
-with device widths or currents changed. Y2 belongs to the settling search,
-which is not built yet. The findings covered so far are listed below.
+with device widths or currents changed. The findings are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -931,6 +934,31 @@ which is not built yet. The findings covered so far are listed below.
        ``tests/multiplier.test`` (the least margin in either order, a
        margin just under and at the target, the search's steps and its
        end on a margin curve from three starts).
+   * - Y2
+     - After extraction the rising edge set the settling time: 11.0 us at
+       tt 27 C against 5.9 us on the falling edge. The catch held G about
+       115 mV under its level for some 4 us, and node A climbed back only
+       when it let go.
+     - blocks ``settling``
+     - Not met. The sizing runs the step bench at every corner at
+       ``itune_max`` on the netlist with the layout's parasitics, and
+       prints each edge. The settling search (``make search``) runs over
+       the multiplier's current scale, I_1, I_2 and C_m. Runs of copies of
+       the annotated netlist found the cause of the catch's pull on G
+       (P1). Neither a current scale within the supply row nor a catch of
+       another form brings either edge under 5 us (P2, P3).
+     - ``signoff run signoff/cmult_ota.toml`` on a copy of the tree of
+       the commit that added the settling search: ``settling`` 12.07 us
+       at ss_m40 and ``settling_itune_max`` 12.26 us, 15.56 and 15.79 us
+       before it. The rows ``settling_rise`` and ``settling_fall`` read
+       8.76 to 12.07 us and 4.29 to 7.01 us over the corners, and
+       ``g_shift_rise`` and ``g_shift_fall`` 16.9 to 49.4 mV and -99.1 to
+       -68.3 mV. ``cmult_ota:spec:settling`` in ``signoff/pending`` holds
+       the three attempts after extraction, and
+       ``doc/settling/step_ss_m40.svg`` plots the step. measure-2.6 to 7.3
+       of ``tests/step_measure.test``, and step-4.1 and 4.2 of
+       ``tests/step_bench.test`` (the reference's settling within 30 % of
+       its slew and one closed-loop pole).
    * - Y3
      - The sizing checked the schematic, which has no junction areas and
        no wiring. Its 60.5 degrees at ff_125 became 49.5 degrees after
@@ -991,9 +1019,9 @@ which is not built yet. The findings covered so far are listed below.
 9. Review of the revision after extraction
 ==========================================
 
-One reviewer read the plan as revised after extraction. Z2, Z3 and Z5
-belong to the settling search and the area row, which are not built yet.
-The findings covered so far are listed below.
+One reviewer read the plan as revised after extraction. Z5 belongs to the
+area row, which is not built yet. The findings covered so far are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -1015,17 +1043,62 @@ The findings covered so far are listed below.
        corners from operating points at ``itune_min``, the nominal
        ``itune`` and ``itune_max``, and stops past the spec's ``idd``. The
        row ``supply_current_itune_max`` runs the supply bench at
-       ``itune_max`` at every corner. The copies of ``itune`` in the bias
-       branches still carry the whole tuning current; running them at a
-       fraction belongs to the settling search.
-     - ``supply_current`` 13.83 uA and ``supply_current_itune_max`` 14.03
-       uA at ff_m40 after extraction; the sizing's guard read 14.03 uA at
-       ff_m40 at ``itune_max``. multiplier-8.1 to 8.5 of
+       ``itune_max`` at every corner. MKT2 and MKT5 copy a quarter of the
+       tuning current into the bias of MK12 and MK13, with MKT3 at one
+       unit, so the bias branches draw 0.53 uA less at ``itune_max``
+       (12.99 against 13.52 uA on the reports of the block before the
+       search). On the schematic at tt 27 C the offset sigma of the
+       search's point reads 6.77 mV with them against 6.20 mV with whole
+       copies, within the spread of 40 samples.
+     - ``supply_current`` 14.70 uA and ``supply_current_itune_max`` 14.87
+       uA at ff_125 after extraction on the search's point (13.83 and
+       14.03 uA at ff_m40 when this row was written, with whole copies);
+       the sizing's guard read 14.87 uA at ff_125 at ``itune_max`` on the
+       search's point. multiplier-8.1 to 8.5 of
        ``tests/multiplier.test`` (a supply just inside and just past 15
        uA, the greatest over corners and tuning ends in either order, a
        missing or garbled operating point) and multiplier-8.6 (the
        sizing's operating point against the supply bench at tt_27, within
        0.1 %, at the nominal and the greatest tuning current).
+   * - Z2
+     - The slew rule of section 7.3 took the rising edge's reduced tail
+       and subtracted ``itune_max``, which is taken only on the falling
+       edge, and rejected the landed block at 0.405 V/us.
+     - blocks the settling search
+     - One rule for each edge at every corner, each at least 0.6 V/us:
+       I_1/(C_m + C_p) on the rising edge with the tail current of an
+       operating point at ``vinn`` 0.4 V, and (I_1 - I_tune)/C_m on the
+       falling edge with that at 1.4 V, both with node X held, C_m and C_p
+       measured with the corner's passives, and I_tune the pair's tail at
+       ``itune_max``. The sizing stops on either, and the search refuses a
+       point on either before its loop and step runs.
+     - multiplier-11.1 to 11.7 of ``tests/multiplier.test`` (the least
+       rate of each edge in either order, a rate just under 0.6 V/us on
+       each edge, and the hand values 1.225 and 0.782 V/us of the block
+       before the search). At the chosen point the rules give 0.999 V/us
+       rising and 0.743 V/us falling at ss_m40, against 0.848 and 0.740
+       V/us in the sizing's step check (``doc/settling_search.rst``).
+   * - Z3
+     - One point of a settling search costs about 640 core-seconds on the
+       extracted netlist, so a search inside the sizing would break the
+       CI budget.
+     - blocks the CI row
+     - The search runs outside CI (``make search``), over a grid of 36
+       points bounded by its count, on the sized netlists with the
+       committed parasitics reports. It writes the chosen point to
+       ``specs/cmult_ota.point``, which the sizing reads (the units of the
+       tuning diode, the tail and sink units as a floor, C_m and the sense
+       units), and its report with the best figure of every refused point
+       to ``doc/settling_search.rst``. CI sizes once from that point.
+     - ``make search`` on a copy of the tree of the commit that added it:
+       36 points in about 21 minutes on eight cores, of which 19 stopped
+       at the supply row or the falling slew rule before their loop runs,
+       10 at the margin or the peak, and 7 reached the step check.
+       search-1.1 to 6.2 of ``tests/search.test``, multiplier-12.1 to
+       14.3 (the floor of the sink units and the units of the tuning
+       diode), and converge-3.4 and 3.5 of ``tests/converge.test``. CI
+       sizes from ``specs/cmult_ota.point``, and the ``[[rebuilt]]``
+       entries hold the drawing of that point.
    * - Z4
      - With 15 sink units the writer re-wrapped the output stage and the
        multiplier's bias rows, so the wiring changed although no device of
@@ -1113,3 +1186,78 @@ multiplier at ss_m40 with C_X changed.
      - The sizing's margin of 73.4 degrees at ff_125 on the schematic
        against 59.49 degrees after extraction, in ``signoff run
        signoff/cmult_ota.toml``.
+
+11. Settling search of the central block
+========================================
+
+The settling search and the runs beside it brought the findings below.
+Runs marked annotated used the step bench on the sized netlists with the
+committed parasitics reports, at ``itune_max``; runs marked extracted
+used the step bench on Magic's extraction of a copy drawn with the
+committed floorplan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - P1
+     - When the catch engages, MK15 charges its own source node h (about
+       28 fF with its wiring) from G. At tt 27 C the current through
+       MK15 reaches 17 nA for 1.5 us while MK16 sinks 1.4 nA, so G is
+       pulled 130 mV under its level, the output overshoots by 70 mV, and
+       node A stays under 0.6 V until the catch lets go at 7.5 us.
+     - degrades ``settling``
+     - None kept. With the switch below the sink (MK16 from G to h, MK15
+       from h to ground) the pull is gone, but G floats 80 mV above its
+       level until the inverter MK17 and MK18, which slews on 31 nA,
+       turns the catch on 1.5 us after the edge, and the rising edge
+       settles later. A catch made four times stronger, an always-on
+       sink beside the diode, and an extra bias current through MK6 that
+       bypasses the diode did not help either.
+     - At ss_m40 and ``itune_max``, on the block before the search. The
+       rising edge, annotated: 16.7 us as drawn, 21.1 us with the switch
+       below the sink, 19.3 us without the catch, 15.4 us with an
+       always-on sink (K halved), 17.3 us with 11 nA more through MK6 from
+       ideal sources in the copy. Extracted: 15.8 us as drawn, 15.9 us
+       with MK17 and MK18 four times wider. On the chosen point of the
+       search, extracted: 18.4 us with the switch below the sink, against
+       12.26 us as drawn (``cmult_ota:spec:settling``).
+   * - P2
+     - The current scale that the plan names cannot reach 5 us within
+       the supply row. Four thirds of the sense and tuning current fail
+       the falling slew rule with three tail units (0.44 to 0.56 V/us),
+       and with four they need C_m of 26 um and 19 sink units for the
+       peak. Twice the current fails the rule with three tail units (0.20
+       to 0.26 V/us) and with four at C_m of 24.5 and 26 um (0.567 and
+       0.504 V/us), the margin at 23 um (48.5 degrees), and the supply row
+       with 19 sink units (15.66 uA). An earlier run of the search with
+       MKT1 at one unit, four times the currents, read 16.6 to 18.7 uA at
+       every point. The point that the search chose settles in 12.95 us
+       on the rising edge, against 16.67 us for the block before it, both
+       on the parasitics reports.
+     - blocks ``settling``
+     - Not met. The sense branch's time constants follow I_S, which K
+       ties to the tuning current, and the pair's tail comes off node X
+       on the falling edge, so each step of the scale needs more I_1, and
+       both cost supply. The best figure stands in ``signoff/pending``.
+     - ``doc/settling_search.rst`` (36 points). Extracted, twice the
+       sense and tuning current with four tail units and 26 sense units:
+       10.3 us rising and 7.1 us falling at ss_m40, 7.9 and 6.0 us at
+       tt_27, 7.8 and 5.4 us at ff_125.
+   * - P3
+     - The wiring between nodes A and S (9.7 fF in the report) is a
+       Miller capacitor across MK9 and damps the sense loop. Moved to
+       ground in the annotated netlist, it lengthens the rising edge
+       from 16.7 to 18.8 us at ss_m40 and ``itune_max``, and the falling
+       edge from 8.8 to 13.2 us.
+     - degrades ``settling`` where a layout separates A and S
+     - The drawing keeps the two trunks side by side. A layout that
+       shares tracks (the area row) must keep this coupling or replace it
+       with a drawn capacitor, and the sizing's step check on the new
+       reports shows it.
+     - Annotated runs at tt_27 and ss_m40.

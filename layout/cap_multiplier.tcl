@@ -18,7 +18,7 @@ layout::floorplan 65.02 {ksense column kcopy column kpmos column kbias column}
 # Transistors (w per finger and l in um)
 # ----------------------------------------------------------------------------
 
-layout::mos MKB1 sky130_fd_pr__pfet_01v8     0.42       4   1  16 {d isense g isense s vdd}
+layout::mos MKB1 sky130_fd_pr__pfet_01v8     0.42       4   1  12 {d isense g isense s vdd}
 layout::mos MKB2 sky130_fd_pr__pfet_01v8     0.42       4   1   1 {d nb g isense s vdd}
 layout::mos MKB3 sky130_fd_pr__nfet_01v8     0.42       8   1  23 {d nb g nb s vss}
 layout::mos MK5 sky130_fd_pr__nfet_01v8     0.42       8   1   1 {d s g nb s vss}
@@ -49,10 +49,10 @@ layout::mos MK4 sky130_fd_pr__pfet_01v8      0.5       2   1   9 {d f g d1 s vdd
 layout::mos MK12 sky130_fd_pr__pfet_01v8      0.5       2   1   4 {d f g vtp s vdd}
 layout::mos MK13 sky130_fd_pr__pfet_01v8        3     0.5   1   1 {d out g vcp s f}
 layout::mos MK14 sky130_fd_pr__nfet_01v8     1.68       4   1   4 {d out g itune s vss}
-layout::mos MKT1 sky130_fd_pr__nfet_01v8     1.68       2   1   4 {d itune g itune s vss}
-layout::mos MKT2 sky130_fd_pr__nfet_01v8     1.68       4   1   4 {d vtp g itune s vss}
-layout::mos MKT3 sky130_fd_pr__pfet_01v8      0.5       2   1   4 {d vtp g vtp s vdd}
-layout::mos MKT5 sky130_fd_pr__nfet_01v8     1.68       4   1   4 {d vcp g itune s vss}
+layout::mos MKT1 sky130_fd_pr__nfet_01v8     1.68       2   1   3 {d itune g itune s vss}
+layout::mos MKT2 sky130_fd_pr__nfet_01v8     1.68       4   1   1 {d vtp g itune s vss}
+layout::mos MKT3 sky130_fd_pr__pfet_01v8      0.5       2   1   1 {d vtp g vtp s vdd}
+layout::mos MKT5 sky130_fd_pr__nfet_01v8     1.68       4   1   1 {d vcp g itune s vss}
 layout::mos MKT4 sky130_fd_pr__pfet_01v8     0.42       8   1   1 {d vcp g vcp s c4}
 layout::mos MKT4B sky130_fd_pr__pfet_01v8     0.42       8   1   1 {d c4 g vcp s vdd}
 
@@ -69,10 +69,10 @@ layout::group kcopy ntap vdd {
 } column right
 
 layout::group kpmos ntap vdd {
-    {dummy MKB1 MKB1 MKB1 MKB1 MKB1 MKB1 MKB1 MKB1 MKB1 dummy}
-    {dummy MKB1 MKB1 MKB1 MKB2 MKB1 MKB1 MKB1 MKB1 dummy}
+    {dummy MKB1 MKB1 MKB1 MKB1 MKB1 MKB1 MKB1 dummy}
+    {dummy MKB1 MKB1 MKB2 MKB1 MKB1 MKB1 dummy MKT3 MK12 MK12 MK12 MK12 dummy}
     {dummy MK3 MK4 MK3 MK4 MK3 MK4 MK3 MK4 MK3 MK4 MK3 MK4 MK3 MK4 MK3 MK4 MK4 dummy}
-    {dummy MKT3 MK12 MKT3 MK12 MKT3 MK12 MKT3 MK12 dummy MK13 MKT4 MKT4B dummy}
+    {dummy MK13 MKT4 MKT4B dummy}
 }
 
 layout::group kbias ptap vss {
@@ -83,8 +83,7 @@ layout::group kbias ptap vss {
     {dummy MKB3 MKB3 MK16 MK16R MKB3 dummy}
     {dummy MKB3 MKB3 MKB3 MKB3 MKB3 dummy}
     {dummy MKB3 MKB3 MKB3 MKB3 MKB3 dummy}
-    {dummy MKT1 MK8 MKT1 MK8 MKT1 MK8 MKT1 MK8 dummy MKT2 MKT5 MK14 MKT2 MKT5 MK14 dummy}
-    {dummy MKT2 MKT5 MK14 MKT2 MKT5 MK14 dummy}
+    {dummy MKT1 MK8 MKT1 MK8 MKT1 MK8 MK8 dummy MKT2 MKT5 MK14 MK14 MK14 MK14 dummy}
 }
 
 # ----------------------------------------------------------------------------

@@ -19,15 +19,15 @@ layout::floorplan 55.88 {bias column pair column load column kcopy column ksense
 # ----------------------------------------------------------------------------
 
 layout::mos M8  sky130_fd_pr__nfet_01v8     0.45       2   1   1 {d ibias g ibias s vss}
-layout::mos M7  sky130_fd_pr__nfet_01v8     0.45       2   1   3 {d tail g ibias s vss}
-layout::mos M6  sky130_fd_pr__nfet_01v8     0.45       2   1  17 {d vout g ibias s vss}
+layout::mos M7  sky130_fd_pr__nfet_01v8     0.45       2   1   4 {d tail g ibias s vss}
+layout::mos M6  sky130_fd_pr__nfet_01v8     0.45       2   1  19 {d vout g ibias s vss}
 layout::mos MS  sky130_fd_pr__nfet_01v8     0.45       2   1   1 {d isense g ibias s vss}
 layout::mos M1  sky130_fd_pr__nfet_01v8    0.525       4   1   4 {d n1 g vinn s tail}
 layout::mos M2  sky130_fd_pr__nfet_01v8    0.525       4   1   4 {d x g vinp s tail}
-layout::mos M3  sky130_fd_pr__pfet_01v8     0.73       2   1   3 {d n1 g n1 s vdd}
-layout::mos M4  sky130_fd_pr__pfet_01v8     0.73       2   1   3 {d x g n1 s vdd}
+layout::mos M3  sky130_fd_pr__pfet_01v8     0.73       2   1   4 {d n1 g n1 s vdd}
+layout::mos M4  sky130_fd_pr__pfet_01v8     0.73       2   1   4 {d x g n1 s vdd}
 layout::mos M5  sky130_fd_pr__pfet_01v8     0.73       2   2   9 {d vout g x s vdd}
-layout::mos MKB1 sky130_fd_pr__pfet_01v8     0.42       4   1  16 {d isense g isense s vdd}
+layout::mos MKB1 sky130_fd_pr__pfet_01v8     0.42       4   1  12 {d isense g isense s vdd}
 layout::mos MKB2 sky130_fd_pr__pfet_01v8     0.42       4   1   1 {d nb g isense s vdd}
 layout::mos MKB3 sky130_fd_pr__nfet_01v8     0.42       8   1  23 {d nb g nb s vss}
 layout::mos MK5 sky130_fd_pr__nfet_01v8     0.42       8   1   1 {d s g nb s vss}
@@ -58,10 +58,10 @@ layout::mos MK4 sky130_fd_pr__pfet_01v8      0.5       2   1   9 {d f g d1 s vdd
 layout::mos MK12 sky130_fd_pr__pfet_01v8      0.5       2   1   4 {d f g vtp s vdd}
 layout::mos MK13 sky130_fd_pr__pfet_01v8        3     0.5   1   1 {d x g vcp s f}
 layout::mos MK14 sky130_fd_pr__nfet_01v8     1.68       4   1   4 {d x g itune s vss}
-layout::mos MKT1 sky130_fd_pr__nfet_01v8     1.68       2   1   4 {d itune g itune s vss}
-layout::mos MKT2 sky130_fd_pr__nfet_01v8     1.68       4   1   4 {d vtp g itune s vss}
-layout::mos MKT3 sky130_fd_pr__pfet_01v8      0.5       2   1   4 {d vtp g vtp s vdd}
-layout::mos MKT5 sky130_fd_pr__nfet_01v8     1.68       4   1   4 {d vcp g itune s vss}
+layout::mos MKT1 sky130_fd_pr__nfet_01v8     1.68       2   1   3 {d itune g itune s vss}
+layout::mos MKT2 sky130_fd_pr__nfet_01v8     1.68       4   1   1 {d vtp g itune s vss}
+layout::mos MKT3 sky130_fd_pr__pfet_01v8      0.5       2   1   1 {d vtp g vtp s vdd}
+layout::mos MKT5 sky130_fd_pr__nfet_01v8     1.68       4   1   1 {d vcp g itune s vss}
 layout::mos MKT4 sky130_fd_pr__pfet_01v8     0.42       8   1   1 {d vcp g vcp s c4}
 layout::mos MKT4B sky130_fd_pr__pfet_01v8     0.42       8   1   1 {d c4 g vcp s vdd}
 
@@ -70,8 +70,8 @@ layout::mos MKT4B sky130_fd_pr__pfet_01v8     0.42       8   1   1 {d c4 g vcp s
 # ----------------------------------------------------------------------------
 
 layout::group bias ptap vss {
-    {dummy M6 M6 M6 M6 M6 M6 M6 M6 M6 M7 M7 dummy}
-    {dummy MS M8 M7 M6 M6 M6 M6 M6 M6 M6 M6 dummy}
+    {dummy M6 M6 M6 M6 M6 M6 M6 M6 M6 M6 M7 M7 MS dummy}
+    {dummy M8 M7 M7 M6 M6 M6 M6 M6 M6 M6 M6 M6 dummy}
 }
 
 layout::group pair ptap vss {
@@ -80,8 +80,9 @@ layout::group pair ptap vss {
 } column right
 
 layout::group load ntap vdd {
-    {dummy M3 M4 M3 M4 M3 M4 dummy M5 M5 M5 M5 dummy}
-    {dummy M5 M5 M5 M5 M5 dummy MK13 dummy}
+    {dummy M3 M4 M3 M4 M3 M4 M3 M4 dummy MK13 dummy}
+    {dummy M5 M5 M5 M5 M5 dummy}
+    {dummy M5 M5 M5 M5 dummy}
 } column right
 
 layout::group kcopy ntap vdd {
@@ -99,7 +100,7 @@ layout::group ksense ptap vss {
 layout::channel {g vtp s a vcp nb gr sr ar vdd vss ibias itune isense vinp vinn tail n1 c4 t d1 f b h br hr x vout}
 layout::compensation \
     {model sky130_fd_pr__res_xhigh_po_0p35 l 4.095} \
-    {model sky130_fd_pr__cap_mim_m3_1 w 24.5 l 24.5} \
+    {model sky130_fd_pr__cap_mim_m3_1 w 26 l 26} \
     x nc
 layout::plate XCP \
     {model sky130_fd_pr__cap_mim_m3_1 w 2 l 2} \
@@ -110,17 +111,16 @@ layout::plate XCP \
 # ----------------------------------------------------------------------------
 
 layout::group kpmos ntap vdd {
-    {dummy MKB1 MKB1 MKB1 MKB1 MKB1 MKB1 MKB1 MKB1 MKB2 MKB1 MKB1 MKB1 MKB1 MKB1 MKB1 MKB1 MKB1 dummy}
-    {dummy MK3 MK4 MK3 MK4 MK3 MK4 MK3 MK4 MK3 MK4 MK3 MK4 MK3 MK4 MK3 MK4 MK4 dummy MKT3 MK12 MKT3 MK12 MKT3 MK12 MKT3 MK12 dummy}
-    {dummy MKT4 MKT4B dummy}
+    {dummy MKB1 MKB1 MKB1 MKB1 MKB1 MKB1 MKB2 MKB1 MKB1 MKB1 MKB1 MKB1 MKB1 dummy MKT3 MK12 MK12 MK12 MK12 dummy}
+    {dummy MK3 MK4 MK3 MK4 MK3 MK4 MK3 MK4 MK3 MK4 MK3 MK4 MK3 MK4 MK3 MK4 MK4 dummy MKT4 MKT4B dummy}
 } top
 
 layout::group kbias ptap vss {
     {dummy MK5R MK5R MK5R MK5R MK5 MK5R MK5R MK5R MK5R dummy}
     {dummy MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 dummy}
-    {dummy MKB3 MKB3 MKB3 MK16 MK16R MKB3 MKB3 MKB3 dummy}
+    {dummy MKB3 MKB3 MKB3 MK16 MK16R MKB3 MKB3 MKB3 dummy MKT2 MKT5 dummy}
     {dummy MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 MKB3 dummy}
-    {dummy MKT1 MK8 MKT1 MK8 MKT1 MK8 MKT1 MK8 dummy MKT2 MKT5 MKT2 MKT5 MKT2 MKT5 MKT2 MKT5 dummy}
+    {dummy MKT1 MK8 MKT1 MK8 MKT1 MK8 MK8 dummy}
 } top
 
 # ----------------------------------------------------------------------------

@@ -17,10 +17,6 @@ XMKB1_9  isense isense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
 XMKB1_10 isense isense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
 XMKB1_11 isense isense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
 XMKB1_12 isense isense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
-XMKB1_13 isense isense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
-XMKB1_14 isense isense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
-XMKB1_15 isense isense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
-XMKB1_16 isense isense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
 XMKB2_1  nb isense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
 XMKB3_1  nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 XMKB3_2  nb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
@@ -124,19 +120,9 @@ XMK14_4  out itune vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=1
 XMKT1_1  itune itune vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=2 nf=1
 XMKT1_2  itune itune vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=2 nf=1
 XMKT1_3  itune itune vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=2 nf=1
-XMKT1_4  itune itune vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=2 nf=1
 XMKT2_1  vtp itune vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=1
-XMKT2_2  vtp itune vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=1
-XMKT2_3  vtp itune vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=1
-XMKT2_4  vtp itune vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=1
 XMKT3_1  vtp vtp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 nf=1
-XMKT3_2  vtp vtp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 nf=1
-XMKT3_3  vtp vtp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 nf=1
-XMKT3_4  vtp vtp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 nf=1
 XMKT5_1  vcp itune vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=1
-XMKT5_2  vcp itune vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=1
-XMKT5_3  vcp itune vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=1
-XMKT5_4  vcp itune vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=1
 XMKT4_1  vcp vcp c4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1
 XMKT4B_1 c4 vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1
 .ends cap_multiplier

@@ -113,7 +113,7 @@ test benches-3.2 {the kfactor deck takes the node-X load of the typical corner} 
     set extra [::adasize::benches::load $tuned_sizes]
     set text [::adasize::benches::render [file join $templates kfactor.sp] cmult_ota $tuned specs/cmult_ota.tcl $extra]
     regexp -all -inline -line {^\.param (?:vx|rx|cx|itune)=\S+$} $text
-} -result {{.param itune=5e-07} {.param vx=0.669} {.param rx=1.45e+07} {.param cx=1.33e-13}}
+} -result {{.param itune=5e-07} {.param vx=0.657} {.param rx=1.17e+07} {.param cx=1.34e-13}}
 
 test benches-3.3 {the kfactor deck without the sizes fails} -body {
     ::adasize::benches::load {}
@@ -135,7 +135,7 @@ test benches-3.5 {the offset deck of cmult_ota comes from its own template and d
         specs/cmult_ota.tcl [::adasize::benches::transconductance $tuned_sizes] offset]
     list [lindex [split $text \n] 2] [regexp -all -inline -line {^\.param gm1=\S+$} $text] \
         [llength [regexp -all -inline -line {^xdut .* itune .*$} $text]]
-} -result {{* cmult_ota/offset.sp  generated offset bench of cmult_ota} {{.param gm1=1.01e-05}} 1}
+} -result {{* cmult_ota/offset.sp  generated offset bench of cmult_ota} {{.param gm1=1.23e-05}} 1}
 
 test benches-3.6 {the offset deck without g_m1 at the typical corner fails} -body {
     ::adasize::benches::transconductance [dict create design [dict create corners [dict create ss_27 {gm1 1e-5}]]]

@@ -299,14 +299,16 @@ test cmult-2.2 {k_tune_ratio within 3 % of the gm1 ratio times the change in loa
 # ----------------------------------------------------------------------------
 # Starved rising slew
 # ----------------------------------------------------------------------------
-# The starved value takes I_tune off the first stage's current and leaves
-# C_p out. The coded rule keeps the whole of I_1 and adds C_p. At tt_27:
+# The starved value takes the pair's tail I_tune (MK8 over MKT1 times the
+# tuning current) off the first stage's current and leaves C_p out. The
+# coded rule keeps the whole of I_1 and adds C_p. At tt_27, at the settling
+# search's point:
 #
 #   Quantity                     Value
-#   I_1 (M7 units)               1.349 uA
-#   (I_1 - I_tune)/C_m           0.699 V/us
-#   I_1/(C_m + C_p)              1.102 V/us
-#   bench rising slew            0.993 V/us
+#   I_1 (M7 units)               1.784 uA
+#   (I_1 - I_tune)/C_m           0.817 V/us
+#   I_1/(C_m + C_p)              1.296 V/us
+#   bench rising slew            1.151 V/us
 #
 # Since the catch MK15 to MK18 holds G on the rising edge, the pair stays
 # balanced and takes nothing from node X, so the edge follows the coded rule
@@ -317,7 +319,12 @@ proc cmultBench::slewLimits {} {
     variable cellText
     variable multiplierText
     set current [expr {1e-6 * [benchkit::figure supplyOp tail_ua]}]
-    set tune [benchParam [bench step] itune]
+    set copies [regexp -all -line {^XMK8_} $multiplierText]
+    set diodes [regexp -all -line {^XMKT1_} $multiplierText]
+    if {$copies == 0 || $diodes == 0} {
+        return -code error "adasize: the multiplier has no unit of MK8 or MKT1"
+    }
+    set tune [expr {[benchParam [bench step] itune] * $copies / double($diodes)}]
     set direct [mimCapacitance $cellText CM]
     set parallel [mimCapacitance $multiplierText CP]
     list [expr {1e-6 * ($current - $tune) / $direct}] [expr {1e-6 * $current / ($direct + $parallel)}]

@@ -141,5 +141,14 @@ test converge-3.3 {a folder without the reports fails} -body {
     ::adasize::flow::reports cmult_ota $scratch
 } -returnCodes error -match glob -result {adasize: parasitics report */cmult_ota.parasitics is missing}
 
+test converge-3.4 {round 1 reads no report from the schematic and the committed ones from the drawing} -body {
+    list [::adasize::flow::round_reports build 1 schematic] [::adasize::flow::round_reports build 1 drawing] \
+        [::adasize::flow::round_reports build 3 schematic] [::adasize::flow::round_reports build 3 drawing]
+} -result {none {} build/converge/round_2 build/converge/round_2}
+
+test converge-3.5 {a loop from anywhere else fails before it sizes} -body {
+    ::adasize::flow::converge [file join $root specs cmult_ota.tcl] $scratch 3 layout
+} -returnCodes error -result {adasize: the parasitic loop starts from the schematic or the drawing, not 'layout'}
+
 file delete -force $scratch
 cleanupTests

@@ -384,4 +384,33 @@ test equations-12.5 {a garbled K or a zero load fails before the bound} -body {
          [catch {::adasize::equations::feedback_bound 12e-15 {} 5e-12} three] $three
 } -result {1 {adasize: equation input k(2) is not a number: 'abc'} 1 {adasize: equation input cl must be positive, not 0.0} 1 {adasize: equation input kvalues holds no K value}}
 
+# ----------------------------------------------------------------------------
+# Settling time of a step
+# ----------------------------------------------------------------------------
+# A 1 V step at 0.82 V/us with I_1 = 1.5 uA, g_m1 = 12 uS and beta = 0.5
+# leaves slewing 0.25 V from its end, after 0.75 V / 0.82 V/us = 0.9146 us.
+# The pole at 0.5 x 1.0037 MHz gives tau = 0.3171 us, and ln(0.25/1e-3) =
+# 5.521 takes 1.751 us more, 2.666 us in all.
+
+test equations-13.1 {settling of a 1 V step from slew and one pole} -body {
+    format %.4g [expr {1e6 * [::adasize::equations::settling_time 1.0 0.82e6 1.5e-6 12e-6 0.5 1.0037e6 1e-3]}]
+} -result 2.666
+
+test equations-13.2 {twice the unity-gain frequency halves only the linear part} -body {
+    format %.4g [expr {1e6 * [::adasize::equations::settling_time 1.0 0.82e6 1.5e-6 12e-6 0.5 2.0074e6 1e-3]}]
+} -result 1.79
+
+test equations-13.3 {a band at the error where slewing ends is refused} -body {
+    ::adasize::equations::settling_time 1.0 0.82e6 1.5e-6 12e-6 0.5 1e6 0.25
+} -returnCodes error -match glob -result {adasize: the band 0.25 V is not under the error 0.25 V*}
+
+test equations-13.4 {a step that never slews is refused} -body {
+    ::adasize::equations::settling_time 0.2 0.82e6 1.5e-6 12e-6 0.5 1e6 1e-3
+} -returnCodes error -match glob -result {adasize: a 0.2 V step never slews*}
+
+test equations-13.5 {a garbled or zero slew rate is refused} -body {
+    list [catch {::adasize::equations::settling_time 1.0 0 1.5e-6 12e-6 0.5 1e6 1e-3}] \
+        [catch {::adasize::equations::settling_time 1.0 fast 1.5e-6 12e-6 0.5 1e6 1e-3}]
+} -result {1 1}
+
 cleanupTests

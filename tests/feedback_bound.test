@@ -206,15 +206,17 @@ benchkit::runBatch $feedbackBound::jobs 2
 # as the gates of M5 at the operating point, with C_L and the committed
 # C_m, and solves C_p (1 + K) = C_eq,crit.
 
-# With 17 sink units and 23 sense units, the sizing on the layout's
-# parasitics, the 3 um side keeps a swing of 1.06 mV against the limit of
-# 1 mV, so the boundary lies between 2.5 and 3 um (16.7 fF) against 30.9 fF
-# predicted, a ratio of 0.54, a listed miss. With 18 sink units and 21
+# At the settling search's point (19 sink units, C_m 26 um, MKT1 at 3
+# units) the boundary lies between 3 and 3.5 um (23.0 fF) against 30.7 fF
+# predicted, a ratio of 0.75. With 17 sink units and 23 sense units, the
+# sizing before the search, the 3 um side kept a swing of 1.06 mV against
+# the limit of 1 mV, so the boundary lay between 2.5 and 3 um (16.7 fF)
+# against 30.9 fF predicted, a ratio of 0.54. With 18 sink units and 21
 # sense units it lay between 3 and 3.5 um (23.0 fF against 33.5 fF, 0.69),
 # with 10 units between 2.5 and 3 um (16.7 fF against 34.5 fF, 0.48), and
 # on the cells before the catch of G (C_m 22.88 um) at 30.3 fF against
 # 33.5 fF.
-test feedback-1.1 {the ngspice boundary lies within a factor of 1.6 of the predicted critical C_p} -constraints knownBug -body {
+test feedback-1.1 {the ngspice boundary lies within a factor of 1.6 of the predicted critical C_p} -body {
     namespace eval ::feedbackBound {
         set k [expr {[benchkit::figure op gm_pair]
             / ([benchkit::figure op gm_diode] + [benchkit::figure op gds_diode])}]

@@ -50,9 +50,13 @@ namespace eval ::stepBench {
     proc standaloneDeck {bench netlistFile netlist pdk} {
         set tail {}
         set sink {}
+        set pair {}
         foreach line [split $netlist \n] {
             if {[regexp {^X(M7_\S+)\s} $line -> name]} {
                 lappend tail "@m.xdut.x[string tolower $name].msky130_fd_pr__nfet_01v8\[id\]"
+            }
+            if {[regexp {^X(M1_\S+)\s} $line -> name]} {
+                lappend pair "@m.xdut.x[string tolower $name].msky130_fd_pr__nfet_01v8\[gm\]"
             }
             if {[regexp {^X(M6_\S+)\s} $line -> name]} {
                 lappend sink "@m.xdut.x[string tolower $name].msky130_fd_pr__nfet_01v8\[id\]"
@@ -74,6 +78,9 @@ namespace eval ::stepBench {
             "let sink_ua = 1e6*([join $sink { + }])" \
             "let cc_pf = 1e12*$capacitor" \
             "print tail_ua sink_ua cc_pf"] \n]
+        if {$pair ne {}} {
+            append probe "\nlet gm1_us = 1e6*([join $pair { + }])\nprint gm1_us"
+        }
         set deck {}
         set libs 0
         set includes 0
@@ -296,4 +303,36 @@ test step-3.6 {falling slew within 25 % of the triode-limited prediction} -body 
              [dict get $predicted slew_fall_v_per_us] $fall linear]]
 } -result {triode 0}
 
+# ----------------------------------------------------------------------------
+# Settling against a hand calculation
+# ----------------------------------------------------------------------------
+# The reference as signed off, at tt 27 C: slewing until the pair leaves
+# full switching, then one pole at beta times the loop's unity-gain
+# frequency, with beta = 0.5 for the bench's equal resistors. Its margin
+# is high, so the step should follow the estimate. A factor of 2 or a
+# settling time read from the other edge would fall outside 30 %.
+
+benchkit::start [file join $root build run benchtests step_bench.[pid]]
+set signed [stepBench::runScaled $root 1]
+set loopDeck [benchkit::cornerDeck [benchkit::benchDeck loop] tt_27 \
+    [list [file join $root netlists miller_ota.spice]]]
+benchkit::runAlone handLoop $loopDeck
+
+test step-4.1 {rising edge settles within 30 % of slew plus one closed-loop pole} -body {
+    set estimate [::adasize::equations::settling_time 1.0 \
+        [expr {[dict get $signed slew_rise_v_per_us] * 1e6}] \
+        [expr {[dict get $signed tail_ua] * 1e-6}] [expr {[dict get $signed gm1_us] * 1e-6}] \
+        0.5 [benchkit::figure handLoop ugf_hz] 1e-3]
+    benchkit::near [dict get $signed settle_rise_us] [expr {$estimate * 1e6}] 0.3
+} -result 1
+
+test step-4.2 {falling edge settles within 30 % of slew plus one closed-loop pole} -body {
+    set estimate [::adasize::equations::settling_time 1.0 \
+        [expr {[dict get $signed slew_fall_v_per_us] * 1e6}] \
+        [expr {[dict get $signed tail_ua] * 1e-6}] [expr {[dict get $signed gm1_us] * 1e-6}] \
+        0.5 [benchkit::figure handLoop ugf_hz] 1e-3]
+    benchkit::near [dict get $signed settle_fall_us] [expr {$estimate * 1e6}] 0.3
+} -result 1
+
+benchkit::finish
 cleanupTests

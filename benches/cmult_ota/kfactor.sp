@@ -15,9 +15,9 @@ cap_multiplier multiplication factor under the node-X load
 .param itune=5e-07
 .param itune_min=4.5e-07
 .param itune_max=5.5e-07
-.param vx=0.669
-.param rx=1.45e+07
-.param cx=1.33e-13
+.param vx=0.657
+.param rx=1.17e+07
+.param cx=1.34e-13
 .csparam itwice={2*itune}
 .csparam itmin={itune_min}
 .csparam itmax={itune_max}

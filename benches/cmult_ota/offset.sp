@@ -14,7 +14,7 @@ cmult_ota input offset and multiplier error in unity feedback
 .param cload=5e-12
 .param iref=5e-07
 .param itune=5e-07
-.param gm1=1.01e-05
+.param gm1=1.23e-05
 .csparam transconductance={gm1}
 
 * ----------------------------------------------------------------------------

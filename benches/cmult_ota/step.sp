@@ -129,6 +129,8 @@ end
 if dip2 lt 1u
   let dip2 = 0
 end
+let settle_rise_us = 1e6*settle1
+let settle_fall_us = 1e6*settle2
 let settle_us = 1e6*settle1
 if settle2 gt settle1
   let settle_us = 1e6*settle2
@@ -164,6 +166,38 @@ end
 if reached
   print dip_mv
   print settle_us
+  print settle_rise_us
+  print settle_fall_us
+end
+
+* node G of the multiplier
+* The level of G where the output passes 90 % of each edge, against its
+* level just before the edge. A shift under 1 uV is reported as zero,
+* as the dip is.
+let vgate = v(xdut.xmul.g)
+let v90rise = vstart1 + 0.9*stepsize
+let v90fall = vstart2 - 0.9*stepsize
+let k90rise = npoints - vecmax(rising*(vout ge v90rise)*(npoints - index))
+let k90fall = npoints - vecmax(falling*(vout le v90fall)*(npoints - index))
+if k90rise lt npoints
+  let gshift = vgate[k90rise] - vgate[vecmax((time lt time1)*index)]
+  if abs(gshift) lt 1u
+    let gshift = 0
+  end
+  let g_shift_rise_mv = 1e3*gshift
+  print g_shift_rise_mv
+else
+  echo "error: the rising edge did not reach 90 % of its step"
+end
+if k90fall lt npoints
+  let gshift = vgate[k90fall] - vgate[vecmax((time lt time2)*index)]
+  if abs(gshift) lt 1u
+    let gshift = 0
+  end
+  let g_shift_fall_mv = 1e3*gshift
+  print g_shift_fall_mv
+else
+  echo "error: the falling edge did not reach 90 % of its step"
 end
 .endc
 

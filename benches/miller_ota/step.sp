@@ -127,6 +127,8 @@ end
 if dip2 lt 1u
   let dip2 = 0
 end
+let settle_rise_us = 1e6*settle1
+let settle_fall_us = 1e6*settle2
 let settle_us = 1e6*settle1
 if settle2 gt settle1
   let settle_us = 1e6*settle2
@@ -162,6 +164,8 @@ end
 if reached
   print dip_mv
   print settle_us
+  print settle_rise_us
+  print settle_fall_us
 end
 .endc
 

@@ -49,6 +49,18 @@ proc ::adasize::benches::render {template block spec source {extra {}} {bench ""
     set seen {}
     set lines {}
     foreach line [split $text \n] {
+        # Lines marked *tuned are kept, without the mark, for a block with
+        # a tuning port only. Any other mark is refused, because ngspice
+        # would read it as a comment and drop the line silently.
+        if {[regexp {^\*(\w+)(.*)$} $line -> mark rest]} {
+            if {$mark ne "tuned" || ![regexp {^(?:\s(.*))?$} $rest -> rest]} {
+                return -code error "adasize: bench template $template has a line with an unknown mark: $line"
+            }
+            if {!$tuned} {
+                continue
+            }
+            set line $rest
+        }
         if {[regexp {^\.param\s+(\w+)\s*=} $line -> key] && [dict exists $values $key]} {
             set line ".param $key=[dict get $values $key]"
             dict set seen $key 1

@@ -20,6 +20,8 @@ namespace eval ::adasize::compare {
         slew_fall_itune_max           {slew_fall_max       min 1e-6}
         settling                      {}
         settling_itune_max            {settle_max          max 1e6}
+        settling_rise_itune_max       {settle_rise_max     max 1e6}
+        settling_fall_itune_max       {settle_fall_max     max 1e6}
         supply_current                {idd                 max 1e6}
         supply_current_itune_max      {idd_greatest        max 1e6}
         k_loaded                      {k_min               min 1}

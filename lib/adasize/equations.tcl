@@ -210,6 +210,22 @@ proc ::adasize::equations::slewing_swing {step i1 gm1 beta} {
     return [expr {$step - $left}]
 }
 
+# Settling time of a step to band: the slewing swing at the slew rate sr,
+# then one closed-loop pole at beta times the unity-gain frequency from
+# the error where slewing ends. Ringing and slow doublets are left out, so
+# a block whose settling runs past it has a slower tail than its loop.
+proc ::adasize::equations::settling_time {step sr i1 gm1 beta ugf band} {
+    set swing [slewing_swing $step $i1 $gm1 $beta]
+    set left [expr {$step - $swing}]
+    set band [Positive band $band]
+    if {$band >= $left} {
+        return -code error [format "adasize: the band %.3g V is not under the error %.3g V where slewing ends" $band $left]
+    }
+    set pi [expr {acos(-1.0)}]
+    set tau [expr {1.0 / (2.0 * $pi * $beta * [Positive ugf $ugf])}]
+    return [expr {$swing / [Positive sr $sr] + $tau * log($left / $band)}]
+}
+
 # ----------------------------------------------------------------------------
 # Triode-limited slew, Analytical Model for the Slewing Behavior, section 2
 # ----------------------------------------------------------------------------

@@ -150,11 +150,18 @@ proc ::adasize::flow::size {spec_path out {parasitics ""}} {
         return -code error "adasize: block $block has no sizing yet"
     }
     set reports [reports $block $parasitics]
+    set point_path [file rootname $spec_path].point
+    set point [::adasize::search::read_point $point_path]
     set ::adasize::multiplier::reports $reports
+    set ::adasize::multiplier::point $point
     try {
         set sizes [[dict get $sizers $block] $spec]
     } finally {
         set ::adasize::multiplier::reports [dict create]
+        set ::adasize::multiplier::point [dict create]
+    }
+    if {[dict size $point] > 0} {
+        dict set sizes design point [relative $point_path]
     }
     if {[dict exists $drawn $block]} {
         if {[dict size $reports] == 0} {
@@ -255,8 +262,11 @@ proc ::adasize::flow::layout {spec_path out {floorplans ""}} {
 # move whole groups. Each round's sizes, scripts and reports are kept in
 # OUT/converge/round_N.
 
-proc ::adasize::flow::converge {spec_path out rounds} {
+proc ::adasize::flow::converge {spec_path out rounds {start schematic}} {
     variable drawn
+    if {$start ni {schematic drawing}} {
+        return -code error "adasize: the parasitic loop starts from the schematic or the drawing, not '$start'"
+    }
     set spec [::adasize::spec::read $spec_path]
     set block [dict get $spec block]
     if {![dict exists $drawn $block]} {
@@ -264,17 +274,26 @@ proc ::adasize::flow::converge {spec_path out rounds} {
     }
     file delete -force [file join $out converge]
     set result [iterate \
-        [list ::adasize::flow::Round_size $spec_path $out] \
-        [list ::adasize::flow::Round_draw $spec_path $out [dict get $drawn $block]] $rounds]
+        [list ::adasize::flow::Round_size $spec_path $out $start] \
+        [list ::adasize::flow::Round_draw $spec_path $out [dict get $drawn $block] $start] $rounds]
     return $result
+}
+
+# Reports that a round of the loop is sized on: none in round 1 from the
+# schematic, the committed ones (an empty folder) in round 1 from the
+# drawing, and later the last round's folder
+proc ::adasize::flow::round_reports {out round start} {
+    if {$round > 1} {
+        return [file join $out converge round_[expr {$round - 1}]]
+    }
+    return [expr {$start eq "drawing" ? "" : "none"}]
 }
 
 # The sizing reads the last round's reports from that round's folder, the
 # files that reports was read from.
-proc ::adasize::flow::Round_size {spec_path out round reports} {
+proc ::adasize::flow::Round_size {spec_path out start round reports} {
     set block [dict get [::adasize::spec::read $spec_path] block]
-    set folder [expr {$round == 1 ? "none" : [file join $out converge round_[expr {$round - 1}]]}]
-    size $spec_path $out $folder
+    size $spec_path $out [round_reports $out $round $start]
     set sizes [read_sizes [file join $out size $block.dict]]
     set keep [file join $out converge round_$round]
     file mkdir $keep
@@ -282,8 +301,10 @@ proc ::adasize::flow::Round_size {spec_path out round reports} {
     return $sizes
 }
 
-proc ::adasize::flow::Round_draw {spec_path out cells round sizes floorplans} {
-    if {$floorplans eq {}} {
+# Round 1 from the schematic chooses the floorplan anew, and from the
+# drawing keeps the committed one.
+proc ::adasize::flow::Round_draw {spec_path out cells start round sizes floorplans} {
+    if {$floorplans eq {} && $start eq "schematic"} {
         set floorplans free
     }
     layout $spec_path $out $floorplans

@@ -4,7 +4,12 @@
 
 namespace eval ::adasize::multiplier {
     # Device geometry of cap_multiplier. Each entry is model, unit width,
-    # length and units; the sense units of MKB3 are set by the sizing.
+    # length and units; the sense units of MKB3 are set by the sizing. The
+    # tuning diode MKT1 takes tune_units units and MKB1 four times as many,
+    # so fewer units raise the sense and the tuning current together and K
+    # holds (the multiplier's current scale, 4 / tune_units). MKT2 and MKT5
+    # copy a quarter of the tuning current into the bias of MK12 and MK13,
+    # with MKT3 at the same density as MK12 (finding Z1).
     variable geometry {
         MKB1   {pfet 0.42 4   16}
         MKB2   {pfet 0.42 4   1}
@@ -38,9 +43,9 @@ namespace eval ::adasize::multiplier {
         MK13   {pfet 3    0.5 1}
         MK14   {nfet 1.68 4   4}
         MKT1   {nfet 1.68 2   4}
-        MKT2   {nfet 1.68 4   4}
-        MKT3   {pfet 0.5  2   4}
-        MKT5   {nfet 1.68 4   4}
+        MKT2   {nfet 1.68 4   1}
+        MKT3   {pfet 0.5  2   1}
+        MKT5   {nfet 1.68 4   1}
         MKT4   {pfet 0.42 8   1}
         MKT4B  {pfet 0.42 8   1}
     }
@@ -73,7 +78,9 @@ namespace eval ::adasize::multiplier {
         cp_side          2.0
         k_target         105
         sense_units      20
-        most_sense_units 24
+        most_sense_units 32
+        tune_units       4
+        slew_rule        0.6e6
         fk_least         200e3
         feedback_ratio   0.4
         cm_side          24.5
@@ -104,19 +111,30 @@ namespace eval ::adasize::multiplier {
     # Loop checks already run in this sizing, by spec and netlists, because
     # the search for I_2 comes back to counts it has tried
     variable loops_seen {}
+
+    # Point of the settling search that the sizing starts from, read from
+    # the spec's .point file; empty keeps the rules
+    variable point {}
 }
 
 # ----------------------------------------------------------------------------
 # Sizes of the two cells
 # ----------------------------------------------------------------------------
 
-proc ::adasize::multiplier::devices {sense_units cp_side} {
+proc ::adasize::multiplier::devices {sense_units cp_side {tune_units 4}} {
     variable geometry
+    if {![string is integer -strict $tune_units] || $tune_units < 1} {
+        return -code error "adasize: the tuning diode MKT1 needs a whole number of units, not '$tune_units'"
+    }
     set devices [dict create]
     dict for {name entry} $geometry {
         lassign $entry kind width length units
         if {$units eq "sense"} {
             set units $sense_units
+        } elseif {$name eq "MKT1"} {
+            set units $tune_units
+        } elseif {$name eq "MKB1"} {
+            set units [expr {4 * $tune_units}]
         }
         dict set devices $name [::adasize::sizing::unit $kind $width $length $units]
     }
@@ -150,11 +168,11 @@ proc ::adasize::multiplier::core {tail_units sink_units drive_units cm_side rz_l
 # ----------------------------------------------------------------------------
 
 # The sized subcircuits are placed in one deck with the OTA in unity
-# feedback. Three operating points are solved: nominal, twice the tuning
-# current, and the slewing edge of a rising step, where vinn sits at 0.4 V
-# and node X is held at its nominal level by a source, as the Miller
-# current holds it during the slew (review finding T3).
-proc ::adasize::multiplier::op_deck {corner spec netlists body vx} {
+# feedback. The operating points are nominal, twice the tuning current,
+# and the slewing edges, where node X is held at its nominal level by a
+# source, as the Miller current holds it during the slew (review finding
+# T3), and vinn sits at 0.4 V on the rising edge and 1.4 V on the falling.
+proc ::adasize::multiplier::op_deck {corner spec netlists body vx {vinn 0.4}} {
     set iref  [::adasize::util::format_number [dict get $spec iref]]
     set itune [::adasize::util::format_number [dict get $spec itune]]
     set vdd   [::adasize::util::format_number [dict get $spec supply]]
@@ -167,7 +185,7 @@ proc ::adasize::multiplier::op_deck {corner spec netlists body vx} {
     if {$vx eq ""} {
         lappend lines "vfb vinn vout 0"
     } else {
-        lappend lines "vinn vinn 0 0.4" "vhold x 0 [::adasize::util::format_number $vx]"
+        lappend lines "vinn vinn 0 [::adasize::util::format_number $vinn]" "vhold x 0 [::adasize::util::format_number $vx]"
     }
     lappend lines $body ".control" "set num_threads=1" "op"
     foreach {label device kind quantity} {
@@ -238,7 +256,7 @@ proc ::adasize::multiplier::Units {body prefix} {
 # greatest tuning current. As in the kfactor bench, lhold keeps out at the
 # OTA's node-X level at DC. A second MiM of C_p's size gives C_p with this
 # corner's passives.
-proc ::adasize::multiplier::ac_deck {corner spec netlist load cp_side} {
+proc ::adasize::multiplier::ac_deck {corner spec netlist load cp_side {cm_side ""}} {
     set itune [dict get $spec itune]
     set lines [list "cap_multiplier K at $corner" [::adasize::ngspice::corner_models $corner] $netlist]
     lappend lines "vsup vdd 0 [::adasize::util::format_number [dict get $spec supply]]" "vgnd vss 0 0"
@@ -252,8 +270,14 @@ proc ::adasize::multiplier::ac_deck {corner spec netlist load cp_side} {
     lappend lines "lhold load xbias 1e9"
     lappend lines "xmul top out itune isense vdd vss cap_multiplier"
     lappend lines "vcp cpin 0 dc 0 ac 1" "xcp cpin 0 sky130_fd_pr__cap_mim_m3_1 w=$cp_side l=$cp_side"
+    if {$cm_side ne ""} {
+        lappend lines "vcm cmin 0 dc 0 ac 1" "xcm cmin 0 sky130_fd_pr__cap_mim_m3_1 w=$cm_side l=$cm_side"
+    }
     lappend lines ".control" "set num_threads=1"
     lappend lines "ac lin 1 1k 1k" {let cp = abs(i(vcp))/(2*pi*1k)} {echo "cp = $&cp"}
+    if {$cm_side ne ""} {
+        lappend lines {let cm = abs(i(vcm))/(2*pi*1k)} {echo "cm = $&cm"}
+    }
     lappend lines "ac dec 20 10 10meg"
     lappend lines {let kmag = abs(i(vmeas)/(-i(vtop)))} {let freq = real(frequency)}
     lappend lines {let band = (freq ge 10) and (freq le 100k)} {let k_min = -vecmax(-kmag*band - 1e12*(1 - band))}
@@ -300,6 +324,12 @@ proc ::adasize::multiplier::cmult_ota {spec} {
         }
     }
     variable loops_seen {}
+    variable point
+    set least_sink 1
+    if {[dict size $point] > 0} {
+        dict with point {}
+        set least_sink $sink_units
+    }
     set cload [dict get $spec cload]
     set rz_l [::adasize::sizing::xhigh_length 30e3]
     variable reports
@@ -313,7 +343,7 @@ proc ::adasize::multiplier::cmult_ota {spec} {
     set history {}
     set grown ""
     for {set round 1} {$round <= $most_rounds} {incr round} {
-        set sizes [Sizes $tail_units $sink_units $drive_units $cm_side $rz_l $sense $cp_side]
+        set sizes [Sizes $tail_units $sink_units $drive_units $cm_side $rz_l $sense $cp_side $tune_units]
         set checks [Check $spec $sizes]
         set entry [dict create round $round sense_units $sense tail_units $tail_units \
             sink_units $sink_units cm_side $cm_side]
@@ -349,13 +379,16 @@ proc ::adasize::multiplier::cmult_ota {spec} {
                 [dict get $checks $short f_k] $short $fk_least]
         }
 
+        set itune_pair [pair_tail [dict get $spec itune_max] $tune_units]
+        set rules_met [slew_rules $checks $itune_pair $slew_rule]
+
         # I_2: the least sink units whose loops reach pm_target, C_m held
         set tried {}
         set count $sink_units
         while 1 {
-            set loops [Loops $spec [Sizes $tail_units $count $drive_units $cm_side $rz_l $sense $cp_side]]
+            set loops [Loops $spec [Sizes $tail_units $count $drive_units $cm_side $rz_l $sense $cp_side $tune_units]]
             dict set tried $count [lindex [loop_verdict $loops] 0]
-            lassign [sink_next $tried $pm_target $most_sink_units] verdict count
+            lassign [sink_next $tried $pm_target $most_sink_units $least_sink] verdict count
             if {$verdict eq "done"} {
                 break
             }
@@ -371,7 +404,7 @@ proc ::adasize::multiplier::cmult_ota {spec} {
         # C_m slows the rising edge.
         set peaks {}
         while 1 {
-            set loops [Loops $spec [Sizes $tail_units $count $drive_units $cm_side $rz_l $sense $cp_side]]
+            set loops [Loops $spec [Sizes $tail_units $count $drive_units $cm_side $rz_l $sense $cp_side $tune_units]]
             lassign [::adasize::sizing::worst $loops peaking_db max] peak peak_where
             lappend peaks $count $cm_side [format %.3f $peak]
             if {$peak <= $peak_target} {
@@ -397,7 +430,7 @@ proc ::adasize::multiplier::cmult_ota {spec} {
         if {$count < $drawn} {
             set figures [dict create]
             for {set fewer $count} {$fewer < $drawn} {incr fewer} {
-                set loops [Loops $spec [Sizes $tail_units $fewer $drive_units $cm_side $rz_l $sense $cp_side]]
+                set loops [Loops $spec [Sizes $tail_units $fewer $drive_units $cm_side $rz_l $sense $cp_side $tune_units]]
                 dict set figures $fewer [list [lindex [loop_verdict $loops] 0] \
                     [lindex [::adasize::sizing::worst $loops peaking_db max] 0]]
             }
@@ -410,7 +443,7 @@ proc ::adasize::multiplier::cmult_ota {spec} {
             lappend history [dict merge $entry [dict create cm_side $cm_side]]
             continue
         }
-        set sizes [Sizes $tail_units $sink_units $drive_units $cm_side $rz_l $sense $cp_side]
+        set sizes [Sizes $tail_units $sink_units $drive_units $cm_side $rz_l $sense $cp_side $tune_units]
         set loops [Loops $spec $sizes]
         lassign [loop_verdict $loops] pm_least pm_where
         lassign [::adasize::sizing::worst $loops peaking_db max] peak peak_where
@@ -455,12 +488,131 @@ proc ::adasize::multiplier::cmult_ota {spec} {
     dict set sizes design [dict create \
         itune [dict get $spec itune] itune_min [dict get $spec itune_min] itune_max [dict get $spec itune_max] \
         cp [::adasize::sizing::mim_capacitance $cp_side $cp_side] cm $cm \
-        sense_units $sense tail_units $tail_units sink_units $sink_units drive_units $drive_units \
+        tune_units $tune_units sense_units $sense tail_units $tail_units sink_units $sink_units least_sink $least_sink \
+        drive_units $drive_units slew_rules [lmap {edge entry} $rules_met {
+            list $edge [format %.4g [expr {[lindex $entry 0] * 1e-6}]] [lindex $entry 1]
+        }] \
         i2 [expr {$sink_units * [dict get $spec iref]}] supply [list [format %.4g $idd_greatest] $idd_where] \
         pm [list [format %.3f $pm_least] $pm_where] pm_target $pm_target feedback $bound \
         peak [list [format %.3f $peak] $peak_where] settle [list [format %.3f [expr {$settle * 1e6}]] $settle_where] \
         misses $misses margins $margins rounds $history corners $checks]
     return $sizes
+}
+
+# ----------------------------------------------------------------------------
+# One point of the settling search
+# ----------------------------------------------------------------------------
+
+# The sizes of base with the point's units of the tuning diode (the
+# current scale), tail units, sink units and C_m side, and its sense units
+# raised until K under load reaches its target. The checks are the
+# sizing's own. A point that fails a check is not run further, so its
+# later figures are missing. Figures are {value corner} pairs in the
+# sizing's units.
+proc ::adasize::multiplier::search_point {spec base point} {
+    variable rules
+    foreach key {tune_units tail_units sink_units cm_side} {
+        if {![dict exists $point $key]} {
+            return -code error "adasize: the search point $point has no $key"
+        }
+    }
+    foreach key {sense_units drive_units} {
+        if {![dict exists $base design $key]} {
+            return -code error "adasize: the base sizes of the search hold no design $key"
+        }
+    }
+    dict with point {}
+    set sense [dict get $base design sense_units]
+    set drive_units [dict get $base design drive_units]
+    set rz_l [dict get $base devices RZ l]
+    set cp_side [dict get $base subcells cap_multiplier CP w]
+    set k_target [dict get $rules k_target]
+    set figures [dict create]
+
+    # supply, K and f_K, with the sense units raised for K
+    for {set round 0} {$round < 3} {incr round} {
+        set sizes [Sizes $tail_units $sink_units $drive_units $cm_side $rz_l $sense $cp_side $tune_units]
+        set checks [Check $spec $sizes]
+        dict set figures sense_units [list $sense ""]
+        dict set figures supply [supply_check $checks Inf]
+        dict set figures k_min [::adasize::sizing::worst $checks k_min]
+        dict set figures f_k [::adasize::sizing::worst $checks f_k]
+        if {[lindex [dict get $figures supply] 0] > [dict get $spec idd]} {
+            return $figures
+        }
+        set k [lindex [dict get $figures k_min] 0]
+        if {$k >= $k_target} {
+            break
+        }
+        set next [expr {int(ceil($sense * $k_target / $k))}]
+        if {$next > [dict get $rules most_sense_units]} {
+            return $figures
+        }
+        set sense $next
+    }
+    if {[lindex [dict get $figures k_min] 0] < $k_target
+            || [lindex [dict get $figures f_k] 0] < [dict get $rules fk_least]} {
+        return $figures
+    }
+
+    # slew rules of both edges
+    set itune_pair [pair_tail [dict get $spec itune_max] $tune_units]
+    set met [slew_rates $checks $itune_pair]
+    dict set figures slew_rule_rise [dict get $met rise]
+    dict set figures slew_rule_fall [dict get $met fall]
+    if {[lindex [dict get $met rise] 0] < [dict get $rules slew_rule]
+            || [lindex [dict get $met fall] 0] < [dict get $rules slew_rule]} {
+        return $figures
+    }
+
+    # loops at the ends and the middle of the tuning range
+    set loops [Loops $spec $sizes]
+    dict set figures crossings [::adasize::sizing::worst $loops crossings max]
+    if {[lindex [dict get $figures crossings] 0] != 1} {
+        return $figures
+    }
+    dict set figures pm [::adasize::sizing::worst $loops pm]
+    dict set figures peak [::adasize::sizing::worst $loops peaking_db max]
+    foreach {key sense limit} [search_limits $spec] {
+        dict set bound $key $limit
+    }
+    if {[lindex [dict get $figures pm] 0] < [dict get $bound pm]
+            || [lindex [dict get $figures peak] 0] > [dict get $bound peak]} {
+        return $figures
+    }
+
+    # steps at itune_max
+    set steps [Steps $spec $sizes]
+    foreach key {slew_rise slew_fall} {
+        dict set figures $key [::adasize::sizing::worst $steps $key]
+    }
+    foreach key {settle_rise settle_fall dip} {
+        dict set figures $key [::adasize::sizing::worst $steps $key max]
+    }
+    return $figures
+}
+
+# Limits of the search's rows, in the order the point runs them, each
+# {key min|max value}
+proc ::adasize::multiplier::search_limits {spec} {
+    variable rules
+    dict with rules {}
+    variable reports
+    set allowance [expr {[dict size $reports] > 0 ? $pm_margin_drawn : $pm_margin}]
+    set slew [expr {$slew_margin * [dict get $spec slew]}]
+    return [list \
+        supply         max [dict get $spec idd] \
+        k_min          min $k_target \
+        f_k            min $fk_least \
+        slew_rule_rise min $slew_rule \
+        slew_rule_fall min $slew_rule \
+        crossings      equal 1 \
+        pm             min [expr {[dict get $spec pm] + $allowance}] \
+        peak           max $peak_target \
+        slew_rise      min $slew \
+        slew_fall      min $slew \
+        settle_rise    max $settle_limit \
+        settle_fall    max $settle_limit]
 }
 
 # The greatest supply current over the corners, each at its least, nominal
@@ -527,14 +679,15 @@ proc ::adasize::multiplier::sink_estimate {units pm pm_target} {
 # The next step of the search for the least sink units that reach
 # pm_target, from the counts tried so far and their least margins. It
 # returns {try N}, {done N} once N reaches the target and N - 1 does not
-# (or N is 1), or {short N} when the greatest count allowed falls short.
+# (or N is least, the floor that a point of the settling search sets), or
+# {short N} when the greatest count allowed falls short.
 # Between a failing and a passing count it bisects. The estimate steers
 # only the first steps, because g_m5 grows slower than I_2 with M5 held.
-proc ::adasize::multiplier::sink_next {tried pm_target most} {
+proc ::adasize::multiplier::sink_next {tried pm_target most {least 1}} {
     set fail ""
     set pass ""
     dict for {units pm} $tried {
-        if {![string is integer -strict $units] || $units < 1 || ![string is double -strict $pm]} {
+        if {![string is integer -strict $units] || $units < $least || ![string is double -strict $pm]} {
             return -code error "adasize: the sink-unit search holds a garbled entry: $units $pm"
         }
         if {$pm >= $pm_target} {
@@ -558,12 +711,12 @@ proc ::adasize::multiplier::sink_next {tried pm_target most} {
         set next [sink_estimate $fail [dict get $tried $fail] $pm_target]
         return [list try [expr {min($most, max($fail + 1, $next))}]]
     }
-    if {$pass == 1 || ($fail ne "" && $pass - $fail == 1)} {
+    if {$pass == $least || ($fail ne "" && $pass - $fail == 1)} {
         return [list done $pass]
     }
     if {$fail eq ""} {
         set next [sink_estimate $pass [dict get $tried $pass] $pm_target]
-        return [list try [expr {max(1, min($pass - 1, $next))}]]
+        return [list try [expr {max($least, min($pass - 1, $next))}]]
     }
     return [list try [expr {($fail + $pass) / 2}]]
 }
@@ -618,6 +771,51 @@ proc ::adasize::multiplier::step_verdict {steps slew_least settle_limit} {
     return [list $settle $where $misses]
 }
 
+# Slew rules of both edges at every corner (finding Z2). The rising edge
+# takes I_1/(C_m + C_p) with the tail current of its own edge, because the
+# catch holds G and the pair adds little to node X (finding W2). The
+# falling edge takes (I_1 - I_tune)/C_m, because there the multiplier's
+# pair sinks its whole tail from node X (finding W1). C_m and C_p are
+# measured with the corner's passives, and itune is the pair's tail at
+# itune_max. Returns the least rate of each edge with its corner.
+proc ::adasize::multiplier::slew_rates {checks itune} {
+    set rates [dict create]
+    dict for {corner figure} $checks {
+        foreach key {edge_current fall_current cm cp} {
+            if {![dict exists $figure $key] || ![string is double -strict [dict get $figure $key]]} {
+                return -code error "adasize: the checks of cmult_ota at $corner hold no $key"
+            }
+        }
+        lassign [lmap key {edge_current fall_current cm cp} {dict get $figure $key}] rising falling cm cp
+        if {$cm <= 0 || $cp < 0} {
+            return -code error "adasize: the checks of cmult_ota at $corner hold a capacitance of C_m $cm or C_p $cp"
+        }
+        dict set rates $corner rise [expr {$rising / ($cm + $cp)}]
+        dict set rates $corner fall [expr {($falling - $itune) / $cm}]
+    }
+    if {[dict size $rates] == 0} {
+        return -code error "adasize: the checks of cmult_ota hold no corner"
+    }
+    set result {}
+    foreach edge {rise fall} {
+        lappend result $edge [::adasize::sizing::worst $rates $edge]
+    }
+    return $result
+}
+
+# The rates of slew_rates, either under least stopping the sizing
+proc ::adasize::multiplier::slew_rules {checks itune least} {
+    set result [slew_rates $checks $itune]
+    foreach edge {rise fall} {
+        lassign [dict get $result $edge] rate where
+        if {$rate < $least} {
+            return -code error [format "adasize: cmult_ota fails the %s slew rule: %.4g V/us at %s, under %.4g V/us" \
+                [expr {$edge eq "rise" ? "rising" : "falling"}] [expr {$rate * 1e-6}] $where [expr {$least * 1e-6}]]
+        }
+    }
+    return $result
+}
+
 # The capacitive-feedback bound: C_p at the greatest of the corners, which
 # have their own passives, against K at itune_max (design rule of findings
 # S3 and U4).
@@ -649,10 +847,16 @@ proc ::adasize::multiplier::bandwidth_short {checks least} {
     return ""
 }
 
-proc ::adasize::multiplier::Sizes {tail_units sink_units drive_units cm_side rz_l sense cp_side} {
+proc ::adasize::multiplier::Sizes {tail_units sink_units drive_units cm_side rz_l sense cp_side {tune_units 4}} {
     return [dict create cell cmult_ota \
         devices [core $tail_units $sink_units $drive_units $cm_side $rz_l] \
-        subcells [dict create cap_multiplier [devices $sense $cp_side]]]
+        subcells [dict create cap_multiplier [devices $sense $cp_side $tune_units]]]
+}
+
+# The pair's tail at a tuning current: MK8 copies MKT1
+proc ::adasize::multiplier::pair_tail {itune tune_units} {
+    variable geometry
+    return [expr {$itune * [lindex [dict get $geometry MK8] 3] / double($tune_units)}]
 }
 
 proc ::adasize::multiplier::Folder {} {
@@ -669,6 +873,8 @@ proc ::adasize::multiplier::Check {spec sizes} {
     set body [Body [dict get $netlists cmult_ota]]
     set out [Folder]
     set cp_side [dict get $sizes subcells cap_multiplier CP w]
+    set cm_side [dict get $sizes devices CM w]
+    set vfall [expr {[dict get $spec vref] + 0.5}]
     set mk1_units [dict get $sizes subcells cap_multiplier MK1 units]
     variable reports
     set wiring_g 0.0
@@ -701,15 +907,20 @@ proc ::adasize::multiplier::Check {spec sizes} {
             mk8_margin_double [expr {[dict get $figures mk8_vds_double] - [dict get $figures mk8_vdsat_double]}]]
         dict set checks $corner $figure
         lappend jobs [list $corner/edge [op_deck $corner $spec $subnet $body [dict get $figure vx]] [file join $out $corner edge]]
-        lappend jobs [list $corner/ac [ac_deck $corner $spec $alone $figure $cp_side] [file join $out $corner ac]]
+        lappend jobs [list $corner/fall [op_deck $corner $spec $subnet $body [dict get $figure vx] $vfall] [file join $out $corner fall]]
+        lappend jobs [list $corner/ac [ac_deck $corner $spec $alone $figure $cp_side $cm_side] [file join $out $corner ac]]
     }
     set results [::adasize::ngspice::run_many $jobs]
     foreach corner [dict get $spec corners] {
         set edge [::adasize::ngspice::figures [dict get $results $corner/edge]]
+        set fall [::adasize::ngspice::figures [dict get $results $corner/fall]]
         set ac [::adasize::ngspice::figures [dict get $results $corner/ac]]
+        Require $edge {tail_current} "the rising edge's operating point of cmult_ota at $corner"
+        Require $fall {tail_current} "the falling edge's operating point of cmult_ota at $corner"
         dict set checks $corner edge_current [dict get $edge tail_current]
-        Require $ac {cp k_min k_max k_low f_k k_double} "the multiplier check of cmult_ota at $corner"
-        foreach key {cp k_min k_max k_low f_k k_double} {
+        dict set checks $corner fall_current [dict get $fall tail_current]
+        Require $ac {cp cm k_min k_max k_low f_k k_double} "the multiplier check of cmult_ota at $corner"
+        foreach key {cp cm k_min k_max k_low f_k k_double} {
             dict set checks $corner $key [dict get $ac $key]
         }
         dict set checks $corner k_tune_ratio [expr {[dict get $ac k_double] / [dict get $ac k_low]}]
@@ -759,11 +970,15 @@ proc ::adasize::multiplier::Steps {spec sizes} {
     set steps [dict create]
     foreach corner [dict get $spec corners] {
         set figures [::adasize::ngspice::figures [dict get $results $corner]]
-        Require $figures {slew_rise_v_per_us slew_fall_v_per_us settle_us dip_mv} "the step check of cmult_ota at $corner and itune_max"
+        Require $figures {slew_rise_v_per_us slew_fall_v_per_us settle_us settle_rise_us settle_fall_us dip_mv} \
+            "the step check of cmult_ota at $corner and itune_max"
         dict set steps $corner [dict create \
             slew_rise [expr {[dict get $figures slew_rise_v_per_us] * 1e6}] \
             slew_fall [expr {[dict get $figures slew_fall_v_per_us] * 1e6}] \
-            settle [expr {[dict get $figures settle_us] * 1e-6}] dip [expr {[dict get $figures dip_mv] * 1e-3}]]
+            settle [expr {[dict get $figures settle_us] * 1e-6}] \
+            settle_rise [expr {[dict get $figures settle_rise_us] * 1e-6}] \
+            settle_fall [expr {[dict get $figures settle_fall_us] * 1e-6}] \
+            dip [expr {[dict get $figures dip_mv] * 1e-3}]]
     }
     return $steps
 }

@@ -3,7 +3,7 @@
 # ============================================================================
 
 package ifneeded adasize 0.1 [list apply {{dir} {
-    foreach part {util spec ngspice tables equations sizing multiplier netlist parasitics wiring benches layout areas datasheet compare study flow} {
+    foreach part {util spec ngspice tables equations sizing multiplier search netlist parasitics wiring benches layout areas datasheet compare study flow} {
         set path [file join $dir $part.tcl]
         if {[file exists $path]} {
             uplevel #0 [list source $path]

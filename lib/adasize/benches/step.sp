@@ -125,6 +125,8 @@ end
 if dip2 lt 1u
   let dip2 = 0
 end
+let settle_rise_us = 1e6*settle1
+let settle_fall_us = 1e6*settle2
 let settle_us = 1e6*settle1
 if settle2 gt settle1
   let settle_us = 1e6*settle2
@@ -160,7 +162,39 @@ end
 if reached
   print dip_mv
   print settle_us
+  print settle_rise_us
+  print settle_fall_us
 end
+*tuned
+*tuned * node G of the multiplier
+*tuned * The level of G where the output passes 90 % of each edge, against its
+*tuned * level just before the edge. A shift under 1 uV is reported as zero,
+*tuned * as the dip is.
+*tuned let vgate = v(xdut.xmul.g)
+*tuned let v90rise = vstart1 + 0.9*stepsize
+*tuned let v90fall = vstart2 - 0.9*stepsize
+*tuned let k90rise = npoints - vecmax(rising*(vout ge v90rise)*(npoints - index))
+*tuned let k90fall = npoints - vecmax(falling*(vout le v90fall)*(npoints - index))
+*tuned if k90rise lt npoints
+*tuned   let gshift = vgate[k90rise] - vgate[vecmax((time lt time1)*index)]
+*tuned   if abs(gshift) lt 1u
+*tuned     let gshift = 0
+*tuned   end
+*tuned   let g_shift_rise_mv = 1e3*gshift
+*tuned   print g_shift_rise_mv
+*tuned else
+*tuned   echo "error: the rising edge did not reach 90 % of its step"
+*tuned end
+*tuned if k90fall lt npoints
+*tuned   let gshift = vgate[k90fall] - vgate[vecmax((time lt time2)*index)]
+*tuned   if abs(gshift) lt 1u
+*tuned     let gshift = 0
+*tuned   end
+*tuned   let g_shift_fall_mv = 1e3*gshift
+*tuned   print g_shift_fall_mv
+*tuned else
+*tuned   echo "error: the falling edge did not reach 90 % of its step"
+*tuned end
 .endc
 
 .end

@@ -2,7 +2,7 @@
 
 adasize is a Tcl sizing tool for small-area compensated amplifiers on SKY130. It reads a specification as a Tcl dict, sizes a block from gm/ID and intrinsic-gain tables that it builds from ngspice DC sweeps, and writes the sized SPICE subcircuit, the Magic Tcl that draws the block and the LEF that Magic writes. The benches are plain ngspice decks, and every binding figure is measured on the extracted layout at nine corners by `signoff`.
 
-The first block is the reference two-stage Miller OTA `miller_ota` (NMOS input pair, PMOS mirror, PMOS common-source output, C_c on cap_mim_m3_1 with a res_xhigh_po nulling resistor). Its datasheet, `doc/miller_ota_datasheet.rst`, compares every predicted figure with ngspice on the schematic at nine corners and gives the worst case after extraction. The central block `cmult_ota` is the same OTA compensated by a direct MiM capacitor C_m (24.5 um square, 1.2 pF) with its nulling resistor, in parallel with `cap_multiplier`, a cascoded Gm-based capacitance multiplier whose C_p is the least MiM square of 2 um (9 fF). K is about 110 to 170 over the tuning range, and C_eq = C_p (1 + K) is held under 0.4 C_L, because a larger C_eq gives the second stage a right-half-plane pole and the block oscillates. Its output stage sinks I_2 = 8.5 uA in 17 units of M6, driven by 9 units of M5, a current that the sizing chooses for the phase margin and the closed-loop peak within the supply row, with the parasitics of the block's own drawing. A catch of node G holds the multiplier's diode on the rising edge, where C_p would otherwise cut its sense branch off. The block is drawn whole and measured after extraction at nine corners (loop, step, supply, kfactor, psrr and startup benches), at the greatest tuning current at ss -40 C and ff 125 C, and on mismatch samples (offset, kfactor and loop benches). The slew-model study, `doc/slew_study.rst`, compares the slew that the tool predicts for each edge with the step bench over a sweep of I_2 and C_c (C_m) in both blocks. The ramp integrator of a 10-bit single-slope ADC follows after it. What is not built yet, and every prediction that misses its measurement by more than 25 %, stands in `signoff/pending`.
+The first block is the reference two-stage Miller OTA `miller_ota` (NMOS input pair, PMOS mirror, PMOS common-source output, C_c on cap_mim_m3_1 with a res_xhigh_po nulling resistor). Its datasheet, `doc/miller_ota_datasheet.rst`, compares every predicted figure with ngspice on the schematic at nine corners and gives the worst case after extraction. The central block `cmult_ota` is the same OTA compensated by a direct MiM capacitor C_m (26 um square, 1.37 pF) with its nulling resistor, in parallel with `cap_multiplier`, a cascoded Gm-based capacitance multiplier whose C_p is the least MiM square of 2 um (9 fF). K is about 110 to 170 over the tuning range, and C_eq = C_p (1 + K) is held under 0.4 C_L, because a larger C_eq gives the second stage a right-half-plane pole and the block oscillates. Its output stage sinks I_2 = 9.5 uA in 19 units of M6, driven by 9 units of M5, a current that the sizing chooses for the phase margin and the closed-loop peak within the supply row, with the parasitics of the block's own drawing. A catch of node G holds the multiplier's diode on the rising edge, where C_p would otherwise cut its sense branch off. The block is drawn whole and measured after extraction at nine corners (loop, step, supply, kfactor, psrr and startup benches), at the greatest tuning current at ss -40 C and ff 125 C, and on mismatch samples (offset, kfactor and loop benches). The slew-model study, `doc/slew_study.rst`, compares the slew that the tool predicts for each edge with the step bench over a sweep of I_2 and C_c (C_m) in both blocks. The ramp integrator of a 10-bit single-slope ADC follows after it. What is not built yet, and every prediction that misses its measurement by more than 25 %, stands in `signoff/pending`.
 
 ## 1. Set-up
 
@@ -42,7 +42,9 @@ Each step writes only its own folder. Generated files are committed beside their
 | Device tables | `adasize tables` | kit models | `tests/cases/gmid/DEVICE_CORNER.tsv` |
 | Sizing | `adasize size SPEC -out build` | spec, tables, `blocks/*.spice`, for `cmult_ota` the parasitics reports `layout/CELL.parasitics` | `build/size/BLOCK.dict`, `build/netlists/CELL.spice` for each cell of the block |
 | Layout | `adasize layout SPEC -out build` | sizes, `blocks/*.spice`, `layout/lib/*.tcl`, the floorplan of `layout/CELL.parasitics` | `build/layout/CELL.tcl`, `build/gds/CELL.gds`, `build/lef/CELL.lef`, `build/layout/CELL.areas` and `build/layout/CELL.parasitics` for each drawn cell |
-| Parasitic loop | `make converge SPEC=specs/cmult_ota.tcl`, outside CI | as the sizing and the layout | the sizing and layout outputs of the last round, each round's in `build/converge/round_N/`, and the committed views |
+| Parasitic loop | `make converge SPEC=specs/cmult_ota.tcl`, outside CI (`START=drawing` begins from the committed reports) | as the sizing and the layout | the sizing and layout outputs of the last round, each round's in `build/converge/round_N/`, and the committed views |
+| Settling search | `make search`, outside CI | sizes, `layout/CELL.parasitics` | `specs/cmult_ota.point`, which the sizing reads, and `doc/settling_search.rst` |
+| Step plot | `make plot`, outside CI, after `signoff run signoff/cmult_ota.toml` | `benches/cmult_ota/step.sp`, the extracted netlist in `build/signoff/cmult_ota/netlists/` | `doc/settling/step_ss_m40.svg` (`PLOT_CORNER`, `PLOT_ITUNE`) |
 | Drawing alone | `adasize draw CELL ... -out build` | `layout/CELL.tcl` | as the layout step, from the committed script |
 | Guard rings | `make rings` | `build/gds/*.gds` | a line for each ring and a verdict for each cell |
 | Areas | `adasize areas -out build` | `build/layout/*.areas` | the compensation areas of both blocks, side by side |
@@ -54,7 +56,9 @@ Each step writes only its own folder. Generated files are committed beside their
 | Slew study | `adasize study slew SPEC -points full -out build` | sizes, the step bench template | `build/study/slew/BLOCK.csv`, run folders in `build/study/slew/BLOCK/POINT/` |
 | Study report | `adasize study report -data doc/slew_study -doc doc` | `doc/slew_study/*.csv`, `signoff/pending` | `doc/slew_study.rst`, `doc/slew_study/rise.svg` and `fall.svg` |
 
-The sizing of `cmult_ota` checks itself in ngspice at every corner of the spec. It runs the operating point in unity feedback at the least, nominal and greatest tuning current (with twice the tuning current too), the tail current on the slewing edge with `vinp` at 0.9 V, `vinn` at 0.4 V and node X held, and the multiplier's AC under the node-X load at the least, nominal, twice the nominal and greatest tuning current. The supply current is taken from those operating points, and a supply over the spec's `idd` at any corner and tuning current stops the sizing, because the bias branches copy the tuning current and a sum of nominal currents falls short. The sizing grows the sense units until K reaches 105 at `itune_min`, and stops when C_p (1 + K) at `itune_max` exceeds 0.4 C_L or the multiplier's bandwidth falls under 200 kHz. It then runs the loop bench at `itune_min`, `itune` and `itune_max` with C_m at 24.5 um, searches the least number of sink units of M6 (I_2 = units x I_ref) whose least phase margin reaches the spec's 55 degrees plus an allowance, and adds sink units one at a time until the closed-loop peak is at most 0.8 dB at every corner and tuning current. C_m grows in 0.5 um steps only at the most sink units (28), because a larger C_m slows the rising edge. The allowance is 1.5 degrees on the parasitics reports, for what they leave out (0.44 degrees at ff 125 C on the block drawn with 18 units), and 18 degrees on the schematic, for what extraction takes. M5 keeps 9 units whatever I_2 is, because its gates are most of the node-X capacitance, which raises K at 100 kHz against the capacitive-feedback bound. It checks the UGF and runs the step bench at `itune_max`. A slew under 1.1 times the spec row stops it. A settling time over 5 us stops it unless `signoff/pending` lists the miss as `adasize:sizing:cmult_ota:settling`, and it then prints a note. The least saturation margins, the supply current, the sink units tried with their margins, the peak, the settling time and the feedback bound are written to `build/size/cmult_ota.dict`.
+The sizing of `cmult_ota` starts from the point that the settling search chose, `specs/cmult_ota.point`: the units of the tuning diode MKT1 (MKB1 has four times as many, so fewer units raise the sense and the tuning current together and K holds), the tail units of M7, the side of C_m, the sense units, and the sink units as the least count of its search for I_2. MKT2 and MKT5 copy a quarter of the tuning current into the cascode bias. The sizing checks itself in ngspice at every corner of the spec. It runs the operating point in unity feedback at the least, nominal and greatest tuning current (with twice the tuning current too), the tail current on each slewing edge with `vinp` at 0.9 V and node X held (`vinn` at 0.4 V for the rising edge and 1.4 V for the falling), and the multiplier's AC under the node-X load at the least, nominal, twice the nominal and greatest tuning current, with C_p and C_m measured with the corner's passives. The supply current is taken from those operating points, and a supply over the spec's `idd` at any corner and tuning current stops the sizing, because the bias branches copy the tuning current and a sum of nominal currents falls short. The sizing grows the sense units until K reaches 105 at `itune_min`, and stops when C_p (1 + K) at `itune_max` exceeds 0.4 C_L or the multiplier's bandwidth falls under 200 kHz. One slew rule for each edge must give at least 0.6 V/us at every corner: I_1/(C_m + C_p) on the rising edge and (I_1 - I_tune)/C_m on the falling edge, where the multiplier's pair sinks its tail I_tune from node X. It then runs the loop bench at `itune_min`, `itune` and `itune_max` with C_m held, searches the least number of sink units of M6 (I_2 = units x I_ref) whose least phase margin reaches the spec's 55 degrees plus an allowance, and adds sink units one at a time until the closed-loop peak is at most 0.8 dB at every corner and tuning current. C_m grows in 0.5 um steps only at the most sink units (28), because a larger C_m slows the rising edge. The allowance is 1.5 degrees on the parasitics reports, for what they leave out (0.44 degrees at ff 125 C on the block drawn with 18 units), and 18 degrees on the schematic, for what extraction takes. M5 keeps 9 units whatever I_2 is, because its gates are most of the node-X capacitance, which raises K at 100 kHz against the capacitive-feedback bound. It checks the UGF and runs the step bench at `itune_max`, which prints the settling time of each edge and the level of node G where the output passes 90 % of each edge. A slew under 1.1 times the spec row stops it. A settling time over 5 us stops it unless `signoff/pending` lists the miss as `adasize:sizing:cmult_ota:settling`, and it then prints a note. The least saturation margins, the supply current, the slew rules, the sink units tried with their margins, the peak, the settling time and the feedback bound are written to `build/size/cmult_ota.dict`.
+
+`make search` runs the settling search outside CI, because one point costs up to about 640 core-seconds. Over a grid of 36 points (the units of MKT1 at 4, 3 and 2, the tail units at 3 and 4, the sink units at 17 and 19 and C_m at 23, 24.5 and 26 um) it sizes a copy of the last sizing with each point, raises its sense units until K reaches its target, and runs the sizing's checks on the committed parasitics reports. A point stops at its first failing check. Of the points that meet every row, the one that settles fastest is chosen, and with none, the fastest of those that miss only settling. The chosen point goes to `specs/cmult_ota.point` and the figures of every point, refused ones included, to `doc/settling_search.rst`. After a new point, `make converge SPEC=specs/cmult_ota.tcl START=drawing` draws and sizes the block again.
 
 The layout writer draws a cell from its block description in `lib/adasize/layout.tcl`: the bus order of its nets, the order of the metal 3 trunks in the channel, and its device groups, each with its tap type, its place (the column left of the channel, or across the top of the cell) and its unit sequences (common centroid, interleaved, nested with a device kept in the middle, or listed). A packed group shares rows between short sequences, with a dummy between them, and a group aligned right stands against the channel so that the buses of its last units are short. `cmult_ota` is drawn flat, with the devices of `cap_multiplier` in groups of their own (the sense branch beside its replica, the copy of G, the multiplier's mirrors and bias), and `cap_multiplier` is drawn again on its own, because the kfactor and offset benches instantiate it alone. Both are drawn by the same procedures as `miller_ota`. `make rings` runs the project's guard-ring check, `lib/adasize/guard_rings.py` under the KLayout Python at `$PYTHON_EXE`, on every drawn cell: each transistor must lie inside a hole of a closed tap ring of its type, and each n+ ring inside its well.
 
@@ -98,7 +102,7 @@ The run times below were taken on 2026-12-25 (2026-12-26 for commits 8435089, 97
 | `.ci/run` | b132dd9 | 29 min 5 s |
 | `.ci/run` | 1a94bc9 | 33 min 17 s |
 
-`cmult_ota` ends with `SIGNOFF OPEN`. Its layout is clean in DRC and LVS and every row is measured after extraction. The phase margin (58.6 degrees at ff 125 C), the closed-loop peak (0.68 dB, 0.72 dB at `itune_max`) and the supply current (13.5 uA at `itune_max` at ff -40 C) are met, but settling (15.6 us) and area (14,128 um2) are missed and stand in `signoff/pending` with their reasons (design review, section 6). Its sizing ran on the parasitics reports of the committed drawing, which `make converge` reached in 3 rounds from the schematic (18 sink units and 21 sense units, then 17 and 23, then no change). `make compare` prints the sizing's figures beside the signed-off ones at each row's worst corner: every row that the sizing runs agrees within 2 % (58.6 against 59.1 degrees, 0.682 against 0.677 dB and 109.3 against 107.6 for K at ff 125 C), except settling at `itune_max` (15.8 against 16.7 us at ss -40 C). The stretch row `offset_systematic` of both blocks prints the offset without mismatch, with no limit. Its faults are run on copies whose patch changes the committed layout script, and are drawn again with `adasize draw`.
+`cmult_ota` ends with `SIGNOFF OPEN`. Its layout is clean in DRC and LVS and every row is measured after extraction. The phase margin (59.9 degrees at ff 125 C), the closed-loop peak (0.65 dB, 0.69 dB at `itune_max`) and the supply current (14.87 uA at `itune_max` at ff 125 C) are met, but settling (12.07 us, 12.26 us at `itune_max`, both at ss -40 C) and area (14,568 um2) are missed and stand in `signoff/pending` with their reasons. The rising edge sets the settling time at every corner (8.8 to 12.1 us, against 4.3 to 7.0 us on the falling edge), and the plot `doc/settling/step_ss_m40.svg` shows the step with node G. Settling is out of reach within the supply row after the settling search and three attempts after extraction, which the row lists (design review, findings Y2, P1 and P2). The block is sized at the search's point, with the tuning diode at 3 units (4/3 of the sense and tuning current), 4 tail units, 19 sink units and C_m of 26 um, and on the parasitics reports of its own drawing, which `make converge START=drawing` reached in 2 rounds. `make compare` prints the sizing's figures beside the signed-off ones at each row's worst corner. The stretch row `offset_systematic` of both blocks prints the offset without mismatch, with no limit. Its faults are run on copies whose patch changes the committed layout script, and are drawn again with `adasize draw`.
 
 The compensation areas below were printed by `make areas` within the `.ci/run` of the commit that sized the output stage for the phase margin (18 sink units), and again unchanged within the `.ci/run` of commit 1a94bc9 (17 sink units and 23 sense units). Where a group holds devices of the multiplier and of the OTA (MK14 beside the input pair, MK13 beside the load), the multiplier takes the share of that group's ring that the outline area of its units gives it.
 
