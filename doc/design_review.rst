@@ -953,8 +953,9 @@ with device widths or currents changed. The findings are listed below.
        before it. The rows ``settling_rise`` and ``settling_fall`` read
        8.76 to 12.07 us and 4.29 to 7.01 us over the corners, and
        ``g_shift_rise`` and ``g_shift_fall`` 16.9 to 49.4 mV and -99.1 to
-       -68.3 mV. ``cmult_ota:spec:settling`` in ``signoff/pending`` holds
-       the three attempts after extraction, and
+       -68.3 mV. ``cmult_ota:spec:settling`` in ``signoff/pending`` and
+       the row's ``out_of_reach`` records ``doc/settling/attempt_1.rst``
+       to ``attempt_3.rst`` hold the three attempts after extraction, and
        ``doc/settling/step_ss_m40.svg`` plots the step. measure-2.6 to 7.3
        of ``tests/step_measure.test``, and step-4.1 and 4.2 of
        ``tests/step_bench.test`` (the reference's settling within 30 % of

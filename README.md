@@ -102,7 +102,7 @@ The run times below were taken on 2026-12-25 (2026-12-26 for commits 8435089, 97
 | `.ci/run` | b132dd9 | 29 min 5 s |
 | `.ci/run` | 1a94bc9 | 33 min 17 s |
 
-`cmult_ota` ends with `SIGNOFF OPEN`. Its layout is clean in DRC and LVS and every row is measured after extraction. The phase margin (59.9 degrees at ff 125 C), the closed-loop peak (0.65 dB, 0.69 dB at `itune_max`) and the supply current (14.87 uA at `itune_max` at ff 125 C) are met, but settling (12.07 us, 12.26 us at `itune_max`, both at ss -40 C) and area (14,568 um2) are missed and stand in `signoff/pending` with their reasons. The rising edge sets the settling time at every corner (8.8 to 12.1 us, against 4.3 to 7.0 us on the falling edge), and the plot `doc/settling/step_ss_m40.svg` shows the step with node G. Settling is out of reach within the supply row after the settling search and three attempts after extraction, which the row lists (design review, findings Y2, P1 and P2). The block is sized at the search's point, with the tuning diode at 3 units (4/3 of the sense and tuning current), 4 tail units, 19 sink units and C_m of 26 um, and on the parasitics reports of its own drawing, which `make converge START=drawing` reached in 2 rounds. `make compare` prints the sizing's figures beside the signed-off ones at each row's worst corner. The stretch row `offset_systematic` of both blocks prints the offset without mismatch, with no limit. Its faults are run on copies whose patch changes the committed layout script, and are drawn again with `adasize draw`.
+`cmult_ota` ends with `SIGNOFF OPEN`. Its layout is clean in DRC and LVS and every row is measured after extraction. The phase margin (59.9 degrees at ff 125 C), the closed-loop peak (0.65 dB, 0.69 dB at `itune_max`) and the supply current (14.87 uA at `itune_max` at ff 125 C) are met, but settling (12.07 us, 12.26 us at `itune_max`, both at ss -40 C) and area (14,568 um2) are missed and stand in `signoff/pending` with their reasons. The rising edge sets the settling time at every corner (8.8 to 12.1 us, against 4.3 to 7.0 us on the falling edge), and the plot `doc/settling/step_ss_m40.svg` shows the step with node G. Settling is out of reach within the supply row after the settling search and three attempts after extraction, which the row lists as its `out_of_reach` records in `doc/settling/` (design review, findings Y2, P1 and P2). The block is sized at the search's point, with the tuning diode at 3 units (4/3 of the sense and tuning current), 4 tail units, 19 sink units and C_m of 26 um, and on the parasitics reports of its own drawing, which `make converge START=drawing` reached in 2 rounds. `make compare` prints the sizing's figures beside the signed-off ones at each row's worst corner. The stretch row `offset_systematic` of both blocks prints the offset without mismatch, with no limit. Its faults are run on copies whose patch changes the committed layout script, and are drawn again with `adasize draw`.
 
 The compensation areas below were printed by `make areas` within the `.ci/run` of the commit that sized the output stage for the phase margin (18 sink units), and again unchanged within the `.ci/run` of commit 1a94bc9 (17 sink units and 23 sense units). Where a group holds devices of the multiplier and of the OTA (MK14 beside the input pair, MK13 beside the load), the multiplier takes the share of that group's ring that the outline area of its units gives it.
 
