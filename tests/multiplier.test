@@ -592,4 +592,9 @@ test multiplier-14.3 {a garbled or zero count of tuning diode units fails} -body
          [catch {::adasize::multiplier::devices 23 2.0 2.5} two] $two
 } -result {1 {adasize: the tuning diode MKT1 needs a whole number of units, not '0'} 1 {adasize: the tuning diode MKT1 needs a whole number of units, not '2.5'}}
 
+test multiplier-14.4 {K just under its target adds a sense unit and K at it adds none} -body {
+    list [::adasize::multiplier::sense_next 23 105 104.9] [::adasize::multiplier::sense_next 23 105 105.0] \
+        [::adasize::multiplier::sense_next 23 105 95.3]
+} -result {24 23 26}
+
 cleanupTests

@@ -364,7 +364,7 @@ proc ::adasize::multiplier::cmult_ota {spec} {
         dict set entry k_corner $k_where
         if {$k_least < $k_target} {
             lappend history $entry
-            set sense [expr {int(ceil($sense * $k_target / $k_least))}]
+            set sense [sense_next $sense $k_target $k_least]
             if {$sense > $most_sense_units} {
                 return -code error [format "adasize: cmult_ota cannot meet spec row k: K under load is %.1f at %s at itune_min and the sense current cannot fall further" $k_least $k_where]
             }
@@ -544,7 +544,7 @@ proc ::adasize::multiplier::search_point {spec base point} {
         if {$k >= $k_target} {
             break
         }
-        set next [expr {int(ceil($sense * $k_target / $k))}]
+        set next [sense_next $sense $k_target $k]
         if {$next > [dict get $rules most_sense_units]} {
             return $figures
         }
@@ -613,6 +613,12 @@ proc ::adasize::multiplier::search_limits {spec} {
         slew_fall      min $slew \
         settle_rise    max $settle_limit \
         settle_fall    max $settle_limit]
+}
+
+# Sense units that bring K to its target: K follows the sense units, since
+# they divide the sense current
+proc ::adasize::multiplier::sense_next {sense k_target k} {
+    return [expr {int(ceil($sense * $k_target / $k))}]
 }
 
 # The greatest supply current over the corners, each at its least, nominal
