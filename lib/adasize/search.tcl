@@ -36,11 +36,6 @@ namespace eval ::adasize::search {
 # Points
 # ----------------------------------------------------------------------------
 
-# Tcl reads Inf and NaN as doubles, and a NaN passes every comparison.
-proc ::adasize::search::is_number {value} {
-    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
-}
-
 proc ::adasize::search::points {grid most} {
     if {[catch {dict size $grid}] || [dict size $grid] == 0} {
         return -code error "adasize: the search grid is not a dict of knobs: $grid"
@@ -51,7 +46,7 @@ proc ::adasize::search::points {grid most} {
             return -code error "adasize: knob $knob of the search grid has no value"
         }
         foreach value $values {
-            if {![is_number $value]} {
+            if {![::adasize::util::is_finite $value]} {
                 return -code error "adasize: knob $knob of the search grid has the value '$value', not a number"
             }
         }
@@ -87,7 +82,7 @@ proc ::adasize::search::verdict {figures limits} {
             break
         }
         set value [lindex [dict get $figures $key] 0]
-        if {![is_number $value]} {
+        if {![::adasize::util::is_finite $value]} {
             return -code error "adasize: the search point's figure $key is '$value', not a number"
         }
         switch -- $sense {
@@ -189,7 +184,7 @@ proc ::adasize::search::read_point {path} {
         if {[dict exists $point $key]} {
             return -code error "adasize: $path:$number: $key given twice"
         }
-        if {![is_number $value] || $value <= 0} {
+        if {![::adasize::util::is_finite $value] || $value <= 0} {
             return -code error "adasize: $path:$number: $key is '$value', not a positive number"
         }
         dict set point $key $value
