@@ -74,7 +74,7 @@ The slew study sizes a copy of the block at each point, with I_2 of 1 to 16 uA s
 
 `make test` runs the tcltest suites in `tests/` (`tclsh tests/all.tcl`), rebuilds every netlist, bench and layout into `build/`, runs the guard-ring check on every drawn cell, prints the compensation areas, runs six points of the slew study on the reference and rebuilds its report from the committed data into `build/doc/` (`make slew`), runs `signoff run` whole on each signed-off configuration, prints the sizing's figures of `cmult_ota` beside the signed-off ones (`make compare`), and rebuilds each datasheet into `build/doc/`. The datasheet and slew checks fail on an unlisted or a met miss, and when the rebuilt document differs from the committed one. The fault `slew_model` of `signoff/miller_ota.toml` runs the same six points on a copy whose negative edge keeps I_1/C_c where equation (24) applies. `.ci/run` installs what is missing, calls `make test`, prints `signoff/pending` and ends with a line `N passed, N failed`.
 
-The run times below were taken on 2026-12-25 (2026-12-26 for commits 8435089, 9722e21, b132dd9 and 1a94bc9) on a clean clone, with an empty HOME, each command held to two cores of an 8-core machine by `taskset -c 0,1`. The first two rows were timed before the central block was added, the next three in one `.ci/run` of commit c3064b5, the next three in one `.ci/run` of commit 56d4b38, which added the offset, psrr and startup benches and the mismatch rows of `cmult_ota`, and the next four in one `.ci/run` of commit 607aef7, whose sizing of `cmult_ota` runs the loop bench at both ends of the tuning range and the step bench at `itune_max` at every corner. During that run the other six cores carried a second `.ci/run` of the same commit. The next three rows come from one `.ci/run` of commit 8435089, the first to sign off `cmult_ota` after extraction, with seven fault entries. Some helper simulations ran on the other cores at the time. The last three rows come from one `.ci/run` of commit 9722e21, which added the six points of the slew study (`make slew`) and the fault `slew_model` of `signoff/miller_ota.toml`. A 22 s run of `make slew` on all eight cores overlapped its unit tests. The last four rows come from one `.ci/run` of commit b132dd9, which sizes the output stage of `cmult_ota` for the phase margin. It is the first run whose own ngspice jobs use both cores: before it `nproc` answered the `OMP_NUM_THREADS=1` that `.ci/run` exports, so the sizing, the slew study and the datasheet ran one job at a time. The last row is the whole `.ci/run` of commit 1a94bc9, whose sizing of `cmult_ota` runs every check on the parasitics reports and runs the loop bench at the nominal tuning current as well. Its steps were not timed one by one.
+The run times below were taken on 2026-12-25 (2026-12-26 for commits 8435089, 9722e21, b132dd9, 1a94bc9 and 955b974) on a clean clone, with an empty HOME, each command held to two cores of an 8-core machine by `taskset -c 0,1`. The first two rows were timed before the central block was added, the next three in one `.ci/run` of commit c3064b5, the next three in one `.ci/run` of commit 56d4b38, which added the offset, psrr and startup benches and the mismatch rows of `cmult_ota`, and the next four in one `.ci/run` of commit 607aef7, whose sizing of `cmult_ota` runs the loop bench at both ends of the tuning range and the step bench at `itune_max` at every corner. During that run the other six cores carried a second `.ci/run` of the same commit. The next three rows come from one `.ci/run` of commit 8435089, the first to sign off `cmult_ota` after extraction, with seven fault entries. Some helper simulations ran on the other cores at the time. The last three rows come from one `.ci/run` of commit 9722e21, which added the six points of the slew study (`make slew`) and the fault `slew_model` of `signoff/miller_ota.toml`. A 22 s run of `make slew` on all eight cores overlapped its unit tests. The last four rows come from one `.ci/run` of commit b132dd9, which sizes the output stage of `cmult_ota` for the phase margin. It is the first run whose own ngspice jobs use both cores: before it `nproc` answered the `OMP_NUM_THREADS=1` that `.ci/run` exports, so the sizing, the slew study and the datasheet ran one job at a time. The row after them is the whole `.ci/run` of commit 1a94bc9, whose sizing of `cmult_ota` runs every check on the parasitics reports and runs the loop bench at the nominal tuning current as well. Its steps were not timed one by one. The last three rows come from one `.ci/run` of commit 955b974, the block at the settling search's point with the per-edge rows, while two other `.ci/run`s, of the same commit and then of commit c03fc3f, ran on the other six cores one after the other.
 
 | Command | Commit | Time |
 |---|---|---|
@@ -101,6 +101,9 @@ The run times below were taken on 2026-12-25 (2026-12-26 for commits 8435089, 97
 | spec and fault checks of `signoff/cmult_ota.toml` within `.ci/run` | b132dd9 | 11 min 9 s |
 | `.ci/run` | b132dd9 | 29 min 5 s |
 | `.ci/run` | 1a94bc9 | 33 min 17 s |
+| spec and fault checks of `signoff/miller_ota.toml` within `.ci/run` | 955b974 | 3 min 28 s |
+| spec and fault checks of `signoff/cmult_ota.toml` within `.ci/run` | 955b974 | 9 min 36 s |
+| `.ci/run` | 955b974 | 25 min 8 s |
 
 `cmult_ota` ends with `SIGNOFF OPEN`. Its layout is clean in DRC and LVS and every row is measured after extraction. The phase margin (59.9 degrees at ff 125 C), the closed-loop peak (0.65 dB, 0.69 dB at `itune_max`) and the supply current (14.87 uA at `itune_max` at ff 125 C) are met, but settling (12.07 us, 12.26 us at `itune_max`, both at ss -40 C) and area (14,568 um2) are missed and stand in `signoff/pending` with their reasons. The rising edge sets the settling time at every corner (8.8 to 12.1 us, against 4.3 to 7.0 us on the falling edge), and the plot `doc/settling/step_ss_m40.svg` shows the step with node G. Settling is out of reach within the supply row after the settling search and three attempts after extraction, which the row lists as its `out_of_reach` records in `doc/settling/` (design review, findings Y2, P1 and P2). The block is sized at the search's point, with the tuning diode at 3 units (4/3 of the sense and tuning current), 4 tail units, 19 sink units and C_m of 26 um, and on the parasitics reports of its own drawing, which `make converge START=drawing` reached in 2 rounds. `make compare` prints the sizing's figures beside the signed-off ones at each row's worst corner. The stretch row `offset_systematic` of both blocks prints the offset without mismatch, with no limit. Its faults are run on copies whose patch changes the committed layout script, and are drawn again with `adasize draw`.
 
