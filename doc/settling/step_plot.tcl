@@ -23,31 +23,13 @@ lassign $argv corner itune output netlist
 # flat netlist holds as xdut.xmul_g, so the names are rewritten as signoff
 # does.
 proc stepDeck {bench corner itune netlist} {
-    set deck {}
-    set counts {lib 0 include 0 itune 0 endc 0}
-    foreach line [split $bench \n] {
-        if {[regexp {^\.lib\s} $line]} {
-            lappend deck [::adasize::ngspice::corner_models $corner]
-            dict incr counts lib
-        } elseif {[regexp {^\.include\s} $line]} {
-            lappend deck ".include $netlist"
-            dict incr counts include
-        } elseif {[regexp {^\.param\s+itune\s*=} $line]} {
-            lappend deck ".param itune=$itune"
-            dict incr counts itune
-        } elseif {[regexp {^\.endc\s*$} $line]} {
-            lappend deck "set wr_singlescale" "wrdata step.dat v(vout) v(xdut.xmul_g)" $line
-            dict incr counts endc
-        } else {
-            lappend deck $line
-        }
+    set deck [::adasize::datasheet::schematic_deck $bench $netlist $corner]
+    set tunes [regsub -all -line {^\.param\s+itune\s*=.*$} $deck ".param itune=$itune" deck]
+    set ends [regsub -all -line {^\.endc\s*$} $deck "set wr_singlescale\nwrdata step.dat v(vout) v(xdut.xmul_g)\n.endc" deck]
+    if {$tunes != 1 || $ends != 1} {
+        return -code error "the step bench needs one line of .param itune and one of .endc"
     }
-    dict for {key count} $counts {
-        if {$count != 1} {
-            return -code error "the step bench has $count lines of .$key, not one"
-        }
-    }
-    regsub -all -nocase {\mxdut\.xmul\.(\w+)} [join $deck \n] {xdut.xmul_\1} deck
+    regsub -all -nocase {\mxdut\.xmul\.(\w+)} $deck {xdut.xmul_\1} deck
     return $deck
 }
 
