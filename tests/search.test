@@ -16,8 +16,8 @@ file mkdir $folder
 # ----------------------------------------------------------------------------
 
 test search-1.1 {two knobs of two values give four points, the first knob slowest} -body {
-    ::adasize::search::points {scale {1 2} cm_side {24.5 23.0}} 32
-} -result {{scale 1 cm_side 24.5} {scale 1 cm_side 23.0} {scale 2 cm_side 24.5} {scale 2 cm_side 23.0}}
+    ::adasize::search::points {tune_units {4 2} cm_side {24.5 23.0}} 32
+} -result {{tune_units 4 cm_side 24.5} {tune_units 4 cm_side 23.0} {tune_units 2 cm_side 24.5} {tune_units 2 cm_side 23.0}}
 
 test search-1.2 {a grid of exactly its limit passes and one point more fails} -body {
     list [llength [::adasize::search::points {sink_units {15 16 17 18}} 4]] \
@@ -108,7 +108,7 @@ test search-3.2 {a point without either edge has no settling} -body {
 proc result {rise fall args} {
     set figures [dict create settle_rise [list ${rise}e-6 ss_125] settle_fall [list ${fall}e-6 ss_125]]
     set fails [lmap key $args {list $key 1 0}]
-    return [list {scale 1} $figures $fails]
+    return [list {tune_units 4} $figures $fails]
 }
 
 test search-4.1 {a point meeting every row beats a faster one that misses only settling} -body {
@@ -124,7 +124,7 @@ test search-4.2 {among points meeting every row the fastest wins, in either orde
 test search-4.3 {with no point meeting every row the fastest of the settling misses wins, in either order} -body {
     set slow [result 5.6 4.1 settle_rise]
     set fast [result 4.4 5.3 settle_fall]
-    set short [list {scale 4} {supply {16e-6 ff_125}} {{supply 16e-6 15e-6}}]
+    set short [list {tune_units 1} {supply {16e-6 ff_125}} {{supply 16e-6 15e-6}}]
     list [::adasize::search::pick [list $slow $fast $short]] \
          [::adasize::search::pick [list $short $fast $slow]]
 } -result {1 1}
@@ -142,8 +142,8 @@ test search-4.5 {no point missing only settling fails} -body {
 } -result {1 {adasize: no point of the settling search meets every row but settling} 1 {adasize: no point of the settling search meets every row but settling}}
 
 test search-4.6 {a point that may be picked but has no settling figure fails} -body {
-    list [catch {::adasize::search::pick [list [result 4.2 4.3 pm] {{scale 1} {} {}}]} one] $one \
-         [catch {::adasize::search::pick [list {{scale 1} {settle_rise {5.2e-6 ss_125}} {{settle_rise 5.2e-6 5e-6}}}]} two] $two
+    list [catch {::adasize::search::pick [list [result 4.2 4.3 pm] {{tune_units 4} {} {}}]} one] $one \
+         [catch {::adasize::search::pick [list {{tune_units 4} {settle_rise {5.2e-6 ss_125}} {{settle_rise 5.2e-6 5e-6}}}]} two] $two
 } -result {1 {adasize: search point 1 has no settling figure} 1 {adasize: search point 0 has no settling figure}}
 
 # ----------------------------------------------------------------------------
