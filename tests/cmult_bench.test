@@ -382,8 +382,8 @@ test cmult-4.5 {the block without C_m peaks by more than 1 dB in the closed loop
 # Small-signal settling
 # ----------------------------------------------------------------------------
 # After a 10 mV step the output must settle with the loop's own margin.
-# Before C_eq was held under 0.4 C_L (review finding S3) the block swung by
-# about 50 mV at 1.4 MHz here.
+# Before the sizing held C_p (1 + K) under 0.4 C_L (review finding S3) the
+# block swung by about 50 mV at 1.4 MHz here.
 
 test cmult-5.1 {a 10 mV step leaves no lasting swing} -body {
     expr {[benchkit::figure stepSmall ripple_mv] < 2}

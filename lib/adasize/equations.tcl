@@ -154,9 +154,9 @@ proc ::adasize::equations::k_greatest {values} {
 }
 
 # C_eq = C_p (1 + k_max) is held to at most ratio C_L, 0.4 by default,
-# with k_max the greatest K at itune_max over the band and C_p at high
-# passives plus the coupling from vout to S and G (adasize architecture,
-# section 6, review findings S3 and U4)
+# with k_max the greatest K under the node-X load at itune_max over the
+# band and C_p at high passives plus the coupling from vout to S and G
+# (adasize architecture, section 6, review findings S3 and U4)
 proc ::adasize::equations::feedback_bound {cp kvalues cl {ratio 0.4}} {
     set cp [Positive cp $cp]
     set cl [Positive cl $cl]

@@ -2,7 +2,7 @@
 
 adasize is a Tcl sizing tool for small-area compensated amplifiers on SKY130. It reads a specification as a Tcl dict, sizes a block from gm/ID and intrinsic-gain tables that it builds from ngspice DC sweeps, and writes the sized SPICE subcircuit, the Magic Tcl that draws the block and the LEF that Magic writes. The benches are plain ngspice decks, and every binding figure is measured on the extracted layout at nine corners by `signoff`.
 
-The first block is the reference two-stage Miller OTA `miller_ota` (NMOS input pair, PMOS mirror, PMOS common-source output, C_c on cap_mim_m3_1 with a res_xhigh_po nulling resistor). Its datasheet, `doc/miller_ota_datasheet.rst`, compares every predicted figure with ngspice on the schematic at nine corners and gives the worst case after extraction. The central block `cmult_ota` is the same OTA compensated by a direct MiM capacitor C_m (26 um square, 1.37 pF) with its nulling resistor, in parallel with `cap_multiplier`, a cascoded Gm-based capacitance multiplier whose C_p is the least MiM square of 2 um (9 fF). K is about 110 to 170 over the tuning range, and C_eq = C_p (1 + K) is held under 0.4 C_L, because a larger C_eq gives the second stage a right-half-plane pole and the block oscillates. Its output stage sinks I_2 = 9.5 uA in 19 units of M6, driven by 9 units of M5, a current that the sizing chooses for the phase margin and the closed-loop peak within the supply row, with the parasitics of the block's own drawing. A catch of node G holds the multiplier's diode on the rising edge, where C_p would otherwise cut its sense branch off. The block is drawn whole and measured after extraction at nine corners (loop, step, supply, kfactor, psrr and startup benches), at the greatest tuning current at ss -40 C and ff 125 C, and on mismatch samples (offset, kfactor and loop benches). The slew-model study, `doc/slew_study.rst`, compares the slew that the tool predicts for each edge with the step bench over a sweep of I_2 and C_c (C_m) in both blocks. The ramp integrator of a 10-bit single-slope ADC follows after it. What is not built yet, and every prediction that misses its measurement by more than 25 %, stands in `signoff/pending`.
+The first block is the reference two-stage Miller OTA `miller_ota` (NMOS input pair, PMOS mirror, PMOS common-source output, C_c on cap_mim_m3_1 with a res_xhigh_po nulling resistor). Its datasheet, `doc/miller_ota_datasheet.rst`, compares every predicted figure with ngspice on the schematic at nine corners and gives the worst case after extraction. The central block `cmult_ota` is the same OTA compensated by a direct MiM capacitor C_m (26 um square, 1.37 pF) with its nulling resistor, in parallel with `cap_multiplier`, a cascoded Gm-based capacitance multiplier whose C_p is the least MiM square of 2 um (9 fF). With the multiplier's `out` in the node-X load of the kfactor bench (R_X in parallel with C_X, from the sizing's operating point), K is about 110 to 170 over the tuning range, and the sizing holds C_p (1 + K) of that K under 0.4 C_L. The bound is the sizing's rule on the loaded K. It does not limit the capacitance that the OTA's loop sees, which is larger, because the Miller loop holds node X at an impedance far below R_X. The output stage sinks I_2 = 9.5 uA in 19 units of M6, driven by 9 units of M5, a current that the sizing chooses for the phase margin and the closed-loop peak within the supply row, with the parasitics of the block's own drawing. A catch of node G holds the multiplier's diode on the rising edge, where C_p would otherwise cut its sense branch off. The block is drawn whole and measured after extraction at nine corners (loop, step, supply, kfactor, psrr and startup benches), at the greatest tuning current at ss -40 C and ff 125 C, and on mismatch samples (offset, kfactor and loop benches). Every bench of both OTAs holds `vinp` at 0.9 V, and the startup bench ramps it there with the supply. The loop, offset, psrr, supply and startup benches close unity feedback. The step bench, which measures the slew, settling and dip rows, holds the OTA in inverting unity gain with two 1 MOhm resistors, as the ramp integrator will hold it. The output steps from 0.4 V to 1.4 V and back, and `vinn` returns to 0.9 V as it settles. The step is not taken in a follower, because the input window of the NMOS pair cannot hold a 1 V step. The slew-model study, `doc/slew_study.rst`, compares the slew that the tool predicts for each edge with the step bench over a sweep of I_2 and C_c (C_m) in both blocks. The ramp integrator of a 10-bit single-slope ADC follows after it. What is not built yet, and every prediction that misses its measurement by more than 25 %, stands in `signoff/pending`.
 
 ## 1. Set-up
 
@@ -16,7 +16,7 @@ make study    # slew-model study over every point of both blocks, outside CI; wr
 
 `make SPEC=specs/NAME.tcl` runs the flow on another spec. `make tables` rebuilds the device tables in `tests/cases/gmid/` (18 ngspice sweeps). The datasheet reads the sign-off report, so `make` runs `signoff run` on the installed views before it writes the datasheet.
 
-A spec is a Tcl dict with the keys `supply`, `cload`, `iref`, `gain`, `pm`, `ugf`, `slew`, `idd` (the supply-current limit), `area`, `corners` and `vref`. The spec of `cmult_ota` adds `itune`, the tuning current sunk into its `itune` port (10 nA to 10 uA), and `itune_min` and `itune_max`, the range over which every row must hold (the reader refuses a spec unless `itune_min <= itune <= itune_max`). The central spec gives 0.45, 0.5 and 0.55 uA. The range is narrow because K follows the tuning current and must stay at least 100 at `itune_min` at 125 C, while C_p (1 + K) at `itune_max` and -40 C must stay under 0.4 C_L with C_p already at the least MiM size. A spec that no sizing can meet stops `adasize size` with an error that names the row that cannot be met, and nothing is written.
+A spec is a Tcl dict with the keys `supply`, `cload`, `iref`, `gain`, `pm`, `ugf`, `slew`, `idd` (the supply-current limit), `area`, `corners` and `vref`. The spec of `cmult_ota` adds `itune`, the tuning current sunk into its `itune` port (10 nA to 10 uA), and `itune_min` and `itune_max`, the range over which every row must hold (the reader refuses a spec unless `itune_min <= itune <= itune_max`). The central spec gives 0.45, 0.5 and 0.55 uA. The range is narrow because K under the node-X load of the kfactor bench follows the tuning current and must stay at least 100 at `itune_min` at 125 C, while the sizing's rule holds C_p (1 + K) of the same loaded K at `itune_max` and -40 C under 0.4 C_L with C_p already at the least MiM size. A spec that no sizing can meet stops `adasize size` with an error that names the row that cannot be met, and nothing is written.
 
 ## 2. Tools
 
