@@ -321,13 +321,12 @@ The findings of the second review are listed below.
        bandwidth of the multiplier turns it into the oscillation. C_p
        (1 + K) is held to at most 0.4 C_L at the greatest in-band K at
        ``itune_max``, with C_p at high passives and K under the node-X
-       load of the kfactor bench. The bound is the sizing's rule on that
-       K, and the loop sees more, because the Miller loop holds X far
-       below R_X. C_m is grown until the closed-loop peak is at most 1 dB
-       at every corner at both ends of the tuning range, and the sizing
-       aims at 0.8 dB to leave room. The transient rows hold
-       the stability, because the linear benches are solved about an
-       operating point that a ringing block never holds.
+       load of the kfactor bench, as the sizing's rule on that K. C_m is
+       grown until the closed-loop peak is at most 1 dB at every corner
+       at both ends of the tuning range, and the sizing aims at 0.8 dB to
+       leave room. The transient rows hold the stability, because the
+       linear benches are solved about an operating point that a ringing
+       block never holds.
      - The equation ``feedback_bound`` and equations-12.1 to 12.5 of
        ``tests/equations.test``. ``tests/feedback_bound.test`` finds the
        sign change with ngspice on a copy of the block at tt 27 C, with the
@@ -350,8 +349,8 @@ The findings of the second review are listed below.
        (ratio 0.75), so it passes. The sizing's ``feedback_check`` gives
        C_p (1 + k_max) of 1.96 pF (0.392 C_L) with C_p 11.2 fF at high
        passives and k_max 173.4 at 0.55 uA, against about 0.78 C_L where
-       the 10 mV step stopped decaying. Before the layout the signoff run read
-       ``closed_loop_peaking`` at most 0.30 dB and
+       the 10 mV step stopped decaying. Before the layout the signoff run
+       read ``closed_loop_peaking`` at most 0.30 dB and
        ``closed_loop_peaking_itune_max`` 0.40 dB, both at ff_125, and
        ``startup`` at most 7.0 us at ss_m40 against 100 us. After
        extraction with 18 sink units they read 0.65 dB, 0.69 dB and 15.6
